@@ -1,0 +1,65 @@
+Edelna bias: mirror error at codes 0, 5 and 15, fc low and high
+* ----------------------------------------------------------------------------
+* bias.spice : Q1 collector current against 10 x the DAC's ideal current
+* ----------------------------------------------------------------------------
+
+* Ic1 is the current in Le, which also carries Q1's base current, so the
+* error reads up to 1/beta high. I_iref is the whole pin current.
+
+.include $ROOT/netlist/edelna_amp.spice
+.param code = 0 fcs = 0
+
+* Supply feed
+vsupply vdda_src 0        {vdd}
+lfeed   vdda_src vfeed    1n
+rfeed   vfeed    vdda     0.2
+
+* Ports and the next stage
+rsrc    rf_in  0     50 temp=16.85
+rload   rf_out 0     50
+vmixsup mixsup 0     {vdd}
+xmix    rf_mix mixsup 0 mixer_pair
+
+* Logic levels: awake, charge_all low, fc and code from the parameters
+vpd     pd  0 0
+vall    all 0 0
+vfc     fc  0 {vdd*fcs}
+vc0     c0  0 {vdd*(code-2*floor(code/2))}
+vc1     c1  0 {vdd*(floor(code/2)-2*floor(code/4))}
+vc2     c2  0 {vdd*(floor(code/4)-2*floor(code/8))}
+vc3     c3  0 {vdd*floor(code/8)}
+
+* PTAT reference sink on its own supply, stops near vss
+vrefsup refsup 0    {vdd}
+bptat   refsup nref i=10u*(temper+273.15)/300.15
+xnref   nref  nref  0 0 sg13_lv_nmos w=4u l=10u
+xnsink  isink nref  0 0 sg13_lv_nmos w=4u l=10u
+rleak   isink 0     1meg
+viref   iref  isink 0
+
+xamp    rf_in rf_out rf_mix iref pd fc all c0 c1 c2 c3 vdda 0 edelna_amp
+
+.control
+foreach code 0 5 15
+  foreach fcs 0 1
+    alterparam code = $code
+    alterparam fcs = $fcs
+    reset
+    destroy all
+    op
+    let ic1 = i(l.xamp.xle.l1)
+    let iiref = i(viref)
+    if ic1 > 0.1e-3 and ic1 < 5e-3 and iiref > 5e-6 and iiref < 20e-6
+      let ic_error_pct = 100*(ic1/(10*(5+$code)*iiref) - 1)
+      let ic_ma = 1e3*ic1
+      echo "bias case: code $code fc $fcs"
+      echo "ic_error_pct = $&ic_error_pct"
+      echo "ic_ma = $&ic_ma"
+    else
+      echo "bias: no valid operating point at code $code fc $fcs"
+      quit 1
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,100 @@
+Edelna whole circuit with the sequencer
+* ----------------------------------------------------------------------------
+* top.spice : wake-up at codes 0, 5 and 15, tone gain and power
+* ----------------------------------------------------------------------------
+
+.include $ROOT/netlist/edelna_amp.spice
+.include $ROOT/bench/edelna_logic.spice
+
+* ============================================================================
+* Schedule
+* ============================================================================
+* Three wake-ups from power-down, 1.8 us awake each and 0.3 us asleep
+* between, which is three time constants of R_iso with Cs and Cin. The clock
+* runs throughout and the code changes only while asleep.
+
+.param tone = 6.32m
+
+* ============================================================================
+* Supplies
+* ============================================================================
+
+vsupply  vdda_src 0        {vdd}
+lfeed    vdda_src vfeed    1n
+rfeed    vfeed    vdda     0.2
+vsupplyd vddd_src 0        {vddd}
+lfeedd   vddd_src vfeedd   1n
+rfeedd   vfeedd   vddd     0.2
+
+* ============================================================================
+* Control inputs, 50 ohm sources with 100 ps edges
+* ============================================================================
+
+vclk     clk_src  0 pulse(0 {vddd} 0 100p 100p 15.525n 31.25n)
+rclk     clk_src  clk   50
+ven      en_src   0 pwl(0 0 0.2u 0 0.2001u {vddd} 2.0u {vddd} 2.0001u 0
++                       2.3u 0 2.3001u {vddd} 4.1u {vddd} 4.1001u 0
++                       4.4u 0 4.4001u {vddd})
+ren      en_src   en    50
+vrst     rst_src  0 pwl(0 0 50n 0 50.1n {vddd})
+rrst     rst_src  rst_n 50
+
+* Code 0, then 5, then 15
+vcode0   k0_src   0 pwl(0 0 2.15u 0 2.1501u {vddd})
+vcode1   k1_src   0 pwl(0 0 4.25u 0 4.2501u {vddd})
+vcode2   k2_src   0 pwl(0 0 2.15u 0 2.1501u {vddd})
+vcode3   k3_src   0 pwl(0 0 4.25u 0 4.2501u {vddd})
+rcode0   k0_src   code0 50
+rcode1   k1_src   code1 50
+rcode2   k2_src   code2 50
+rcode3   k3_src   code3 50
+
+* ============================================================================
+* RF source, load and pads
+* ============================================================================
+
+vtone    tone_src 0 dc 0 sin(0 {tone} 915meg)
+rsrc     tone_src rf_in 50
+cpadin   rf_in    0 0.1p
+cpadout  rf_out   0 0.1p
+rload    rf_out   0 50
+
+* PTAT reference sink on its own supply
+vrefsup  refsup   0 {vdd}
+bptat    refsup   nref i=10u*(temper+273.15)/300.15
+xnref    nref     nref 0 0 sg13_lv_nmos w=4u l=10u
+xnsink   iref     nref 0 0 sg13_lv_nmos w=4u l=10u
+rleak    iref     0 1meg
+
+* ============================================================================
+* Circuit
+* ============================================================================
+
+xlogic   en clk rst_n code0 code1 code2 code3 pd fc all cq0 cq1 cq2 cq3 ready vddd 0 edelna_logic
+xamp     rf_in rf_out rf_mix iref pd fc all cq0 cq1 cq2 cq3 vdda 0 edelna_amp
+vmixsup  mixsup   0 {vdd}
+xmix     rf_mix   mixsup 0 mixer_pair
+
+* Trapezoidal integration keeps the tone amplitude, where gear damps it.
+* reltol 3e-3 takes 40% fewer time points than the default and moved the
+* tt figures by less than their reporting digits.
+.options reltol=3e-3
+.save v(en) v(ready) v(code0) v(code1) v(code2) v(code3) v(rf_out)
++     v(vdda_src) v(vddd_src) i(vsupply) i(vsupplyd) l.xamp.xlload.l1#branch
+
+.control
+tran 100p 6.2u 0 100p
+let en = v(en)
+let ready = v(ready)
+let code0 = v(code0)
+let code1 = v(code1)
+let code2 = v(code2)
+let code3 = v(code3)
+let ic = l.xamp.xlload.l1#branch
+let vout = v(rf_out)
+let psupply = -(v(vdda_src)*i(vsupply) + v(vddd_src)*i(vsupplyd))
+set wr_singlescale
+set wr_vecnames
+wrdata top_wave.txt en ready code0 code1 code2 code3 ic vout psupply
+.endc
+.end

@@ -1,0 +1,105 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : review findings of the plan and their cover
+.. ---------------------------------------------------------------------------
+
+Edelna design review
+====================
+
+1. Findings
+-----------
+
+The plan was reviewed against the specification and the locked limits by
+working concrete cases through it. The table below lists each finding that
+held, its failing case, its severity, the fix and the test or run that covers
+it. A cover marked pending is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Q1 sized for 1/(w Cin) near 50 ohm (700 emitters) sets the optimum
+       reactance, not Re(Zopt), which falls to 5 to 20 ohm, so Gm falls and
+       S21 misses 13 dB at slow_hot.
+     - serious
+     - Q1 sized so that Re(Zopt) = 50 ohm at 1 mA for the cascode stage with
+       Le in place. Simulation moved the estimate of 200 emitters to 300
+       (design notes, entry 1).
+     - nparams bench, then the s21 and nf rows
+   * - DR-2
+     - Q1's base current crosses R_iso and R_f and Le's DC resistance, which
+       Qref does not see, so Ic is 17 to 36% low.
+     - serious
+     - Qref's base is fed through 10 x (R_iso + R_f) of the same rppd, with an
+       fc switch across the 10 x R_f part, and Qref's emitter carries 10 x the
+       DC resistance of Le.
+     - bias bench (codes 0, 5, 15, both fc states, every corner) and the
+       wakeup row
+   * - DR-3
+     - If the clock stops within two edges of en falling, pd stays low and
+       the core draws 1.1 mA through the whole sleep. Power-up with no reset
+       and no clock can wake the core.
+     - serious
+     - en low and rst_n low force pd high and fc and ready low with no clock
+       edge. Only the rise of en is synchronized.
+     - sleep bench (clock stopped right after en falls). Logic bench cases
+       pending.
+   * - DR-4
+     - At code 0 and slow_cold, 16 fast-charge cycles at 50 uA end 54 mV
+       short because Cs was left out of the charge budget, and ready rises
+       with Ic 10 to 17% low.
+     - serious
+     - charge_all turns on all twenty DAC units for the first part of
+       fast-charge. The fc switches are transmission gates.
+     - top bench, wake-up at codes 0, 5 and 15 at every corner
+   * - DR-5
+     - The plan's derates took S21 from 16 dB at tt to 12.9 dB at slow_hot
+       before coil loss, the mixer pair and extraction.
+     - serious
+     - PTAT bias current and a re-matched tank with the resized Q1.
+     - s21 and function rows at every corner
+   * - DR-6
+     - NF at slow_hot reached 3.3 to 3.8 dB when only the excess noise was
+       scaled with temperature.
+     - moderate
+     - The budget carries the 1/fT(eff)^2 term, cascode noise, the output
+       port, Lb loss and R_iso's share, which sets R_iso near 20 kohm.
+     - nf row at slow_hot and the nf_mismatch row
+   * - DR-7
+     - Q2's base and the tank sit at vdda, so only Q2's saturation clamps the
+       swing, which reaches BVceo at fast_cold and code 15.
+     - moderate
+     - Q2's base is held at RF by Rcb and Ccb (20 pF, 9 ohm at 915 MHz).
+     - swing bench, pending
+   * - SR-1
+     - Rows binding on the extracted layout can pass on schematic netlists,
+       because the benches never load an extracted core. Wiring of the Q1
+       array adds capacitance at the input that can move S11 above -10 dB.
+     - serious
+     - Until the core is drawn, the schematic carries an estimated 0.3 pF on
+       Q1's base. The sp, noise, stab and model benches must load the
+       extracted lna_core and bias_mirror and fail if either is missing, and
+       both blocks get configurations of kind analog.
+     - pending (layout of lna_core and bias_mirror)
+   * - SR-2
+     - t_wake_us timed only current and gain, so ready rising before the bias
+       settled, or long after it, passed the wakeup row.
+     - serious
+     - t_wake_us is the later of Ic settling to 2%, gain settling to 1 dB and
+       the rise of ready. The top bench counts the wake-ups in which Ic or
+       gain leaves its band after ready rises.
+     - wakeup row and the ready_settled row
+   * - SR-3
+     - The state of iref in sleep was undefined. A bench source of 10 uA with
+       1 Mohm pulls the pin far below vss in sleep, and the DAC gates on it
+       start the wake-up overdriven.
+     - moderate
+     - iref is settled before en rises and may stay on in sleep. In pd the
+       DAC gate line is cut from the pin and pulled to vdda. Benches sink
+       iref with an NMOS mirror that stops near vss.
+     - top and sleep benches

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# make_plots.py : datasheet curves from sign-off run folders
+# ----------------------------------------------------------------------------
+"""Usage: python3 doc/make_plots.py STAB_RUN_DIR TOP_RUN_DIR OUT_DIR"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+import skrf
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.wrdata import read_wrdata  # noqa: E402
+
+
+def sparameters(stab_dir, out, label):
+    network = skrf.Network(str(Path(stab_dir) / "stab_code5.s2p"))
+    band = network["0.5-1.5GHz"]
+    freq = band.f / 1e6
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
+    axis.plot(freq, band.s_db[:, 1, 0], label="S21")
+    axis.plot(freq, band.s_db[:, 0, 0], label="S11")
+    axis.plot(freq, band.s_db[:, 1, 1], label="S22")
+    axis.axvspan(902, 928, color="0.9")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("dB")
+    axis.set_title(f"S-parameters, code 5, {label}", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def wakeup(top_dir, out, label):
+    wave = read_wrdata(Path(top_dir) / "top_wave.txt")
+    time = wave["time"] * 1e6
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4), dpi=110, sharex=True)
+    upper.plot(time, wave["ic"] * 1e3, lw=0.3)
+    upper.set_ylabel("Ic (mA)")
+    upper.set_title(f"Wake-up at codes 0, 5 and 15, {label}", fontsize=9)
+    lower.plot(time, wave["en"], label="en")
+    lower.plot(time, wave["ready"], label="ready")
+    lower.set_ylabel("V")
+    lower.set_xlabel("time (us)")
+    lower.legend(fontsize=8)
+    for axis in (upper, lower):
+        axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        sys.exit(__doc__)
+    stab_dir, top_dir, out_dir = sys.argv[1:]
+    label = "schematic, tt"
+    sparameters(stab_dir, Path(out_dir) / "sparams_tt.png", label)
+    wakeup(top_dir, Path(out_dir) / "wakeup_tt.png", label)

@@ -1,0 +1,227 @@
+# ----------------------------------------------------------------------------
+# test_measure_post_top.py : top-bench wake-up, gain and power
+# ----------------------------------------------------------------------------
+
+import contextlib
+import io
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import post_top
+from measure.post_top import WakeUp
+
+ROOT      = Path(__file__).resolve().parents[1]
+FIGURE    = re.compile(r"^[a-z][a-z0-9_]* = -?[0-9.]+(e[-+][0-9]+)?$")
+FREQ      = 50e6           # a slow tone keeps the record small
+VS        = 0.01
+GAIN_DB   = 18.0
+VDD       = 1.5
+LN_IC     = np.log(50)                            # 2% of the final value
+LN_GAIN   = -np.log(1 - 10 ** (-1 / 20))          # 1 dB under the final value
+
+# code, en rise, en fall, Ic settle, gain settle, ready, all in us; spans are
+# long enough for the final windows to hold the final values
+WAKES = [
+    (5,  1.0,  9.0,  1.6, 0.8, 1.2),              # Ic last, ready early
+    (12, 10.0, 18.0, 0.9, 1.7, 1.3),              # gain last, ready early
+    (0,  19.0, None, 1.0, 0.7, 1.4),              # ready last, to the end
+]
+T_STOP = 27.0
+
+
+def ic_final(code):
+    return 0.5e-3 + 0.1e-3 * code
+
+
+def ramp(t, t_edge, rise=1e-9):
+    return np.clip((t - t_edge) / rise, 0, 1)
+
+
+def synthesize(wakes=WAKES, t_stop=T_STOP, seed=7):
+    steps = np.random.default_rng(seed).uniform(0.4, 1.6,
+                                               int(t_stop * 1e-6 * FREQ * 16))
+    t = np.concatenate(([0.0], np.cumsum(steps) / steps.sum() * t_stop * 1e-6))
+
+    # samples on the corners of the logic edges, as ngspice places them
+    corners = [edge * 1e-6 + offset
+               for _, t_en, t_off, _, _, t_ready in wakes
+               for edge in (t_en, t_en + t_ready, t_off or t_stop + 1)
+               for offset in (0, 1e-9)]
+    t = np.union1d(t, [corner for corner in corners if corner < t[-1]])
+    omega = 2 * np.pi * FREQ
+    a_final = VS / 2 * 10 ** (GAIN_DB / 20)
+
+    wave = {name: np.zeros_like(t) for name in
+            ("en", "ready", "code0", "code1", "code2", "code3", "ic", "vout",
+             "psupply")}
+    for code, t_en, t_off, ic_settle, gain_settle, t_ready in wakes:
+        t_en, t_ready = t_en * 1e-6, (t_en + t_ready) * 1e-6
+        t_off = t_stop * 1e-6 + 1 if t_off is None else t_off * 1e-6
+        awake = ramp(t, t_en) - ramp(t, t_off)
+        since = np.clip(t - t_en, 0, None)
+
+        # code set half a microsecond ahead, held to the end of the span
+        held = ramp(t, t_en - 0.5e-6) - ramp(t, t_off + 0.2e-6)
+        for bit in range(4):
+            wave[f"code{bit}"] += VDD * held * (code >> bit & 1)
+        wave["en"] += VDD * awake
+        wave["ready"] += VDD * (ramp(t, t_ready) - ramp(t, t_off))
+
+        # Ic with 5% of RF current on it, gain rising to its final value
+        bias = ic_final(code) * (1 - np.exp(-since / (ic_settle * 1e-6 / LN_IC)))
+        envelope = 1 - np.exp(-since / (gain_settle * 1e-6 / LN_GAIN))
+        wave["ic"] += awake * (bias + 0.05 * ic_final(code) * envelope
+                               * np.cos(omega * t + 0.3))
+        wave["vout"] += awake * a_final * envelope * np.cos(omega * t)
+
+        # logic power drifting up by 0.1 mW over the span
+        t_last = min(t_off, t[-1])
+        wave["psupply"] += awake * 0.1e-3 * since / (t_last - t_en)
+
+    wave["vout"] += 0.4 + 1e-5 * np.cos(omega * t)
+    wave["psupply"] += VDD * (wave["ic"] + 0.1e-3 * wave["en"] / VDD + 2e-9)
+    return {"time": t, **wave}
+
+
+def write_wave(folder, wave):
+    names = list(wave)
+    rows = np.column_stack([wave[name] for name in names])
+    header = " " + "".join(f"{name:<16s}" for name in names)
+    np.savetxt(folder / "top_wave.txt", rows, fmt="% .8e", header=header,
+               comments="")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def record(tmp_path_factory):
+    return write_wave(tmp_path_factory.mktemp("top"), synthesize())
+
+
+def post(folder, *arguments):
+    stdout, stderr = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+        code = post_top.run(post_top.measure,
+                            ["--dir", str(folder), "--vs", str(VS),
+                             "--freq", str(FREQ), *arguments])
+    return code, stdout.getvalue(), stderr.getvalue()
+
+
+def lines(folder, *arguments):
+    code, stdout, stderr = post(folder, *arguments)
+    assert code == 0, stderr
+    result = stdout.splitlines()
+    assert all(FIGURE.match(line) for line in result), stdout
+    return [(name, float(value)) for name, value in
+            (line.split(" = ") for line in result)]
+
+
+def failed(folder, message, *arguments):
+    code, stdout, stderr = post(folder, *arguments)
+    assert code != 0 and stdout == ""
+    assert re.search(message, stderr), stderr
+
+
+def test_wake_up_figures(record):
+    result = lines(record)
+    names = [name for name, _ in result]
+
+    assert names == ["t_wake_us"] * 3 + ["t_wake_code5_us", "t_wake_code12_us",
+                                         "t_wake_code0_us", "ready_early",
+                                         "gain_db", "p_mw"]
+    t_wake = [value for name, value in result if name == "t_wake_us"]
+    assert t_wake == pytest.approx([1.6, 1.7, 1.4], rel=0.01)
+    assert t_wake[2] == pytest.approx(1.4, abs=1e-4)
+
+    values = dict(result)
+    assert values["t_wake_code5_us"] == pytest.approx(1.6, rel=0.01)
+    assert values["t_wake_code12_us"] == pytest.approx(1.7, rel=0.01)
+    assert values["t_wake_code0_us"] == pytest.approx(1.4, abs=1e-4)
+    assert values["ready_early"] == 2
+    assert values["gain_db"] == pytest.approx(GAIN_DB, abs=0.01)
+    assert values["p_mw"] == pytest.approx(VDD * 1.1 + 0.09, rel=1e-3)
+
+
+def test_settle_times_of_each_wake_up(record):
+    wave = post_top.read_wrdata(record / "top_wave.txt")
+    wakes = post_top.wake_ups(wave, VS, FREQ)
+
+    assert [wake.code for wake in wakes] == [5, 12, 0]
+    for wake, (_, t_en, _, ic_settle, gain_settle, t_ready) in zip(wakes, WAKES):
+        assert wake.t_en == pytest.approx(t_en * 1e-6 + 0.5e-9, abs=1e-12)
+        assert wake.ic_settle == pytest.approx(ic_settle * 1e-6, rel=0.01)
+        assert wake.gain_settle == pytest.approx(gain_settle * 1e-6, rel=0.01)
+        assert wake.t_ready - wake.t_en == pytest.approx(t_ready * 1e-6, abs=1e-10)
+    assert [wake.early for wake in wakes] == [True, True, False]
+    assert wakes[2].t_end == pytest.approx(T_STOP * 1e-6)
+
+
+@pytest.mark.parametrize("ic, gain, expected", [(1.0, 2.0, 2.0), (2.0, 1.0, 2.0),
+                                                (0.5, 0.7, 1.5)])
+def test_t_wake_is_the_latest(ic, gain, expected):
+    wake = WakeUp(code=5, t_en=1.0, t_end=9.0, t_ready=2.5, ic_settle=ic,
+                  gain_settle=gain, gain_db=15.0, power_w=1e-3, early=False)
+    assert wake.t_wake == expected
+
+
+def test_nominal_code_option(record):
+    values = dict(lines(record, "--nominal-code", "12"))
+    assert values["p_mw"] == pytest.approx(VDD * 1.8 + 0.09, rel=1e-3)
+
+
+def test_explicit_logic_high(record):
+    # a 1.0 V threshold still reads the 1.5 V logic, a 4 V one sees no en
+    assert dict(lines(record, "--vhigh", "2.0"))["ready_early"] == 2
+    failed(record, "en never rises", "--vhigh", "4.0")
+
+
+def test_command_line(record):
+    environment = dict(os.environ, SIGNOFF_DIR=str(record))
+    result = subprocess.run([sys.executable, "-m", "measure.post_top", "--vs",
+                             str(VS), "--freq", str(FREQ)], cwd=ROOT,
+                            env=environment, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stderr
+    name, value = result.stdout.splitlines()[-2].split(" = ")
+    assert name == "gain_db" and float(value) == pytest.approx(GAIN_DB, abs=0.01)
+
+
+def test_missing_nominal_code(record):
+    failed(record, "nominal code 7", "--nominal-code", "7")
+
+
+def test_missing_column(tmp_path):
+    wave = synthesize(WAKES[:1], t_stop=10.0)
+    del wave["psupply"]
+    failed(write_wave(tmp_path, wave), "no column psupply")
+
+
+def test_short_wake_up(tmp_path):
+    wakes = [WAKES[0], (12, 10.0, 10.8, 0.3, 0.3, 0.2)]
+    failed(write_wave(tmp_path, synthesize(wakes, t_stop=12.0)), "less than 1 us")
+
+
+def test_ready_never_rises(tmp_path):
+    wakes = [WAKES[0], (12, 10.0, 13.0, 0.9, 1.7, 4.0)]
+    failed(write_wave(tmp_path, synthesize(wakes, t_stop=14.0)),
+           "ready never rises")
+
+
+def test_ic_never_settles(tmp_path):
+    wakes = [(5, 1.0, None, 9.0, 0.8, 1.2)]
+    failed(write_wave(tmp_path, synthesize(wakes, t_stop=4.0)), "never settles")
+
+
+def test_garbled_record(tmp_path):
+    write_wave(tmp_path, synthesize(WAKES[:1], t_stop=10.0))
+    path = tmp_path / "top_wave.txt"
+    text = path.read_text().splitlines()
+    text[100] = text[100].rsplit(maxsplit=1)[0]
+    path.write_text("\n".join(text) + "\n")
+    failed(tmp_path, "top_wave.txt:101")
+    failed(tmp_path / "none", "cannot read")
