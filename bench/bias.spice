@@ -7,18 +7,12 @@ Edelna bias: mirror error at codes 0, 5 and 15, fc low and high
 * error reads up to 1/beta high. I_iref is the whole pin current.
 
 .include $ROOT/netlist/edelna_amp.spice
+.include $ROOT/bench/bench_common.spice
 .param code = 0 fcs = 0
 
-* Supply feed
-vsupply vdda_src 0        {vdd}
-lfeed   vdda_src vfeed    1n
-rfeed   vfeed    vdda     0.2
-
-* Ports and the next stage
+* Ports
 rsrc    rf_in  0     50 temp=16.85
 rload   rf_out 0     50
-vmixsup mixsup 0     {vdd}
-xmix    rf_mix mixsup 0 mixer_pair
 
 * Logic levels: awake, charge_all low, fc and code from the parameters
 vpd     pd  0 0
@@ -28,14 +22,6 @@ vc0     c0  0 {vdd*(code-2*floor(code/2))}
 vc1     c1  0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc2     c2  0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc3     c3  0 {vdd*floor(code/8)}
-
-* PTAT reference sink on its own supply, stops near vss
-vrefsup refsup 0    {vdd}
-bptat   refsup nref i=10u*(temper+273.15)/300.15
-xnref   nref  nref  0 0 sg13_lv_nmos w=4u l=10u
-xnsink  isink nref  0 0 sg13_lv_nmos w=4u l=10u
-rleak   isink 0     1meg
-viref   iref  isink 0
 
 xamp    rf_in rf_out rf_mix iref pd fc all c0 c1 c2 c3 vdda 0 edelna_amp
 

@@ -5,17 +5,7 @@ Edelna power-down supply current
 
 .include $ROOT/netlist/edelna_amp.spice
 .include $ROOT/bench/edelna_logic.spice
-
-* ============================================================================
-* Supplies
-* ============================================================================
-
-vsupply  vdda_src 0        {vdd}
-lfeed    vdda_src vfeed    1n
-rfeed    vfeed    vdda     0.2
-vsupplyd vddd_src 0        {vddd}
-lfeedd   vddd_src vfeedd   1n
-rfeedd   vfeedd   vddd     0.2
+.include $ROOT/bench/bench_common.spice
 
 * ============================================================================
 * Control inputs
@@ -43,21 +33,12 @@ cpadin   rf_in    0 0.1p
 cpadout  rf_out   0 0.1p
 rload    rf_out   0 50
 
-* PTAT reference sink on its own supply, left on in sleep
-vrefsup  refsup   0 {vdd}
-bptat    refsup   nref i=10u*(temper+273.15)/300.15
-xnref    nref     nref 0 0 sg13_lv_nmos w=4u l=10u
-xnsink   iref     nref 0 0 sg13_lv_nmos w=4u l=10u
-rleak    iref     0 1meg
-
 * ============================================================================
 * Circuit
 * ============================================================================
 
 xlogic   en clk rst_n code0 code1 code2 code3 pd fc all cq0 cq1 cq2 cq3 ready vddd 0 edelna_logic
 xamp     rf_in rf_out rf_mix iref pd fc all cq0 cq1 cq2 cq3 vdda 0 edelna_amp
-vmixsup  mixsup   0 {vdd}
-xmix     rf_mix   mixsup 0 mixer_pair
 
 .options method=gear reltol=1e-4
 .save v(en) i(vsupply) i(vsupplyd)

@@ -5,6 +5,7 @@ Edelna whole circuit with the sequencer
 
 .include $ROOT/netlist/edelna_amp.spice
 .include $ROOT/bench/edelna_logic.spice
+.include $ROOT/bench/bench_common.spice
 
 * ============================================================================
 * Schedule
@@ -14,17 +15,6 @@ Edelna whole circuit with the sequencer
 * runs throughout and the code changes only while asleep.
 
 .param tone = 6.32m
-
-* ============================================================================
-* Supplies
-* ============================================================================
-
-vsupply  vdda_src 0        {vdd}
-lfeed    vdda_src vfeed    1n
-rfeed    vfeed    vdda     0.2
-vsupplyd vddd_src 0        {vddd}
-lfeedd   vddd_src vfeedd   1n
-rfeedd   vfeedd   vddd     0.2
 
 * ============================================================================
 * Control inputs, 50 ohm sources with 100 ps edges
@@ -59,25 +49,17 @@ cpadin   rf_in    0 0.1p
 cpadout  rf_out   0 0.1p
 rload    rf_out   0 50
 
-* PTAT reference sink on its own supply
-vrefsup  refsup   0 {vdd}
-bptat    refsup   nref i=10u*(temper+273.15)/300.15
-xnref    nref     nref 0 0 sg13_lv_nmos w=4u l=10u
-xnsink   iref     nref 0 0 sg13_lv_nmos w=4u l=10u
-rleak    iref     0 1meg
-
 * ============================================================================
 * Circuit
 * ============================================================================
 
 xlogic   en clk rst_n code0 code1 code2 code3 pd fc all cq0 cq1 cq2 cq3 ready vddd 0 edelna_logic
 xamp     rf_in rf_out rf_mix iref pd fc all cq0 cq1 cq2 cq3 vdda 0 edelna_amp
-vmixsup  mixsup   0 {vdd}
-xmix     rf_mix   mixsup 0 mixer_pair
 
 * Trapezoidal integration keeps the tone amplitude, where gear damps it.
-* reltol 3e-3 takes 40% fewer time points than the default and moved the
-* tt figures by less than their reporting digits.
+* reltol 3e-3 takes 40% fewer time points than the default. At tt it read
+* the tone gain 0.15 dB below the default's 17.24 dB, and the wake-up times
+* and power within 0.02 us and 0.1%.
 .options reltol=3e-3
 .save v(en) v(ready) v(code0) v(code1) v(code2) v(code3) v(rf_out)
 +     v(vdda_src) v(vddd_src) i(vsupply) i(vsupplyd) l.xamp.xlload.l1#branch

@@ -37,3 +37,49 @@ The sp bench with the kit's capacitors and wire loads gave Re(Zin) = 33 ohm
 and S11 = -13.7 dB at tt. The base wire load lowers fT(eff) below the value
 that Le was set from. Le is 2.8 nH and Lb 26.2 nH, which gave Re(Zin) = 44 ohm
 and S11 = -21 dB at tt with a stand-in bias.
+
+4. Mirror short by the base currents at the reference node
+----------------------------------------------------------
+
+Q1's base current (ten times Qref's) and Qref's own base current are both
+drawn from the reference node, so the DAC current reaching Qref's collector is
+short by 11/beta. The first mirror missed the 2% budget with -1.4% at tt and
+-3.7 to -5.1% at slow_hot (beta near 290), from dev runs of the bias cells
+with a stand-in core. bias_dac now carries a base-current compensation: Qc,
+fed by a unit copy, has its base current copied eleven times into the gate
+line, so every unit carries I_pin (1 + 11/beta). The bias bench then gave
+-0.84 to +1.13% over the five corners at codes 0, 5 and 15 in both fc
+states. After the fc gates became one multi-finger device (entry 7) it gave
++0.18 to +0.43% at tt and -0.78 to +0.30% at slow_hot.
+
+5. Mirror and DAC mismatch above the budget
+-------------------------------------------
+
+Over 40 seeds at tt and code 5, the dev runs gave a sigma of 2.53% for the
+mirror, 0.31% for the DAC and 2.57% in all, against the plan's 1%. The kit's
+npn13G2 mismatch model gives every instance the same area spread whatever
+its Nx, so the 3 instances of Qref set the figure, and 30 instances of Q1
+still add about 1.1%. The replica resistors halve the raw 5.4%. No fix is in
+the first cut. The figure stands in the pending list, because no locked row
+bounds it and S21 moves by about 0.2 dB for 2.6% of Ic.
+
+6. Reference pin current above 10 uA in the benches
+---------------------------------------------------
+
+The benches' NMOS sink, 2 um long, delivered 11.5 uA at tt. The sink's
+output conductance between its diode voltage and the pin voltage added
+0.7 uA, and the 1 Mohm beside the pin added 0.77 uA. The sink is 10 um long
+now. The 1 Mohm stays because it models the chip's bias block, so Ic at
+code 5 is 1.11 mA at tt in the bias bench.
+
+7. Top bench over its 8 minute budget
+-------------------------------------
+
+With the bias cells in place, the first top bench (8.9 us at 50 ps) had not
+finished after 8 minutes at tt. Three changes brought it to 3 min 34 s at tt:
+trapezoidal integration in place of gear (1.5 times faster on a 0.5 us
+segment), the ten unit fc gates of the mirror and the eleven compensation
+copies of the DAC drawn as multi-finger devices (the DAC's PSP devices cost
+about 45% of the run), and reltol 3e-3 with 1.8 us awake spans. ngspice's
+time step was set by the 915 MHz tone rather than by the maximum step, and
+trtol did not change it.
