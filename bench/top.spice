@@ -44,7 +44,7 @@ rcode3   k3_src   code3 50
 * ============================================================================
 
 vtone    tone_src 0 dc 0 sin(0 {tone} 915meg)
-rsrc     tone_src rf_in 50
+rsrc     tone_src rf_in 50 temp=16.85
 cpadin   rf_in    0 0.1p
 cpadout  rf_out   0 0.1p
 rload    rf_out   0 50

@@ -74,6 +74,11 @@ class Sheet:
                  f"name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X",
                  {"c0": p, "c1": m})
 
+    def wire(self, name, x, y, net, value):
+        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} value={value} m=1}}")
+        self.label(x, y - 30, net, right=False)
+        self.label(x, y + 30, "vss", right=False)
+
     def npn(self, name, x, y, c, b, e, nx=10):
         self.dev("npn13G2", x, y, f"name={name} model=npn13G2 spiceprefix=X Nx={nx}",
                  {"C": c, "B": b, "E": e, "S": "vss"})
@@ -150,6 +155,12 @@ m.inv("pd1", x0 + 700, y0 + 960, "pd", "pdb", first=True)
 m.inv("pd2", x0 + 820, y0 + 960, "pdb", "pdl")
 m.inv("fc1", x0 + 940, y0 + 960, "fc", "fcb", first=True)
 m.inv("fc2", x0 + 1060, y0 + 960, "fcb", "fcl")
+# estimated wire loads until the cell is drawn
+m.text("Estimated wire loads: idac 0.1 pF (DAC to Qref), qb 0.05 pF, vbias 0.1 pF (to R_iso).",
+       -1000, -480)
+m.wire("Cw_idac", x0 + 1200, y0, "idac", "0.1p")
+m.wire("Cw_qb", x0 + 1300, y0, "qb", "0.05p")
+m.wire("Cw_vbias", x0 + 1400, y0, "vbias", "0.1p")
 m.write(OUT / "bias_mirror.sch")
 
 # ---------------------------------------------------------------------------
@@ -225,4 +236,11 @@ d.inv("ca2", x0 + 360, y, "cab", "cal")
 for b in range(4):
     d.inv(f"c{b}1", x0 + 480 + 240 * b, y, f"c{b}", f"c{b}b", first=True)
     d.inv(f"c{b}2", x0 + 600 + 240 * b, y, f"c{b}b", f"c{b}l")
+# estimated wire loads until the cell is drawn
+d.text("Estimated wire loads: gl 0.2 pF (gate line across twenty units), idac 0.15 pF,\n"
+       "each group gate g0 to g3 0.05 pF.", -1000, -380)
+d.wire("Cw_gl", x0 + 1500, y0, "gl", "0.2p")
+d.wire("Cw_idac", x0 + 1600, y0, "idac", "0.15p")
+for b in range(4):
+    d.wire(f"Cw_g{b}", x0 + 1700 + 100 * b, y0, f"g{b}", "0.05p")
 d.write(OUT / "bias_dac.sch")

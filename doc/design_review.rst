@@ -8,10 +8,11 @@ Edelna design review
 1. Findings
 -----------
 
-The plan was reviewed against the specification and the locked limits by
-working concrete cases through it. The table below lists each finding that
-held, its failing case, its severity, the fix and the test or run that covers
-it. A cover marked pending is listed in ``signoff/pending``.
+The findings below come from working concrete cases through the plan against
+the specification and the locked limits (DR-1 to DR-7), and from a second
+reading of the plan (SR-1 to SR-3). The table lists each finding that held,
+its failing case, its severity, the fix and the test or run that covers it. A
+cover marked pending is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -95,10 +95,10 @@ def _wake_up(wave, t, t_en, t_end, ready, vs, freq, level):
     gain = _gain_db(amplitude, vs)
 
     # settling from the first window centre, counted from en
-    lead = centres[0] - t_en
-    ic_settle = lead + settling_time(centres, ic, centres[0], IC_BAND,
+    offset = centres[0] - t_en
+    ic_settle = offset + settling_time(centres, ic, centres[0], IC_BAND,
                                      final=ic_final)
-    gain_settle = lead + settling_time(centres, gain, centres[0], GAIN_BAND_DB,
+    gain_settle = offset + settling_time(centres, gain, centres[0], GAIN_BAND_DB,
                                        final=gain_final, relative=False)
 
     # ready and any band exit after it

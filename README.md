@@ -35,7 +35,33 @@ lumped coils as drawn below.
   en, clk, rst_n, code[3:0] -> edelna_seq -> pd, fc, charge_all, code_q[3:0], ready
 ```
 
-## 2. Results
+## 2. Ports
+
+The macro has the ports below. The sequencer and the analog top are joined in
+the benches, each logic output through a kit sg13g2_buf_2 on vddd.
+
+| Port      | Direction | Description |
+|-----------|-----------|-------------|
+| rf_in     | input     | RF input, 50 ohm, the outer end of Lb |
+| rf_out    | output    | 50 ohm output through the capacitive tap |
+| rf_mix    | output    | tank node, to the mixer input pair |
+| iref      | input     | PTAT reference, 10 uA at 27 C, sunk from the pin |
+| code[3:0] | input     | bias code, Ic = 0.5 mA + 0.1 mA x code at 27 C, nominal code 5 |
+| en        | input     | 1 awake, 0 asleep |
+| clk       | input     | 32 MHz, may stop while en is low, runs 3 cycles before en rises |
+| rst_n     | input     | asynchronous reset, active low |
+| ready     | output    | 1 once gain and bias have settled |
+| vdda      | supply    | 1.35 to 1.65 V, amplifier and bias |
+| vddd      | supply    | 1.35 to 1.65 V, sequencer and switch drivers, within 0.1 V of vdda |
+| vss       | ground    | |
+
+The reference current must be settled before en rises and may stay on while
+the macro sleeps. In power-down the DAC cuts its gate line from the iref pin
+and pulls it to vdda, so a sink left on pulls the pin towards vss and draws no
+supply current. The benches sink iref with an NMOS mirror that stops near vss,
+with 1 Mohm beside the pin.
+
+## 3. Results
 
 The table below lists each figure of the specification with its bench, its
 corners and the netlist it was measured on. Values are from the CI run named
@@ -43,7 +69,7 @@ in the table's caption. A row marked unmet stands in `signoff/pending`.
 
 RESULTS_TABLE
 
-## 3. Use
+## 4. Use
 
 | Command      | What it does                                                        |
 |--------------|---------------------------------------------------------------------|
@@ -58,7 +84,7 @@ Besides `signoff`, the build uses xschem, ngspice 45 with XSPICE d_cosim,
 Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Python packages
 (numpy, scipy, scikit-rf, pytest) are installed by `.ci/run`.
 
-## 4. Files
+## 5. Files
 
 The files are laid out as follows.
 
