@@ -36,11 +36,11 @@ xdac    iref idac pd all c0 c1 c2 c3 vdda 0                  bias_dac
 xmix    rf_mix vdda 0 mixer_pair
 rload   rf_out 0 50 noisy=0
 
-* Source impedance rs + j(w lsrc - 1/(w csrc)) at 290 K
+* Source impedance rs + j w lsrc at 290 K, DC-coupled like Lb, because rfb
+* has no other DC path
 vsrc    src   0     dc 0 ac 1
 rsrc    src   s1    {rs} temp=16.85
-lsrc    s1    s2    {lsrc}
-csrc    s2    rfb   10p
+lsrc    s1    rfb   {lsrc}
 
 .control
 op
@@ -55,7 +55,7 @@ let k = 0
 while k < length(rs_list)
   let rs_now = rs_list[k]
   let xs_now = xs_list[k]
-  let l_now = (xs_now + 1/(omega*10e-12))/omega
+  let l_now = xs_now/omega
   alterparam rs = $&rs_now
   alterparam lsrc = $&l_now
   reset

@@ -83,3 +83,12 @@ copies of the DAC drawn as multi-finger devices (the DAC's PSP devices cost
 about 45% of the run), and reltol 3e-3 with 1.8 us awake spans. ngspice's
 time step was set by the 915 MHz tone rather than by the maximum step, and
 trtol did not change it.
+
+8. Floating input node in the nparams bench
+-------------------------------------------
+
+The first CI run gave no noise parameters at slow_hot and slow_cold, and
+operating points that converged only by the transient fallback at the other
+corners. The source reached rfb through a 10 pF capacitor, so rfb sat between
+that capacitor and Cs with no DC path. The source reactance is now a series
+inductor alone, which keeps rfb at 0 V through the source as Lb does.
