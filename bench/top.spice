@@ -10,9 +10,11 @@ Edelna whole circuit with the sequencer
 * ============================================================================
 * Schedule
 * ============================================================================
-* Three wake-ups from power-down, 1.8 us awake each and 0.3 us asleep
-* between, which is three time constants of R_iso with Cs and Cin. The clock
-* runs throughout and the code changes only while asleep.
+* Three wake-ups from power-down, each after 0.5 us asleep (five time
+* constants of R_iso with Cs and Cin) and 1.8 us awake. The operating point
+* is awake because d_cosim holds pd low until the first time step, so the
+* first sleep also counts from time zero. The clock runs throughout and the
+* code changes only while asleep.
 
 .param tone = 6.32m
 
@@ -22,18 +24,18 @@ Edelna whole circuit with the sequencer
 
 vclk     clk_src  0 pulse(0 {vddd} 0 100p 100p 15.525n 31.25n)
 rclk     clk_src  clk   50
-ven      en_src   0 pwl(0 0 0.2u 0 0.2001u {vddd} 2.0u {vddd} 2.0001u 0
-+                       2.3u 0 2.3001u {vddd} 4.1u {vddd} 4.1001u 0
-+                       4.4u 0 4.4001u {vddd})
+ven      en_src   0 pwl(0 0 0.5u 0 0.5001u {vddd} 2.3u {vddd} 2.3001u 0
++                       2.8u 0 2.8001u {vddd} 4.6u {vddd} 4.6001u 0
++                       5.1u 0 5.1001u {vddd})
 ren      en_src   en    50
 vrst     rst_src  0 pwl(0 0 50n 0 50.1n {vddd})
 rrst     rst_src  rst_n 50
 
 * Code 0, then 5, then 15
-vcode0   k0_src   0 pwl(0 0 2.15u 0 2.1501u {vddd})
-vcode1   k1_src   0 pwl(0 0 4.25u 0 4.2501u {vddd})
-vcode2   k2_src   0 pwl(0 0 2.15u 0 2.1501u {vddd})
-vcode3   k3_src   0 pwl(0 0 4.25u 0 4.2501u {vddd})
+vcode0   k0_src   0 pwl(0 0 2.55u 0 2.5501u {vddd})
+vcode1   k1_src   0 pwl(0 0 4.85u 0 4.8501u {vddd})
+vcode2   k2_src   0 pwl(0 0 2.55u 0 2.5501u {vddd})
+vcode3   k3_src   0 pwl(0 0 4.85u 0 4.8501u {vddd})
 rcode0   k0_src   code0 50
 rcode1   k1_src   code1 50
 rcode2   k2_src   code2 50
@@ -65,7 +67,7 @@ xamp     rf_in rf_out rf_mix iref pd fc all cq0 cq1 cq2 cq3 vdda 0 edelna_amp
 +     v(vdda_src) v(vddd_src) i(vsupply) i(vsupplyd) l.xamp.xlload.l1#branch
 
 .control
-tran 100p 6.2u 0 100p
+tran 100p 6.9u 0 100p
 let en = v(en)
 let ready = v(ready)
 let code0 = v(code0)

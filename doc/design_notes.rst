@@ -82,7 +82,9 @@ segment), the ten unit fc gates of the mirror and the eleven compensation
 copies of the DAC drawn as multi-finger devices (the DAC's PSP devices cost
 about 45% of the run), and reltol 3e-3 with 1.8 us awake spans. ngspice's
 time step was set by the 915 MHz tone rather than by the maximum step, and
-trtol did not change it.
+trtol did not change it. With the sleep spans then lengthened from 0.3 to
+0.5 us, so that each wake-up starts from a discharged base, the bench took
+3 min 54 s at slow_cold.
 
 8. Floating input node in the nparams bench
 -------------------------------------------

@@ -14,18 +14,21 @@ import numpy as np
 import skrf
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.waveform import sliding_mean  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
+
+TONE = 915e6
 
 
 def sparameters(stab_dir, out, label):
-    network = skrf.Network(str(Path(stab_dir) / "stab_code5.s2p"))
-    band = network["0.5-1.5GHz"]
+    band = skrf.Network(str(Path(stab_dir) / "stab_code5.s2p"))
     freq = band.f / 1e6
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
     axis.plot(freq, band.s_db[:, 1, 0], label="S21")
     axis.plot(freq, band.s_db[:, 0, 0], label="S11")
     axis.plot(freq, band.s_db[:, 1, 1], label="S22")
-    axis.axvspan(902, 928, color="0.9")
+    axis.axvspan(902, 928, color="0.8")
+    axis.set_xscale("log")
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dB")
     axis.set_title(f"S-parameters, code 5, {label}", fontsize=9)
@@ -38,9 +41,12 @@ def sparameters(stab_dir, out, label):
 def wakeup(top_dir, out, label):
     wave = read_wrdata(Path(top_dir) / "top_wave.txt")
     time = wave["time"] * 1e6
+
+    # the coil current carries the tank's RF current, so average over 8 cycles
+    centres, ic = sliding_mean(wave["time"], wave["ic"], 8 / TONE, 1 / TONE)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4), dpi=110, sharex=True)
-    upper.plot(time, wave["ic"] * 1e3, lw=0.3)
-    upper.set_ylabel("Ic (mA)")
+    upper.plot(centres * 1e6, ic * 1e3)
+    upper.set_ylabel("Ic, 8-cycle mean (mA)")
     upper.set_title(f"Wake-up at codes 0, 5 and 15, {label}", fontsize=9)
     lower.plot(time, wave["en"], label="en")
     lower.plot(time, wave["ready"], label="ready")
