@@ -63,11 +63,58 @@ with 1 Mohm beside the pin.
 
 ## 3. Results
 
-The table below lists each figure of the specification with its bench, its
-corners and the netlist it was measured on. Values are from the CI run named
-in the table's caption. A row marked unmet stands in `signoff/pending`.
+Every row is run at the five corners below unless its limit names one
+corner. The mismatch rows run 20 fixed-seed samples at tt.
 
-RESULTS_TABLE
+| Corner    | Process | vdda, vddd | Temperature | Resistors, capacitors, HBT |
+|-----------|---------|------------|-------------|----------------------------|
+| tt        | tt      | 1.50 V     | 27 C        | typical                    |
+| slow_cold | ss      | 1.35 V     | -20 C       | wcs                        |
+| slow_hot  | ss      | 1.35 V     | 85 C        | wcs                        |
+| fast_cold | ff      | 1.65 V     | -20 C       | bcs                        |
+| fast_hot  | ff      | 1.65 V     | 85 C        | bcs                        |
+
+The table below lists each figure with its limit, its worst value, the corner
+of that value, its bench and the netlist it was measured on. A row marked
+unmet stands in `signoff/pending`.
+
+Values from `bash .ci/run on commit 1217bb9, 2026-12-24`, netlists built from the schematics, no layout extracted.
+
+| Figure | Limit | Worst | At | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|
+| S21 at 915 MHz, code 5 | >= 13 dB | 15.53 dB | slow_hot | sp | schematic | met |
+| S11, 902 to 928 MHz, code 5 | <= -10 dB | -11.95 dB | fast_cold | sp | schematic | met |
+| Noise figure, 902 to 928 MHz, code 5 | <= 3.5 dB | 2.344 dB | slow_hot | noise | schematic | met |
+| Noise figure, 902 to 928 MHz, code 0 | <= 4.5 dB at tt | 2.384 dB | tt | noise_low | schematic | met |
+| Least Rollett K, 10 MHz to 10 GHz, all codes | > 1 | 16.11  | fast_hot | stab | schematic | met |
+| Wake-up, codes 0, 5 and 15 | <= 2 us | 1.344 us | slow_cold | top | schematic | met |
+| Power, code 5, awake | <= 3.3 mW at tt | 1.871 mW | tt | top | schematic | met |
+| Tone gain after ready, whole circuit | >= 13 dB at tt | 17.09 dB | tt | top | schematic | met |
+| Tone gain after ready, whole circuit | >= 13 dB | 14.78 dB | slow_hot | top | schematic | met |
+| Wake-ups leaving the band after ready | 0 | 0  | tt | top | schematic | met |
+| S21 over 20 mismatch samples | >= 13 dB | 16.93 dB | tt sample 13 | sp | schematic | met |
+| S11 over 20 mismatch samples | <= -10 dB | -20.58 dB | tt sample 17 | sp | schematic | met |
+| Noise figure over 20 mismatch samples | <= 3.5 dB | 1.876 dB | tt sample 13 | noise | schematic | met |
+| Mirror error, codes 0, 5, 15, both fc states | +-2 % (own row) | 1.167 % | fast_hot | bias | schematic | met |
+| Power-down current (stretch) | <= 1 uA at fast_hot | 0.2647 uA | fast_hot | sleep | schematic | met |
+| Power-down current, every corner (stretch) | <= 1 uA | 0.2647 uA | fast_hot | sleep | schematic | met |
+| Noise figure at code 0, every corner (stretch) | <= 4.5 dB | 3.099 dB | slow_hot | noise_low | schematic | met |
+| Re(Zopt) of the cascode stage (stretch) | 40 to 60 ohm | 57.57 ohm | fast_hot | nparams | schematic | met |
+| Model S21 against the transistors | <= 0.5 dB | | | | | unmet: not built yet, pending |
+| IIP3, model (stretch) | >= -10 dBm | | | | | unmet: not built yet, pending |
+| Logic bench failures | 0 | | | | | unmet: not built yet, pending |
+| Unknown outputs after reset | 0 | | | | | unmet: not built yet, pending |
+| Setup slack | >= 0 ns | | | | | unmet: not built yet, pending |
+| Hold slack | >= 0 ns | | | | | unmet: not built yet, pending |
+| Route violations | 0 | | | | | unmet: not built yet, pending |
+
+At tt the nparams bench gives Re(Zopt) = 52.3 ohm, Xopt = 150 ohm at rfb (Cs included) and Fmin = 1.11 dB for the cascode stage with Le at Ic = 1.03 mA.
+
+The curves below come from the same run at tt, on the schematic netlists (stab bench at code 5, and top bench with Ic averaged over 8 tone cycles). doc/make_plots.py draws them from the run folders.
+
+![S-parameters at code 5, schematic, tt](doc/img/sparams_tt.png)
+
+![Wake-up at codes 0, 5 and 15, schematic, tt](doc/img/wakeup_tt.png)
 
 ## 4. Use
 
