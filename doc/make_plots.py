@@ -10,10 +10,10 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 import skrf
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.post_top import WINDOW_CYCLES  # noqa: E402
 from measure.waveform import sliding_mean  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
@@ -21,12 +21,12 @@ TONE = 915e6
 
 
 def sparameters(stab_dir, out, label):
-    band = skrf.Network(str(Path(stab_dir) / "stab_code5.s2p"))
-    freq = band.f / 1e6
+    network = skrf.Network(str(Path(stab_dir) / "stab_code5.s2p"))
+    freq = network.f / 1e6
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
-    axis.plot(freq, band.s_db[:, 1, 0], label="S21")
-    axis.plot(freq, band.s_db[:, 0, 0], label="S11")
-    axis.plot(freq, band.s_db[:, 1, 1], label="S22")
+    axis.plot(freq, network.s_db[:, 1, 0], label="S21")
+    axis.plot(freq, network.s_db[:, 0, 0], label="S11")
+    axis.plot(freq, network.s_db[:, 1, 1], label="S22")
     axis.axvspan(902, 928, color="0.8")
     axis.set_xscale("log")
     axis.set_xlabel("frequency (MHz)")
@@ -42,8 +42,8 @@ def wakeup(top_dir, out, label):
     wave = read_wrdata(Path(top_dir) / "top_wave.txt")
     time = wave["time"] * 1e6
 
-    # the coil current carries the tank's RF current, so average over 8 cycles
-    centres, ic = sliding_mean(wave["time"], wave["ic"], 8 / TONE, 1 / TONE)
+    # the coil current carries the tank's RF current, so average it as post_top does
+    centres, ic = sliding_mean(wave["time"], wave["ic"], WINDOW_CYCLES / TONE, 1 / TONE)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4), dpi=110, sharex=True)
     upper.plot(centres * 1e6, ic * 1e3)
     upper.set_ylabel("Ic, 8-cycle mean (mA)")

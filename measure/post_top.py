@@ -97,9 +97,9 @@ def _wake_up(wave, t, t_en, t_end, ready, vs, freq, level):
     # settling from the first window centre, counted from en
     offset = centres[0] - t_en
     ic_settle = offset + settling_time(centres, ic, centres[0], IC_BAND,
-                                     final=ic_final)
+                                       final=ic_final)
     gain_settle = offset + settling_time(centres, gain, centres[0], GAIN_BAND_DB,
-                                       final=gain_final, relative=False)
+                                         final=gain_final, relative=False)
 
     # ready and any band exit after it
     ready = ready[(ready > t_en) & (ready <= t_end)]
