@@ -104,22 +104,18 @@ IN_WP, IN_WN, IN_L = "0.5u", "0.3u", "0.5u"
 # ---------------------------------------------------------------------------
 # bias_mirror
 # ---------------------------------------------------------------------------
-N_QREF = 3            # 1/10 of Q1 (30 x npn13G2 Nx=10 in design/lna_core.sch)
-RE_W, RE_L = "12.4u", "0.5u"        # 10 x R_Le = 16.1 ohm
 RISO_W, RISO_L = "0.5u", "38.5u"    # copy of R_iso in lna_core
 RF_W, RF_L = "0.5u", "19.25u"       # R_f, about 10.0 kohm
 CF_N, CF_WL = 4, "58u"              # C_f, 4 x 5.05 pF
 TG_WN, TG_WP, TG_L = "1u", "2u", "0.13u"
 PD_W, PD_L = "1u", "0.13u"
 
-m = Sheet("bias_mirror.sch : 1:10 npn13G2 reference of Q1, replica resistors, R_f C_f filter, "
+m = Sheet("bias_mirror.sch : replica resistors of the 1:10 mirror, R_f C_f filter, "
           "fc and pd switches")
-m.pins(["idac", "vbias", "pd", "fc", "vdda", "vss"])
-m.text("Qref: %d x npn13G2 Nx=10, 1/10 of Q1 (30 x Nx=10), same 25 uA an instance.\n"
-       "RE = rppd %s x %s, 16.1 ohm = 10 x R_Le (2.8 nH at Q 10 = 1.61 ohm),\n"
-       "rppd for its flat tempco, since R_Le in netlist/inductor.spice has none.\n"
-       "Replica: 10 x R_f and 10 x R_iso of the same rppd in series feed Qref's base,\n"
-       "so Qref's base drop (Ic/10/beta x 10 R) equals Q1's at every beta." % (N_QREF, RE_W, RE_L),
+m.pins(["idac", "qb", "vbias", "pd", "fc", "vdda", "vss"])
+m.text("Qref and its emitter resistor RE sit in lna_core, inside the Q1 array.\n"
+       "Replica: 10 x R_f and 10 x R_iso of the same rppd in series feed Qref's base (qb),\n"
+       "so Qref's base drop (Ic/10/beta x 10 R) equals Q1's at every beta.",
        -1000, -800)
 m.text("Filter: R_f = rppd 0.5u x 19.25u (10.0 kohm), C_f = 4 x cap_cmim 58u x 58u (20.2 pF):\n"
        "corner 0.79 MHz at typ, 0.97 MHz with res and cap both bcs.\n"
@@ -129,9 +125,6 @@ m.text("Filter: R_f = rppd 0.5u x 19.25u (10.0 kohm), C_f = 4 x cap_cmim 58u x 5
        "Switches driven from local inverters on vdda.", -1000, -640)
 
 x0, y0 = -200, -300
-for k in range(N_QREF):
-    m.npn(f"Qref{k}", x0 + 140 * k, y0, "idac", "qb", "qe")
-m.rppd("RE", x0 + 500, y0, "qe", "vss", RE_W, RE_L)
 m.rppd("Rf", x0, y0 + 200, "idac", "vbias", RF_W, RF_L)
 for k in range(CF_N):
     m.cmim(f"Cf{k}", x0 + 120 + 100 * k, y0 + 200, "vbias", "vss", CF_WL, CF_WL)

@@ -30,6 +30,8 @@ C {iopin.sym} -600 -270 0 0 {name=p2 lab=vbias}
 C {iopin.sym} -600 -240 0 0 {name=p3 lab=emit}
 C {iopin.sym} -600 -210 0 0 {name=p4 lab=tank}
 C {iopin.sym} -600 -180 0 0 {name=p5 lab=rf_out}
+C {iopin.sym} -600 -90 0 0 {name=p8 lab=qc}
+C {iopin.sym} -600 -60 0 0 {name=p9 lab=qb}
 C {iopin.sym} -600 -150 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -600 -120 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=Q1[29:0] model=npn13G2 spiceprefix=X Nx=10}
@@ -63,6 +65,14 @@ C {lab_pin.sym} 280 -170 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 360 -200 0 0 {name=Ctrim model=cap_cmim w=15.5e-6 l=15.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 -230 0 0 {name=l21 lab=tank}
 C {lab_pin.sym} 360 -170 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 150 100 0 0 {name=Qref[2:0] model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 170 70 0 0 {name=l31 lab=qc}
+C {lab_pin.sym} 130 100 0 0 {name=l32 lab=qb}
+C {lab_pin.sym} 170 130 0 0 {name=l33 lab=qe}
+C {lab_pin.sym} 170 100 0 0 {name=l34 lab=vss}
+C {sg13g2_pr/rppd.sym} 250 100 0 0 {name=RE w=12.4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 250 70 0 0 {name=l35 lab=qe}
+C {lab_pin.sym} 250 130 0 0 {name=l36 lab=vss}
 C {capa.sym} -300 250 0 0 {name=Cw_base value=0.3p m=1}
 C {lab_pin.sym} -300 220 0 0 {name=l23 lab=base}
 C {lab_pin.sym} -300 280 0 0 {name=l24 lab=vss}
