@@ -28,7 +28,7 @@ xnref   nref  nref  0 0 sg13_lv_nmos w=4u l=10u
 xnsink  iref  nref  0 0 sg13_lv_nmos w=4u l=10u
 
 * Cascode stage with Le and the tuned load, no Lb
-xcore   rfb vbias emit rf_mix rf_out idac qb vdda 0          lna_core
+xcore   rfb vbias emit rf_mix rf_out idac qb c3 vdda 0       lna_core
 xle     emit  0      inductor ind=2.8n q=10
 xlload  vdda  rf_mix inductor ind=17n  q=10
 xmirror idac qb vbias pd fc vdda 0                           bias_mirror

@@ -20,7 +20,10 @@ R_iso = 20 kohm keeps its noise share under 0.02.} -400 -420 0 0 0.3 0.3 {}
 T {Tank and tap
 C1 and C2 transform 50 ohm to the tank Rp of Lload (17 nH, Q 10),
 which is matched for the most output power at that Rp.
-Ctrim centres the tank at 915 MHz with the mixer pair in place.} 300 -420 0 0 0.3 0.3 {}
+Ctrim centres the tank at 915 MHz with the mixer pair in place.
+Rsh (rppd 1u x 3u) and MPsh load the tank at codes 8 to 15, so that
+code 15 keeps about the gain of code 5 and Q2's peak Vce stays under
+1.4 V at -25 dBm. MPinvc3 and MNinvc3 drive MPsh from c3 on vdda.} 300 -420 0 0 0.3 0.3 {}
 T {Estimated wire loads
 Cw_base 0.3 pF, Cw_c1 0.15 pF, Cw_emit 0.1 pF, Cw_tank 0.1 pF,
 from the array pitch until the core is drawn.
@@ -32,6 +35,7 @@ C {iopin.sym} -600 -210 0 0 {name=p4 lab=tank}
 C {iopin.sym} -600 -180 0 0 {name=p5 lab=rf_out}
 C {iopin.sym} -600 -90 0 0 {name=p8 lab=qc}
 C {iopin.sym} -600 -60 0 0 {name=p9 lab=qb}
+C {iopin.sym} -600 -30 0 0 {name=p10 lab=c3}
 C {iopin.sym} -600 -150 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -600 -120 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=Q1[29:0] model=npn13G2 spiceprefix=X Nx=10}
@@ -73,6 +77,24 @@ C {lab_pin.sym} 170 100 0 0 {name=l34 lab=vss}
 C {sg13g2_pr/rppd.sym} 250 100 0 0 {name=RE w=12.4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 70 0 0 {name=l35 lab=qe}
 C {lab_pin.sym} 250 130 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/rppd.sym} 450 -200 0 0 {name=Rsh w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 450 -230 0 0 {name=l37 lab=tank}
+C {lab_pin.sym} 450 -170 0 0 {name=l38 lab=shx}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 -200 0 0 {name=MPsh l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 570 -230 0 0 {name=l39 lab=vdda}
+C {lab_pin.sym} 530 -200 0 0 {name=l40 lab=c3b}
+C {lab_pin.sym} 570 -170 0 0 {name=l41 lab=shx}
+C {lab_pin.sym} 570 -200 0 0 {name=l42 lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -200 0 0 {name=MPinvc3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 670 -230 0 0 {name=l43 lab=vdda}
+C {lab_pin.sym} 630 -200 0 0 {name=l44 lab=c3}
+C {lab_pin.sym} 670 -170 0 0 {name=l45 lab=c3b}
+C {lab_pin.sym} 670 -200 0 0 {name=l46 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 -100 0 0 {name=MNinvc3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 670 -130 0 0 {name=l47 lab=c3b}
+C {lab_pin.sym} 630 -100 0 0 {name=l48 lab=c3}
+C {lab_pin.sym} 670 -70 0 0 {name=l49 lab=vss}
+C {lab_pin.sym} 670 -100 0 0 {name=l50 lab=vss}
 C {capa.sym} -300 250 0 0 {name=Cw_base value=0.3p m=1}
 C {lab_pin.sym} -300 220 0 0 {name=l23 lab=base}
 C {lab_pin.sym} -300 280 0 0 {name=l24 lab=vss}

@@ -12,7 +12,7 @@ xle     emit   vss    inductor ind=2.8n  q=10
 xlload  vdda   rf_mix inductor ind=17n   q=10
 
 * Core and bias
-xcore   rfb vbias emit rf_mix rf_out idac qb vdda vss            lna_core
+xcore   rfb vbias emit rf_mix rf_out idac qb c3 vdda vss         lna_core
 xmirror idac qb vbias pd fc vdda vss                             bias_mirror
 xdac    iref idac pd charge_all c0 c1 c2 c3 vdda vss             bias_dac
 

@@ -1,0 +1,47 @@
+Edelna cascode swing against input level
+* ----------------------------------------------------------------------------
+* swing.spice : Q2 peak Vce, Vcb and base current against input
+* ----------------------------------------------------------------------------
+
+.include $ROOT/netlist/edelna_amp.spice
+.param code = 5 vs = 10m
+.include $ROOT/bench/edelna_bench.spice
+
+* Tone source, EMF amplitude vs into 50 ohm
+vtone   tone_src 0      dc 0 sin(0 {vs} 915meg)
+rsrc    tone_src rf_in  50
+rload   rf_out   0      50
+
+* Copy of Rcb, read at DC, turns the drop across Rcb into Q2's base current
+vrcb    rcb_top  0      1
+xrcb    rcb_top  0      0 rppd w=1u l=3.6u
+
+.options reltol=1e-3
+.save v(rf_out) v(vdda) v(xamp.xcore.c1) v(xamp.xcore.cbase) v(rf_mix) i(vrcb)
+
+.control
+op
+let rcb_ohm = -1/i(vrcb)
+set rcb = "$&rcb_ohm"
+echo "code dbm vce_peak_v vcb_peak_v ib_mean_ua vout_v" > swing_points.txt
+foreach code 5 15
+  foreach dbm -40 -30 -25 -20 -10 0
+    let vs_now = sqrt(8*50*1e-3*10^($dbm/10))
+    alterparam code = $code
+    alterparam vs = $&vs_now
+    reset
+    tran 20p 100n 0 20p
+    let vce = v(rf_mix) - v(xamp.xcore.c1)
+    let vcb = v(rf_mix) - v(xamp.xcore.cbase)
+    let ib = (v(vdda) - v(xamp.xcore.cbase))/$rcb
+    meas tran vce_pk max vce from=70n to=100n
+    meas tran vcb_pk max vcb from=70n to=100n
+    meas tran ib_avg avg ib from=70n to=100n
+    meas tran vout_pk max v(rf_out) from=70n to=100n
+    let ib_ua = 1e6*ib_avg
+    echo "$code $dbm $&vce_pk $&vcb_pk $&ib_ua $&vout_pk" >> swing_points.txt
+    destroy all
+  end
+end
+.endc
+.end
