@@ -2,8 +2,8 @@
 
 The tables and Touchstone files below were written by ngspice 45 from the
 decks beside them, and are committed as the readers' test inputs. The other
-text files are written by hand, each broken in one way that a reader must
-refuse.
+text files without the layout_ prefix are written by hand, each broken in one
+way that a reader must refuse.
 
 | Deck | Writes |
 |------|--------|
@@ -13,3 +13,24 @@ refuse.
 
 To write them again, run `ngspice -b DECK` in this folder. The s2p files
 then carry a new date in their comment lines.
+
+## Layouts
+
+The layout_*.txt files are written by hand. Each line is one box,
+`LAYER/DATATYPE x1 y1 x2 y2` in um, and tests/test_measure_layout_rules.py
+writes the boxes of a file into a GDS cell named dut in a temporary folder.
+The table below gives what each file draws and the figure it must give.
+
+| File | Draws | Figure |
+|------|-------|--------|
+| layout_lub_pass.txt | N+ Activ with its far corner 12 um across and 13 um up from the tie's, a nearer one, a well tap | lub_max_um = 17.69 |
+| layout_lub_fail.txt | N+ Activ with its far corner 16 um across and 16 um up from the tie's, a nearer one, p+ Activ in NWell | lub_max_um = 22.63 |
+| layout_metal1_pass.txt | Metal1 0.4 um line 0.25 um from a neighbour, 0.2 and 0.3 um lines at 0.18 um, a Metal3 pair | margin_metal1_um = 0.03 |
+| layout_metal1_fail.txt | Metal1 0.31 um line 0.2 um from a neighbour, a Metal2 pair | margin_metal1_um = -0.02 |
+| layout_metal2_pass.txt | Metal2 0.4 um line 0.26 um from a neighbour over 5 um, one at 0.21 um over 1 um, a Metal1 pair | margin_metal2_um = 0.02 |
+| layout_metal4_fail.txt | Metal4 0.4 um line 0.22 um from a neighbour over 2 um, a Metal1 pair | margin_metal4_um = -0.02 |
+| layout_metal3_wide_pass.txt | Metal3 12 um plate 0.62 um from a neighbour over 15 um, one at 0.3 um over 10 um, a 10 um plate at 0.3 um | margin_metal3_um = 0.02 |
+| layout_metal5_wide_fail.txt | Metal5 11 um plate 0.55 um from a neighbour over 12 um | margin_metal5_um = -0.05 |
+| layout_topmetal2_pass.txt | TopMetal2 6 um line 5.2 um from a neighbour over 55 um, one at 2.5 um over 50 um | margin_topmetal2_um = 0.2 |
+| layout_topmetal2_fail.txt | TopMetal2 8 um line 4.5 um from a neighbour over 60 um | margin_topmetal2_um = -0.5 |
+| layout_empty.txt | nothing, a cell that must be refused | none |
