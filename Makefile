@@ -4,13 +4,18 @@
 
 SHELL    := /bin/bash
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG   := signoff/edelna.toml
+CONFIGS  := $(CONFIG) signoff/bias_mirror.toml
 CELLS    := lna_core bias_mirror bias_dac
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS  := bias_mirror
+GDS      := $(LAYOUTS:%=build/layout/%.gds)
 
-.PHONY: all netlists sim test check signoff clean
-all: netlists rtl
+.PHONY: all netlists layout layout-png sim test check signoff clean
+all: netlists rtl layout
 
 include mk/rtl.mk
 
@@ -29,6 +34,39 @@ build/netlist/%.spice: design/%.sch
 netlists: $(NETLISTS)
 
 # ============================================================================
+# Layout
+# ============================================================================
+
+# layout/CELL.pcells lists the kit PCells that layout/CELL.tcl reads, a row
+# each: GDS cell, PCell and parameters. layout/pcells.py writes one a call.
+pcell_names = $(shell awk '!/^[[:space:]]*(\#|$$)/ {print $$1}' layout/$(1).pcells)
+pcell_gds   = $(patsubst %,build/layout/pcells/%.gds,$(call pcell_names,$(1)))
+PCELL_TABLES := $(wildcard layout/*.pcells)
+
+build/layout/pcells/%.gds: layout/pcells.py $(PCELL_TABLES)
+	@row="$$(awk '$$1 == "$*" {$$1 = ""; sub(/^ +/, ""); print; exit}' $(PCELL_TABLES))"; \
+	test -n "$$row" || { echo "no row $* in $(PCELL_TABLES)" >&2; exit 1; }; \
+	echo "$(PYTHON_EXE) layout/pcells.py $@ $$row"; \
+	$(PYTHON_EXE) layout/pcells.py $@ $$row
+
+# layout/CELL.tcl writes build/layout/CELL.gds; Magic's log is CELL.log beside it.
+.SECONDEXPANSION:
+build/layout/%.gds: layout/%.tcl layout/%.pcells $$(call pcell_gds,$$*)
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 </dev/null
+	@grep -E '^$*: ' build/layout/$*.log
+	@test -s $@ || { grep -iE 'error|invalid' build/layout/$*.log >&2; echo "no $@" >&2; exit 1; }
+
+layout: $(GDS)
+
+# Pictures of the layouts for the README, committed: make layout-png
+doc/img/%_layout.png: build/layout/%.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd width=800
+
+layout-png: $(LAYOUTS:%=doc/img/%_layout.png)
+
+# ============================================================================
 # Simulation and checks
 # ============================================================================
 
@@ -39,7 +77,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 check: test signoff
 
