@@ -114,10 +114,10 @@ rect metal6 61 84 65 104
 rect metal6 20 61 40 65
 rect metal6 84 61 104 65
 # TopMetal1 strap from Cf3 to the vbias stack at the left of the rows
-set xv [expr {$X0 - 0.4}]
-rect metal6 110 69.4 [expr {$xv + 1.2}] 71.6
-rect via5 [expr {$xv - 0.5}] 70.0 [expr {$xv + 0.5}] 71.0
-via {via4 via3} $xv 70.5
+set xvb [expr {$X0 - 0.4}]
+rect metal6 110 69.4 [expr {$xvb + 1.2}] 71.6
+rect via5 [expr {$xvb - 0.5}] 70.0 [expr {$xvb + 0.5}] 71.0
+via {via4 via3} $xvb 70.5
 
 # ----------------------------------------------------------------------------
 # Resistor rows, pitch 1.5 um
@@ -179,18 +179,17 @@ via via1 $xa $ya
 via via1 $xb $yb
 rect metal2 [expr {$xa - 0.15}] [expr {$ya - 0.15}] [expr {$xb + 0.15}] [expr {$ya + 0.15}]
 
-# left-margin Metal3 risers to the channel: vbias, idac, rmid
-set xvb $xv
+# left-margin Metal3 risers to the channel: vbias (xvb, above), idac, rmid
 set xid [expr {$X0 + 0.6}]
 set xrm [expr {$X0 + 1.4}]
 
 # idac: bottoms of Rrepf0 and Rf on Metal2, up on Metal3
-lassign [padc rf 1 b] x1 yb
-lassign [padc rf 6 b] x6 yb
-via via1 $x1 $yb
-via via1 $x6 $yb
-via via2 $xid $yb
-rect metal2 [expr {$xid - 0.15}] [expr {$yb - 0.15}] [expr {$x6 + 0.15}] [expr {$yb + 0.15}]
+lassign [padc rf 1 b] x1 yid
+lassign [padc rf 6 b] x6 yid
+via via1 $x1 $yid
+via via1 $x6 $yid
+via via2 $xid $yid
+rect metal2 [expr {$xid - 0.15}] [expr {$yid - 0.15}] [expr {$x6 + 0.15}] [expr {$yid + 0.15}]
 
 # rmid: top of Rrepi0 (unit 10 of R_iso) to the bottom of Rrepf9 (unit 11 of R_f)
 lassign [padc ri 10 t] xr yr
@@ -284,20 +283,21 @@ for {set k 0} {$k <= 10} {incr k} {
 }
 foreach side {n p} {
     if {$side eq "n"} { set yb [expr {$yN - 1.30}] } else { set yb [expr {$yP + 2.14}] }
-    rect metal1 [expr {[gate $cx(A) 0.13 10 0] - 0.13}] $yb [expr {[gate $cx(A) 0.13 10 9] + 0.13}] [expr {$yb + 0.16}]
+    rect metal1 [expr {[gate $cx(A) $cl(A) $cnf(A) 0] - 0.13}] $yb \
+                [expr {[gate $cx(A) $cl(A) $cnf(A) 9] + 0.13}] [expr {$yb + 0.16}]
 }
 set yg [gatevia A n $cx(A)];  riser $cx(A) $yg [expr {$t(fcl) + 0.15}];  via via2 $cx(A) $t(fcl)
 set yg [gatevia A p $cx(A)];  riser $cx(A) [expr {$t(fcb) - 0.15}] $yg;  via via2 $cx(A) $t(fcb)
 # B: fcrep gate; strip 0 idac, strip 1 rmid
-set xb0 [line B 0 np idac]
+line B 0 np idac
 set xb1 [line B 1 np rmid]
 set yg [gatevia B n $cx(B)];  riser $cx(B) $yg [expr {$t(fcl) + 0.15}];  via via2 $cx(B) $t(fcl)
 set yg [gatevia B p $cx(B)];  riser $cx(B) [expr {$t(fcb) - 0.15}] $yg;  via via2 $cx(B) $t(fcb)
 # C, D: pd pull-downs on vbias and idac
 set xc0 [line C 0 n vbias]
-set xc1 [line C 1 n vss]
+line C 1 n vss
 set xd0 [line D 0 n idac]
-set xd1 [line D 1 n vss]
+line D 1 n vss
 foreach c {C D} {
     set yg [gatevia $c n $cx($c)];  riser $cx($c) $yg [expr {$t(pdl) + 0.15}];  via via2 $cx($c) $t(pdl)
 }
@@ -332,9 +332,9 @@ track vdda  $xp(E) $xdd
 via via2 $xid $t(idac)
 via via2 $xvb $t(vbias)
 via via2 $xrm $t(rmid)
-riser $xid [expr {47.72 - 0.15}] [expr {$t(idac) + 0.15}]
-riser $xrm [expr {45.35 - 0.15}] [expr {$t(rmid) + 0.15}]
-riser $xvb [expr {69.35 - 0.15}] [expr {$t(vbias) + 0.15}]
+riser $xid [expr {$yid - 0.15}] [expr {$t(idac) + 0.15}]
+riser $xrm [expr {$ym - 0.15}] [expr {$t(rmid) + 0.15}]
+riser $xvb [expr {$yv - 0.15}] [expr {$t(vbias) + 0.15}]
 # vss: the NMOS ptap strip up to its track
 rect metal1 [expr {$xvss - 0.15}] 71.5 [expr {$xvss + 0.15}] [expr {$t(vss) + 0.15}]
 via via1 $xvss $t(vss)
