@@ -94,3 +94,39 @@ operating points that converged only by the transient fallback at the other
 corners. The source reached rfb through a 10 pF capacitor, so rfb sat between
 that capacitor and Cs with no DC path. The source reactance is now a series
 inductor alone, which keeps rfb at 0 V through the source as Lb does.
+
+9. Q2 peak Vce over BVceo at code 15
+------------------------------------
+
+The swing bench at fast_cold gave Q2 a peak Vce of 1.604 V at code 15 and
+-25 dBm, and 1.374 V at code 5, against the 1.4 V BVceo of the kit's process
+specification. Q2's base and the tank both sit at vdda, so Vce rests near
+Vbe (0.82 V) and only the tank swing adds to it. Code 15 gave about 3 dB
+more gain than code 5. A tank shunt (Rsh, rppd 1 um wide, and MPsh, switched
+by code bit 3) was swept in length at fast_cold and -25 dBm, code 15:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rsh length
+     - Q2 peak Vce
+   * - 7.7 um
+     - 1.485 V
+   * - 5 um
+     - 1.436 V
+   * - 3 um
+     - 1.368 V
+   * - 2 um
+     - 1.310 V
+
+Rsh is 3 um long, which leaves code 15 about 0.3 dB below code 5 at
+fast_cold. These were 200 ns runs of the schematic. Codes 6 and 7 carry no
+shunt and are not rated by the swing row.
+
+10. Minimum metal area at the via stacks of bias_mirror
+-------------------------------------------------------
+
+The first DRC run of the drawn bias_mirror failed the minimum area of
+Metal2 to Metal4 (M2.d to M4.d) where a via stack passes through a layer
+with no wire on it. Each stack now carries a 0.4 um pad on every
+intermediate layer, and DRC is clean.

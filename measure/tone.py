@@ -16,7 +16,23 @@ def tone_amplitude(t, x, freq, t_start, t_stop):
     t, x = as_waveform(t, x)
     _check_frequency(freq)
     check_window(t, t_start, t_stop)
-    return _fit(t, x, freq, t_start, t_stop)
+    return float(_fit(t, x, [freq], t_start, t_stop)[0])
+
+
+def tone_amplitudes(t, x, freqs, t_start, t_stop):
+    """Amplitudes of several tones fitted together to x from t_start to t_stop.
+
+    The window must hold a whole number of cycles of every spacing between
+    the tones, or the fit leaks one tone into another.
+    """
+    t, x = as_waveform(t, x)
+    freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+    for freq in freqs:
+        _check_frequency(freq)
+    if np.unique(freqs).size != freqs.size:
+        raise MeasureError("tone frequencies repeat")
+    check_window(t, t_start, t_stop)
+    return _fit(t, x, freqs, t_start, t_stop)
 
 
 def tone_envelope(t, x, freq, window_cycles=8, step=None, t_start=None,
@@ -31,12 +47,13 @@ def tone_envelope(t, x, freq, window_cycles=8, step=None, t_start=None,
     width = window_cycles * period
     step = period if step is None else step
     centres = window_centres(t, width, step, t_start, t_stop)
-    amplitudes = np.array([_fit(t, x, freq, centre - width / 2,
-                                centre + width / 2) for centre in centres])
+    amplitudes = np.array([_fit(t, x, [freq], centre - width / 2,
+                                centre + width / 2)[0] for centre in centres])
     return centres, amplitudes
 
 
-def _fit(t, x, freq, t_start, t_stop):
+def _fit(t, x, freqs, t_start, t_stop):
+    freq = max(freqs)
     first = np.searchsorted(t, t_start, side="left")
     last = np.searchsorted(t, t_stop, side="right")
     times, values = t[first:last], x[first:last]
@@ -57,11 +74,13 @@ def _fit(t, x, freq, t_start, t_stop):
     # least squares weighted by each sample's share of the window, so that
     # dense steps around a transient do not dominate the fit
     weight = np.sqrt(_trapezoid_weights(times))
-    phase = 2 * np.pi * freq * (times - t_start)
-    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones_like(phase)))
-    (a, b, _), *_ = np.linalg.lstsq(basis * weight[:, None], values * weight,
-                                     rcond=None)
-    return float(np.hypot(a, b))
+    phase = 2 * np.pi * np.outer(times - t_start, freqs)
+    basis = np.column_stack((np.cos(phase), np.sin(phase),
+                             np.ones_like(times)))
+    coefficients, *_ = np.linalg.lstsq(basis * weight[:, None],
+                                       values * weight, rcond=None)
+    count = len(freqs)
+    return np.hypot(coefficients[:count], coefficients[count:2 * count])
 
 
 def _trapezoid_weights(times):

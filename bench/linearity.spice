@@ -1,0 +1,53 @@
+Edelna one-tone compression and two-tone intercept
+* ----------------------------------------------------------------------------
+* linearity.spice : input P1dB and IIP3 on transistors, codes 5 and 15
+* ----------------------------------------------------------------------------
+
+.include $ROOT/netlist/edelna_amp.spice
+.param code = 5 a1 = 1m a2 = 0 f1 = 915meg f2 = 916meg
+.include $ROOT/bench/edelna_bench.spice
+
+* Two tone sources in series, EMF amplitudes a1 and a2 into 50 ohm
+vtone1  tone_mid 0        dc 0 sin(0 {a1} {f1})
+vtone2  tone_src tone_mid dc 0 sin(0 {a2} {f2})
+rsrc    tone_src rf_in    50
+rload   rf_out   0        50
+
+.options reltol=1e-3
+.save v(rf_out)
+
+* One tone 100 ns long, two tones 700 ns, so that the last 500 ns hold one
+* whole period of their 2 MHz spacing.
+.control
+set wr_singlescale
+set wr_vecnames
+echo "code tones dbm" > lin_runs.txt
+foreach code 5 15
+  alterparam code = $code
+  foreach dbm -40 -36 -32 -28 -26 -24 -22 -20 -18 -16 -14
+    let amplitude = sqrt(8*50*1e-3*10^($dbm/10))
+    alterparam a1 = $&amplitude
+    alterparam a2 = 0
+    alterparam f1 = 915meg
+    reset
+    tran 20p 100n 0 20p
+    let vout = v(rf_out)
+    wrdata lin_c{$code}_t1_{$dbm}.txt vout
+    echo "$code 1 $dbm" >> lin_runs.txt
+    destroy all
+  end
+  foreach dbm -40 -34
+    let amplitude = sqrt(8*50*1e-3*10^($dbm/10))
+    alterparam a1 = $&amplitude
+    alterparam a2 = $&amplitude
+    alterparam f1 = 914meg
+    reset
+    tran 20p 700n 0 20p
+    let vout = v(rf_out)
+    wrdata lin_c{$code}_t2_{$dbm}.txt vout
+    echo "$code 2 $dbm" >> lin_runs.txt
+    destroy all
+  end
+end
+.endc
+.end
