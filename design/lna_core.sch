@@ -4,106 +4,139 @@ K {}
 V {}
 S {}
 E {}
-T {lna_core.sch : cascode core, coupling, tap and decaps} -400 -620 0 0 0.5 0.5 {}
-T {Input device
-Q1: 30 x npn13G2 Nx=10 (300 emitters). The nparams bench gives
-Re(Zopt) = 50 ohm at 1 mA for the cascode stage with Le in place.
-Separate instances, so mismatch is drawn per device.} -400 -560 0 0 0.3 0.3 {}
-T {Cascode
-Q2: 2 x npn13G2 Nx=10, 50 uA an emitter at 1 mA keeps its fT
-far above 915 MHz and adds little capacitance at the tank.
-Its base is held by Rcb and Ccb: 20 pF is 9 ohm at 915 MHz,
-which keeps the base at low impedance for BVcer.} 300 -560 0 0 0.3 0.3 {}
-T {Coupling and isolation
-Cs = 2.5 pF keeps R_iso (Cs + Cin) below 0.1 us for wake-up.
-R_iso = 20 kohm keeps its noise share under 0.02.} -400 -420 0 0 0.3 0.3 {}
-T {Tank and tap
-C1 and C2 transform 50 ohm to the tank Rp of Lload (17 nH, Q 10),
-which is matched for the most output power at that Rp.
-Ctrim centres the tank at 915 MHz with the mixer pair in place.
-Rsh (rppd 1u x 3u) and MPsh load the tank at codes 8 to 15, so that
-code 15 keeps about the gain of code 5 and Q2's peak Vce stays under
-1.4 V at -25 dBm. MPinvc3 and MNinvc3 drive MPsh from c3 on vdda.} 300 -420 0 0 0.3 0.3 {}
-T {Estimated wire loads
-Cw_base 0.3 pF, Cw_c1 0.15 pF, Cw_emit 0.1 pF, Cw_tank 0.1 pF,
-from the array pitch until the core is drawn.
-sg13_lv devices are not used here.} -400 320 0 0 0.3 0.3 {}
-C {iopin.sym} -600 -300 0 0 {name=p1 lab=rfb}
-C {iopin.sym} -600 -270 0 0 {name=p2 lab=vbias}
-C {iopin.sym} -600 -240 0 0 {name=p3 lab=emit}
-C {iopin.sym} -600 -210 0 0 {name=p4 lab=tank}
-C {iopin.sym} -600 -180 0 0 {name=p5 lab=rf_out}
-C {iopin.sym} -600 -90 0 0 {name=p8 lab=qc}
-C {iopin.sym} -600 -60 0 0 {name=p9 lab=qb}
-C {iopin.sym} -600 -30 0 0 {name=p10 lab=c3}
-C {iopin.sym} -600 -150 0 0 {name=p6 lab=vdda}
-C {iopin.sym} -600 -120 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=Q1[29:0] model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 20 70 0 0 {name=l1 lab=c1}
-C {lab_pin.sym} -20 100 0 0 {name=l2 lab=base}
-C {lab_pin.sym} 20 130 0 0 {name=l3 lab=emit}
-C {lab_pin.sym} 20 100 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=Q2[1:0] model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=tank}
-C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=cbase}
-C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=c1}
-C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/rppd.sym} -200 -200 0 0 {name=Rcb w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 -230 0 0 {name=l9 lab=vdda}
-C {lab_pin.sym} -200 -170 0 0 {name=l10 lab=cbase}
-C {sg13g2_pr/cap_cmim.sym} -120 -200 0 0 {name=Ccb[3:0] model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -120 -230 0 0 {name=l11 lab=cbase}
-C {lab_pin.sym} -120 -170 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -300 100 0 0 {name=Cs model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -300 70 0 0 {name=l13 lab=rfb}
-C {lab_pin.sym} -300 130 0 0 {name=l14 lab=base}
-C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=Riso w=0.5e-6 l=38.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 -30 0 0 {name=l15 lab=vbias}
-C {lab_pin.sym} -200 30 0 0 {name=l16 lab=base}
-C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C1 model=cap_cmim w=30.3e-6 l=30.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 -230 0 0 {name=l17 lab=tank}
-C {lab_pin.sym} 200 -170 0 0 {name=l18 lab=rf_out}
-C {sg13g2_pr/cap_cmim.sym} 280 -200 0 0 {name=C2 model=cap_cmim w=45.6e-6 l=45.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 280 -230 0 0 {name=l19 lab=rf_out}
-C {lab_pin.sym} 280 -170 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 360 -200 0 0 {name=Ctrim model=cap_cmim w=15.5e-6 l=15.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 360 -230 0 0 {name=l21 lab=tank}
-C {lab_pin.sym} 360 -170 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 150 100 0 0 {name=Qref[2:0] model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 170 70 0 0 {name=l31 lab=qc}
-C {lab_pin.sym} 130 100 0 0 {name=l32 lab=qb}
-C {lab_pin.sym} 170 130 0 0 {name=l33 lab=qe}
-C {lab_pin.sym} 170 100 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/rppd.sym} 250 100 0 0 {name=RE w=12.4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 250 70 0 0 {name=l35 lab=qe}
-C {lab_pin.sym} 250 130 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/rppd.sym} 450 -200 0 0 {name=Rsh w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 450 -230 0 0 {name=l37 lab=tank}
-C {lab_pin.sym} 450 -170 0 0 {name=l38 lab=shx}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 -200 0 0 {name=MPsh l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 570 -230 0 0 {name=l39 lab=vdda}
-C {lab_pin.sym} 530 -200 0 0 {name=l40 lab=c3b}
-C {lab_pin.sym} 570 -170 0 0 {name=l41 lab=shx}
-C {lab_pin.sym} 570 -200 0 0 {name=l42 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 -200 0 0 {name=MPinvc3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 670 -230 0 0 {name=l43 lab=vdda}
-C {lab_pin.sym} 630 -200 0 0 {name=l44 lab=c3}
-C {lab_pin.sym} 670 -170 0 0 {name=l45 lab=c3b}
-C {lab_pin.sym} 670 -200 0 0 {name=l46 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 -100 0 0 {name=MNinvc3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 670 -130 0 0 {name=l47 lab=c3b}
-C {lab_pin.sym} 630 -100 0 0 {name=l48 lab=c3}
-C {lab_pin.sym} 670 -70 0 0 {name=l49 lab=vss}
-C {lab_pin.sym} 670 -100 0 0 {name=l50 lab=vss}
-C {capa.sym} -300 250 0 0 {name=Cw_base value=0.3p m=1}
-C {lab_pin.sym} -300 220 0 0 {name=l23 lab=base}
-C {lab_pin.sym} -300 280 0 0 {name=l24 lab=vss}
-C {capa.sym} -200 250 0 0 {name=Cw_c1 value=0.15p m=1}
-C {lab_pin.sym} -200 220 0 0 {name=l25 lab=c1}
-C {lab_pin.sym} -200 280 0 0 {name=l26 lab=vss}
-C {capa.sym} -100 250 0 0 {name=Cw_emit value=0.1p m=1}
-C {lab_pin.sym} -100 220 0 0 {name=l27 lab=emit}
-C {lab_pin.sym} -100 280 0 0 {name=l28 lab=vss}
-C {capa.sym} 0 250 0 0 {name=Cw_tank value=0.1p m=1}
-C {lab_pin.sym} 0 220 0 0 {name=l29 lab=tank}
-C {lab_pin.sym} 0 280 0 0 {name=l30 lab=vss}
+T {lna_core.sch : cascode core, coupling, tap and decaps} 40 -800 0 0 0.5 0.5 {}
+C {ipin.sym} 60 0 0 0 {name=p1 lab=rfb}
+C {ipin.sym} 60 -160 0 0 {name=p2 lab=vbias}
+C {iopin.sym} 700 100 0 0 {name=p3 lab=emit}
+C {iopin.sym} 520 -500 0 1 {name=p4 lab=tank}
+C {opin.sym} 900 -380 0 0 {name=p5 lab=rf_out}
+C {iopin.sym} 1060 -60 0 0 {name=p6 lab=qc}
+C {ipin.sym} 800 0 0 0 {name=p7 lab=qb}
+C {ipin.sym} 1540 -590 0 1 {name=p8 lab=c3}
+C {iopin.sym} 240 -700 0 1 {name=p9 lab=vdda}
+C {iopin.sym} 60 240 0 1 {name=p10 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q1[29:0] model=npn13G2 spiceprefix=X Nx=10}
+T {30 x Nx=10} 660 -20 0 0 0.3 0.3 {}
+T {300 emitters put Re(Zopt) near
+50 ohm at 1 mA with Le in place.
+One instance each, so mismatch
+is drawn per device.} 660 10 0 0 0.22 0.22 {}
+C {lab_pin.sym} 620 0 0 1 {name=l1 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 -300 0 0 {name=Q2[1:0] model=npn13G2 spiceprefix=X Nx=10}
+T {2 x Nx=10} 660 -320 0 0 0.3 0.3 {}
+T {50 uA an emitter at 1 mA keeps fT
+far above 915 MHz and adds little
+capacitance on the tank.} 660 -290 0 0 0.22 0.22 {}
+C {lab_pin.sym} 620 -300 0 1 {name=l2 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=Qref[2:0] model=npn13G2 spiceprefix=X Nx=10}
+T {3 x Nx=10} 960 -20 0 0 0.3 0.3 {}
+T {1:10 of Q1, placed on the centre
+line of the Q1 array. The row-end
+dummies are in the layout only.} 960 10 0 0 0.22 0.22 {}
+C {lab_pin.sym} 920 0 0 1 {name=l3 lab=vss}
+C {sg13g2_pr/rppd.sym} 920 120 0 0 {name=RE w=12.4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {~16 ohm} 960 100 0 0 0.3 0.3 {}
+T {10 x the loss of Le (1.6 ohm),
+lower end at Le's ground point} 960 130 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 300 -370 0 0 {name=Rcb w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {~1 kohm} 320 -420 0 0 0.3 0.3 {}
+T {Q2's base current from vdda} 320 -390 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -270 0 0 {name=Ccb[3:0] model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+T {4 x 5 pF} 60 -290 0 0 0.3 0.3 {}
+T {~9 ohm at 915 MHz
+holds Q2's base
+low for BVcer} 60 -260 0 0 0.22 0.22 {}
+C {lab_pin.sym} 200 -240 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 200 0 3 0 {name=Cs model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
+T {2.5 pF} 170 30 0 0 0.3 0.3 {}
+T {R_iso (Cs + Cin) stays
+under 0.1 us for wake-up} 170 60 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=Riso w=0.5e-6 l=38.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {~20 kohm} 420 -150 0 0 0.3 0.3 {}
+T {noise share
+under 0.02} 420 -120 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -430 0 0 {name=C1 model=cap_cmim w=30.3e-6 l=30.3e-6 m=1 spiceprefix=X}
+T {1.4 pF} 740 -450 0 1 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -330 0 0 {name=C2 model=cap_cmim w=45.6e-6 l=45.6e-6 m=1 spiceprefix=X}
+T {3.1 pF} 740 -350 0 1 0.3 0.3 {}
+T {C1 and C2 tap 50 ohm up to
+the tank Rp of Lload (17 nH,
+Q 10), matched for the most
+output power at that Rp.} 840 -320 0 0 0.22 0.22 {}
+C {lab_pin.sym} 800 -300 0 0 {name=l5 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1000 -430 0 0 {name=Ctrim model=cap_cmim w=15.5e-6 l=15.5e-6 m=1 spiceprefix=X}
+T {0.36 pF} 1020 -460 0 0 0.3 0.3 {}
+T {centres the tank at 915 MHz
+with the mixer pair in place} 1020 -430 0 0 0.22 0.22 {}
+C {lab_pin.sym} 1000 -400 0 0 {name=l6 lab=vss}
+C {sg13g2_pr/rppd.sym} 1200 -530 2 0 {name=Rsh w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {~840 ohm} 1220 -550 0 0 0.3 0.3 {}
+T {loads the tank at codes 8 to 15,
+so that code 15 keeps about the
+gain of code 5 and Q2's peak Vce
+stays under 1.4 V at -25 dBm} 1220 -490 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -620 0 1 {name=MPsh l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10u / 0.13u, ng=4} 1060 -660 0 0 0.3 0.3 {}
+T {on at codes 8 to 15} 1060 -630 0 0 0.22 0.22 {}
+C {lab_pin.sym} 1200 -620 0 0 {name=l7 lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -640 0 1 {name=MPinvc3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.5u / 0.5u} 1480 -680 0 0 0.3 0.3 {}
+C {lab_pin.sym} 1400 -640 0 0 {name=l8 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -540 0 1 {name=MNinvc3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.3u / 0.5u} 1480 -530 0 0 0.3 0.3 {}
+T {long L: small load
+on the c3 driver} 1480 -500 0 0 0.22 0.22 {}
+C {lab_pin.sym} 1400 -540 0 0 {name=l9 lab=vss}
+C {lab_pin.sym} 1400 -510 0 0 {name=l10 lab=vss}
+N 60 0 170 0 {lab=rfb}
+N 230 0 400 0 {lab=base}
+N 400 0 580 0 {lab=base}
+N 400 -70 400 0 {lab=base}
+C {lab_wire.sym} 500 0 0 0 {name=l11 lab=base}
+N 60 -160 400 -160 {lab=vbias}
+N 400 -160 400 -130 {lab=vbias}
+N 620 -270 620 -30 {lab=c1}
+C {lab_wire.sym} 620 -150 3 0 {name=l12 lab=c1}
+N 620 30 620 100 {lab=emit}
+N 620 100 700 100 {lab=emit}
+N 200 -300 300 -300 {lab=cbase}
+N 300 -300 580 -300 {lab=cbase}
+N 300 -340 300 -300 {lab=cbase}
+C {lab_wire.sym} 480 -300 0 0 {name=l13 lab=cbase}
+N 300 -400 300 -700 {lab=vdda}
+N 240 -700 300 -700 {lab=vdda}
+N 300 -700 1200 -700 {lab=vdda}
+N 1200 -700 1400 -700 {lab=vdda}
+N 1200 -650 1200 -700 {lab=vdda}
+N 1400 -670 1400 -700 {lab=vdda}
+N 620 -330 620 -500 {lab=tank}
+N 520 -500 620 -500 {lab=tank}
+N 620 -500 800 -500 {lab=tank}
+N 800 -500 1000 -500 {lab=tank}
+N 1000 -500 1200 -500 {lab=tank}
+N 800 -500 800 -460 {lab=tank}
+N 1000 -500 1000 -460 {lab=tank}
+C {lab_wire.sym} 900 -500 0 0 {name=l14 lab=tank}
+N 800 -400 800 -380 {lab=rf_out}
+N 800 -380 800 -360 {lab=rf_out}
+N 800 -380 900 -380 {lab=rf_out}
+N 1200 -590 1200 -560 {lab=shx}
+C {lab_wire.sym} 1200 -575 3 0 {name=l15 lab=shx}
+N 1400 -610 1400 -590 {lab=c3b}
+N 1400 -590 1400 -570 {lab=c3b}
+N 1400 -590 1300 -590 {lab=c3b}
+N 1300 -590 1300 -620 {lab=c3b}
+N 1300 -620 1240 -620 {lab=c3b}
+C {lab_wire.sym} 1350 -590 0 0 {name=l16 lab=c3b}
+N 1440 -640 1460 -640 {lab=c3}
+N 1460 -640 1460 -590 {lab=c3}
+N 1460 -590 1460 -540 {lab=c3}
+N 1460 -540 1440 -540 {lab=c3}
+N 1460 -590 1540 -590 {lab=c3}
+N 920 -30 920 -60 {lab=qc}
+N 920 -60 1060 -60 {lab=qc}
+N 800 0 880 0 {lab=qb}
+N 920 30 920 90 {lab=qe}
+C {lab_wire.sym} 920 60 3 0 {name=l17 lab=qe}
+N 920 150 920 240 {lab=vss}
+N 60 240 920 240 {lab=vss}
