@@ -8,10 +8,10 @@ PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG   := signoff/edelna.toml
-CONFIGS  := $(CONFIG) signoff/bias_mirror.toml
+CONFIGS  := $(CONFIG) signoff/bias_mirror.toml signoff/lna_core.toml
 CELLS    := lna_core bias_mirror bias_dac
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS  := bias_mirror
+LAYOUTS  := bias_mirror lna_core
 GDS      := $(LAYOUTS:%=build/layout/%.gds)
 
 .PHONY: all netlists layout layout-png sim test check signoff clean

@@ -1,0 +1,357 @@
+# ----------------------------------------------------------------------------
+# lna_core.tcl : Magic layout of the cascode core
+# ----------------------------------------------------------------------------
+# Units are microns, on the 5 nm grid. The array is 11 rows of five npn13G2
+# (dummy, three devices, dummy); row 5 holds Qref, the others Q1. Metal3
+# carries the emitter and base stripes of the array, Metal4 the collector
+# straps of each row, Metal5 and TopMetal1 the capacitor plates.
+
+set out build/layout/lna_core.gds
+
+gds readonly true
+foreach pcell {npn10 rppd_rcb rppd_riso rppd_re rppd_rsh
+               cmim_ccb cmim_cs cmim_c1 cmim_c2 cmim_ctrim} {
+    gds read build/layout/pcells/$pcell.gds
+}
+load lna_core -silent
+snap internal
+
+# ============================================================================
+# Helpers
+# ============================================================================
+
+# Coordinates go to Magic rounded to the 5 nm grid, lower left corner first.
+proc grid {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+               [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc stack {layers x1 y1 x2 y2} {
+    foreach layer $layers { rect $layer $x1 $y1 $x2 $y2 }
+}
+
+proc tie {x1 y1 x2 y2} {
+    rect ptap $x1 $y1 $x2 $y2
+    rect ptapc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# Ring of ties, 1 um wide. The sides keep their diffusion 0.5 um apart at the
+# corners, because Magic cuts contacts badly where ptapc areas overlap.
+proc ring {x1 y1 x2 y2} {
+    tie $x1 $y1 $x2 [expr {$y1 + 1.0}]
+    tie $x1 [expr {$y2 - 1.0}] $x2 $y2
+    foreach x [list $x1 [expr {$x2 - 1.0}]] {
+        tie $x [expr {$y1 + 1.5}] [expr {$x + 1.0}] [expr {$y2 - 1.5}]
+        rect metal1 $x $y1 [expr {$x + 1.0}] $y2
+    }
+}
+
+proc place {cell name x y} {
+    set x [grid $x]
+    set y [grid $y]
+    box values $x $y $x $y
+    getcell $cell child 0 0 parent $x $y
+    identify $name
+}
+
+# MOS from Magic's generator, lower left corner at (x, y)
+proc mos {name type x y args} {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    magic::gencell sg13g2::$type $name {*}$args viagate 0 viasrc 0 viadrn 0 doports 0
+}
+
+proc label_at {name layer x y {port 0}} {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name c $layer
+    if {$port} { port make $port }
+}
+
+# ============================================================================
+# Transistor array
+# ============================================================================
+
+set pitch_x 24.0
+set pitch_y 8.0
+proc ox {j} { expr {12.0 + $::pitch_x * $j} }
+proc oy {i} { expr {32.0 + $::pitch_y * $i} }
+set centre [expr {[ox 2] + 8.325}]
+set qref_row 5
+
+for {set i 0} {$i < 11} {incr i} {
+    for {set j 0} {$j < 5} {incr j} { place npn10 N${i}_$j [ox $j] [oy $i] }
+}
+
+# Collector strips joined along each row on Metal1, with a pad in each gap.
+# Q1 bases get a pad under their stripe only; the Qref row joins its bases
+# and emitters along the row for the stacks in the gaps.
+proc gap {k} { expr {[ox $k] + 20.325} }
+for {set i 0} {$i < 11} {incr i} {
+    set y [oy $i]
+    rect metal1 31.0 [expr {$y + 1.02}] 105.65 [expr {$y + 1.46}]
+    for {set k 0} {$k < 4} {incr k} {
+        rect metal1 [expr {[gap $k] - 0.7}] [expr {$y + 1.02}] [expr {[gap $k] + 0.7}] [expr {$y + 2.6}]
+    }
+}
+set y [oy $qref_row]
+rect metal1 31.0 [expr {$y - 1.26}] 105.65 [expr {$y - 1.02}]
+rect metal2 31.0 [expr {$y - 0.785}] 105.65 [expr {$y + 0.77}]
+for {set k 0} {$k < 4} {incr k} {
+    rect metal1 [expr {[gap $k] - 0.7}] [expr {$y - 2.6}] [expr {[gap $k] + 0.7}] [expr {$y - 1.02}]
+}
+
+# Dummies: collector, base and emitter to the ring, on the outer side
+for {set i 0} {$i < 11} {incr i} {
+    set y [oy $i]
+    foreach {x d xring} [list [ox 0] -1 6.3 [expr {[ox 4] + 16.65}] 1 130.35] {
+        set xa [expr {$x + $d * 1.6}]
+        set xb [expr {$x + $d * 2.6}]
+        set xc [expr {$x + $d * 0.9}]
+        rect metal1 $xa [expr {$y - 1.26}] $xb [expr {$y + 1.46}]
+        rect metal1 $xb [expr {$y + 1.02}] $xc [expr {$y + 1.46}]
+        rect metal1 $xb [expr {$y - 1.26}] $xc [expr {$y - 1.02}]
+        rect metal2 $xb [expr {$y - 0.785}] $xc [expr {$y + 0.77}]
+        rect via1 [expr {$x + $d * 1.7}] [expr {$y - 0.5}] [expr {$x + $d * 2.5}] [expr {$y + 0.5}]
+        rect metal1 $xb [expr {$y - 0.5}] $xring [expr {$y + 0.5}]
+    }
+}
+
+# Emitter and base stripes over each device, mirror-symmetric about its centre
+set stripe_gap 1.6
+set base_half  1.5
+set edge [expr {8.325 - $base_half - $stripe_gap}]
+for {set j 1} {$j <= 3} {incr j} {
+    set xc [expr {[ox $j] + 8.325}]
+    rect metal3 [expr {$xc - 9.225}] 19.0 [expr {$xc - 8.325 + $edge}] 112.9
+    rect metal3 [expr {$xc + 8.325 - $edge}] 19.0 [expr {$xc + 9.225}] 112.9
+    rect metal3 [expr {$xc - $base_half}] 29.3 [expr {$xc + $base_half}] 123.0
+    for {set i 0} {$i < 11} {incr i} {
+        if {$i == $qref_row} continue
+        set y [oy $i]
+        foreach side {-1 1} {
+            rect via2 [expr {$xc + $side * 9.025}] [expr {$y - 0.6}] \
+                      [expr {$xc + $side * (8.525 - $edge)}] [expr {$y + 0.6}]
+        }
+        rect metal1 [expr {$xc - $base_half}] [expr {$y - 2.6}] [expr {$xc + $base_half}] [expr {$y - 1.02}]
+        stack {via1 via2} [expr {$xc - $base_half + 0.2}] [expr {$y - 2.4}] \
+                          [expr {$xc + $base_half - 0.2}] [expr {$y - 1.4}]
+    }
+}
+rect metal3 35.1 19.0 101.55 25.0
+rect metal3 42.8 119.0 93.85 123.0
+
+# Collector stacks in the four gaps of each row, up to the row's Metal4 strap.
+# Q1 rows run their straps right to the c1 bus; the Qref row runs qc and qb
+# left to its ports and qe down the centre on Metal5.
+for {set i 0} {$i < 11} {incr i} {
+    set y [oy $i]
+    for {set k 0} {$k < 4} {incr k} {
+        set x1 [expr {[gap $k] - 0.5}]
+        set x2 [expr {[gap $k] + 0.5}]
+        stack {via1 via2 via3} $x1 [expr {$y + 1.6}] $x2 [expr {$y + 2.4}]
+        if {$i == $qref_row} {
+            stack {via1 via2 via3} $x1 [expr {$y - 2.4}] $x2 [expr {$y - 1.6}]
+            stack {via2 via3}      $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+        }
+    }
+    if {$i == $qref_row} {
+        rect metal4 0.5    [expr {$y + 1.5}] 105.025 [expr {$y + 2.5}]
+        rect metal4 31.625 [expr {$y - 0.6}] 105.025 [expr {$y + 0.6}]
+        rect metal4 0.5    [expr {$y - 2.5}] 105.025 [expr {$y - 1.5}]
+        rect via4 [expr {$centre - 1.5}] [expr {$y - 0.4}] [expr {$centre + 1.5}] [expr {$y + 0.4}]
+        rect metal5 [expr {$centre - 1.5}] 13.0 [expr {$centre + 1.5}] [expr {$y + 0.6}]
+    } else {
+        rect metal4 31.625 [expr {$y + 1.5}] 136.0 [expr {$y + 2.5}]
+    }
+}
+rect metal4 132.0 33.2 136.0 135.5
+
+# ============================================================================
+# Substrate ties
+# ============================================================================
+
+ring 6.3 26.32 130.35 118.13
+tie 6.3 0.0 259.6 4.0
+rect metal1 6.3    0.0 7.3    26.32
+rect metal1 129.35 0.0 130.35 26.32
+
+# ============================================================================
+# RE below the emitter bus, its lower end on the vss strip at Le's ground
+# ============================================================================
+
+place rppd_re RE 62.125 12.0
+rect via1   62.3 12.63 74.35 12.93
+rect metal2 62.3 12.63 74.35 13.8
+stack {via2 via3 via4} [expr {$centre - 1.5}] 13.0 [expr {$centre + 1.5}] 13.8
+rect metal1 62.145 4.0 74.505 11.87
+
+# ============================================================================
+# Cs and R_iso on the centre line above the base bus, R_iso under Cs
+# ============================================================================
+
+place cmim_cs Cs [expr {$centre - 20.5}] 127.0
+rect metal5 [expr {$centre - 10.0}] 119.5 [expr {$centre + 10.0}] 126.4
+stack {via3 via4} [expr {$centre - 10.0}] 119.5 [expr {$centre + 10.0}] 122.5
+
+place rppd_riso Riso [expr {$centre - 0.25}] 127.5
+rect metal1 [expr {$centre - 0.5}] 120.0 [expr {$centre + 0.5}] 127.37
+stack {via1 via2} [expr {$centre - 0.5}] 120.2 [expr {$centre + 0.5}] 121.2
+rect metal1 [expr {$centre - 0.5}] 165.63 [expr {$centre + 0.5}] 171.0
+
+# ============================================================================
+# Ccb: 2 x 2 block, bottom plates and the vss strip on Metal5
+# ============================================================================
+
+set k 0
+foreach {x y} {141.0 5.0 201.0 5.0 141.0 65.0 201.0 65.0} {
+    place cmim_ccb Ccb$k $x $y
+    incr k
+}
+rect metal5 140.4 0.0 259.6 123.6
+for {set x 141.0} {$x < 258.0} {set x [expr {$x + 6.0}]} {
+    stack {via1 via2 via3 via4} $x 0.5 [expr {$x + 4.0}] 3.5
+}
+rect metal6 197.0 20.0 203.0 40.0
+rect metal6 197.0 80.0 203.0 100.0
+rect metal6 160.0 61.0 180.0 67.0
+rect metal6 220.0 61.0 240.0 67.0
+
+# ============================================================================
+# Q2, Rcb and the c1 bus
+# ============================================================================
+
+set qx 146.0
+set qy 134.0
+place npn10 Q2a $qx $qy
+place npn10 Q2b $qx [expr {$qy + 8.0}]
+foreach y [list $qy [expr {$qy + 8.0}]] {
+    rect metal1 [expr {$qx - 2.6}] [expr {$y - 2.6}] [expr {$qx + 17.625}] [expr {$y - 1.02}]
+    rect metal1 [expr {$qx - 0.925}] [expr {$y + 1.02}] [expr {$qx + 19.25}] [expr {$y + 3.0}]
+    rect via2 [expr {$qx - 0.7}] [expr {$y - 0.6}] [expr {$qx + 17.35}] [expr {$y + 0.6}]
+    stack {via1 via2 via3 via4} [expr {$qx + 18.25}] [expr {$y + 1.3}] [expr {$qx + 19.25}] [expr {$y + 2.7}]
+}
+
+# base: left link, stack to TopMetal1 and down to the Ccb top plates
+rect metal1 [expr {$qx - 2.6}] [expr {$qy - 2.6}] [expr {$qx - 1.6}] [expr {$qy + 6.98}]
+stack {via1 via2 via3 via4 via5} [expr {$qx - 2.6}] [expr {$qy + 2.0}] [expr {$qx - 1.6}] [expr {$qy + 4.0}]
+rect metal6 [expr {$qx - 3.6}] 120.0 [expr {$qx - 0.6}] [expr {$qy + 5.0}]
+
+# emitters: one Metal3 and Metal4 plate over both, joined to the c1 bus
+rect metal3 [expr {$qx - 0.9}] [expr {$qy - 0.785}] [expr {$qx + 17.5}] [expr {$qy + 8.77}]
+rect via3   [expr {$qx - 0.7}] [expr {$qy - 0.5}]   [expr {$qx + 17.3}] [expr {$qy + 8.5}]
+rect metal4 [expr {$qx - 0.9}] [expr {$qy - 0.785}] [expr {$qx + 17.5}] [expr {$qy + 8.77}]
+rect metal4 132.0 [expr {$qy - 0.8}] [expr {$qx - 0.9}] [expr {$qy + 1.5}]
+
+# collectors: Metal5 tank lead up to Rsh, TopMetal1 to C1
+rect metal5 [expr {$qx + 18.25}] [expr {$qy + 1.3}] [expr {$qx + 21.0}] 158.5
+rect metal5 157.52 156.8 [expr {$qx + 21.0}] 158.5
+stack via5 164.5 146.0 166.75 149.5
+rect metal6 164.0 145.5 175.0 150.0
+
+# ring, tied to the Ccb bottom plates
+ring 140.3 128.32 168.35 148.13
+rect metal5 150.0 123.0 165.0 129.32
+stack {via1 via2 via3 via4} 150.2 128.42 164.8 129.22
+
+place rppd_rcb Rcb 137.5 136.0
+stack via1 137.6 135.57 138.4 135.87
+rect metal2 137.6 135.57 [expr {$qx - 1.6}] 136.4
+rect metal1 137.5 139.73 138.5 160.5
+rect via1 137.6 159.6 138.4 160.4
+
+# ============================================================================
+# Tank shunt: inverter, MPsh and Rsh above Q2
+# ============================================================================
+
+set nx 146.0
+set ny 151.0
+set py 153.0
+set mx 150.0
+mos MNinvc3 sg13_lv_nmos $nx $ny w 0.3 l 0.5 nf 1 topc 1 botc 0
+mos MPinvc3 sg13_lv_pmos [expr {$nx - 0.31}] $py w 0.5 l 0.5 nf 1 topc 0 botc 1
+mos MPsh sg13_lv_pmos $mx $py w 2.5 l 0.13 nf 4 topc 1 botc 0 conn_gates 1
+rect nwell 145.3 $py 155.0 156.12
+rect ntap  153.6 153.4 154.6 155.7
+rect ntapc 153.67 153.47 154.53 155.63
+rect metal1 153.6 152.4 154.6 155.7
+
+# inverter: gates, drains, sources
+rect metal1 [expr {$nx + 0.45}] [expr {$ny + 0.62}] [expr {$nx + 0.73}] [expr {$py + 0.23}]
+rect metal1 141.5 [expr {$ny + 1.1}] [expr {$nx + 0.73}] [expr {$ny + 1.38}]
+rect metal1 [expr {$nx + 0.9}] [expr {$ny + 0.25}] [expr {$nx + 1.8}] [expr {$ny + 0.41}]
+rect metal1 [expr {$nx + 0.9}] [expr {$py + 0.44}] [expr {$nx + 1.8}] [expr {$py + 0.72}]
+rect metal1 [expr {$nx + 1.5}] [expr {$ny + 0.25}] [expr {$nx + 1.8}] [expr {$py + 3.7}]
+rect metal1 145.0 [expr {$ny + 0.25}] [expr {$nx + 0.28}] [expr {$ny + 0.41}]
+rect metal1 145.0 147.5 145.3 [expr {$ny + 0.41}]
+rect metal1 144.6 [expr {$py + 0.44}] [expr {$nx + 0.28}] [expr {$py + 0.72}]
+rect metal1 144.6 [expr {$py + 0.44}] 144.9 160.5
+rect via1 144.5 159.6 145.0 160.4
+
+# MPsh: c3b to the gate bar, even strips to vdda, odd strips to Rsh
+rect metal1 [expr {$nx + 1.5}] [expr {$py + 3.4}] [expr {$mx + 1.7}] [expr {$py + 3.7}]
+rect metal1 [expr {$mx + 1.31}] [expr {$py + 2.95}] [expr {$mx + 1.59}] [expr {$py + 3.7}]
+foreach k {0 2 4} {
+    set x [expr {$mx + 0.33 + 0.51 * $k}]
+    rect metal1 $x [expr {$py - 0.6}] [expr {$x + 0.26}] [expr {$py + 0.38}]
+}
+rect metal1 [expr {$mx + 0.33}] [expr {$py - 0.6}] 154.6 [expr {$py - 0.3}]
+foreach k {1 3} {
+    set x [expr {$mx + 0.33 + 0.51 * $k + 0.13}]
+    rect via1 [expr {$x - 0.15}] [expr {$py + 1.4}] [expr {$x + 0.15}] [expr {$py + 1.7}]
+}
+rect metal2 [expr {$mx + 0.82}] [expr {$py + 1.4}] 158.48 [expr {$py + 1.7}]
+rect via1 153.7 155.0 154.5 155.6
+rect metal2 153.7 155.0 154.5 160.5
+
+place rppd_rsh Rsh 157.5 154.0
+rect metal2 157.52 153.57 158.48 [expr {$py + 1.7}]
+rect via1 157.6 153.57 158.4 153.87
+stack {via1 via2 via3 via4} 157.6 157.13 158.4 157.43
+
+rect metal2 137.0 159.5 155.0 160.5
+
+# ============================================================================
+# Tank and tap capacitors
+# ============================================================================
+
+place cmim_c1    C1    173.0 128.0
+place cmim_c2    C2    210.0 128.0
+place cmim_ctrim Ctrim 173.0 163.0
+rect metal6 175.0 157.0 187.0 164.0
+rect metal5 203.9 140.0 207.0 146.0
+stack via5 205.4 141.0 206.6 145.0
+rect metal6 205.0 140.0 211.0 146.0
+rect metal5 215.0 123.0 250.0 128.0
+rect metal5 188.5 166.0 210.0 172.0
+
+# ============================================================================
+# Labels, ports in the order of the schematic
+# ============================================================================
+
+# A label must sit on metal of the top cell, so rfb gets a pad on the Cs plate.
+rect metal6 [expr {$centre - 2.0}] 145.5 [expr {$centre + 2.0}] 149.5
+
+label_at rfb    metal6 $centre 147.5 1
+label_at vbias  metal1 $centre 170.5 2
+label_at emit   metal3 $centre 22.0 3
+label_at tank   metal6 169.5 147.75 4
+label_at rf_out metal6 208.0 143.0 5
+label_at qc     metal4 1.5 [expr {[oy $qref_row] + 2.0}] 6
+label_at qb     metal4 1.5 [expr {[oy $qref_row] - 2.0}] 7
+label_at c3     metal1 142.0 [expr {$ny + 1.25}] 8
+label_at vdda   metal2 139.5 160.0 9
+label_at vss    metal1 $centre 8.0 10
+
+label_at c1     metal4 134.0 80.0
+label_at cbase  metal6 [expr {$qx - 2.1}] 125.0
+label_at base   metal3 45.0 121.0
+label_at qe     metal5 $centre 40.0
+
+select top cell
+puts "lna_core: [box size] um"
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
