@@ -94,3 +94,48 @@ operating points that converged only by the transient fallback at the other
 corners. The source reached rfb through a 10 pF capacitor, so rfb sat between
 that capacitor and Cs with no DC path. The source reactance is now a series
 inductor alone, which keeps rfb at 0 V through the source as Lb does.
+
+9. Contact spacing where substrate ties overlap in lna_core
+-----------------------------------------------------------
+
+The first lna_core layout gave four Cnt.b errors (contact space under
+0.18 um) in ``signoff run signoff/lna_core.toml --only drc``, at the corners
+where the array ring's sides overlapped the vss strip, for example at
+(130.05, 3.92). Magic cut the ptapc contacts of the two overlapping tie areas
+too close together there. The sides of every ring now keep their diffusion
+0.5 um apart at the corners and meet on Metal1 only, and the ring reaches the
+vss strip on Metal1. The same run then gave zero errors.
+
+10. Wide-line spacing on Metal1 at the MPsh gate
+-------------------------------------------------
+
+The rules bench of signoff/lna_core.toml gave a Metal1 margin of -0.010 um.
+A 0.5 um wide drop onto the MPsh gate bar counted as a wide line, and it lay
+0.21 um from the top of a source strip, where 0.22 um is needed. The drop and
+the inverter's joins are now 0.28 um wide, so none is a wide line. The
+margin became 0.015 um, set by the base strip of the npn13G2 PCell, 0.235 um
+from its emitter fingers.
+
+11. Rules bench without a value
+-------------------------------
+
+The first full ``signoff run signoff/lna_core.toml`` gave no value for the
+latchup_tie and wide_space rows: signoff takes the figures of a command bench
+that names a cell only from a run that opened ``$SIGNOFF_NETLIST``. The
+command now first checks with grep that this netlist holds the lna_core
+subcircuit, then measures the GDS.
+
+12. S21 lost to coupling in the first lna_core wiring
+-----------------------------------------------------
+
+The first extraction of lna_core gave S21 = 16.67 dB at tt
+(``signoff sim signoff/lna_core.toml sp --corner tt``), 0.6 dB under the
+schematic. Removing groups of extracted capacitors from that netlist showed
+that 148 fF between base and emitter and 58 fF between base and c1 cost 0.36
+and 0.25 dB. They came from Metal3 base stripes 0.6 um from the emitter
+stripes, from Q1 base and collector bars widened along whole rows under the
+stripes, and from 2.2 um wide Metal4 collector straps across the stripes. The
+stripes are now 1.6 um apart, each Q1 base has a pad under its own stripe
+only, the collector strips are widened only in the gaps, and the straps are
+1 um wide. The same run then gave 16.97 dB, with 88 fF between base and
+emitter and 27 fF between base and c1.
