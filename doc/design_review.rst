@@ -86,7 +86,9 @@ cover marked pending is listed in ``signoff/pending``.
        Q1's base. The sp, noise, stab and model benches must load the
        extracted lna_core and bias_mirror and fail if either is missing, and
        both blocks get configurations of kind analog.
-     - pending (layout of lna_core and bias_mirror)
+     - done for sp, noise and stab: both blocks are drawn and extracted in
+       every edelna bench, with signoff/lna_core.toml and
+       signoff/bias_mirror.toml; pending for the model
    * - SR-2
      - t_wake_us timed only current and gain, so ready rising before the bias
        settled, or long after it, passed the wakeup row.
