@@ -16,7 +16,7 @@ rload   rf_out   0        50
 .options reltol=1e-3
 .save v(rf_out)
 
-* One tone 100 ns long, two tones 700 ns, so that the last 500 ns hold one
+* One tone 100 ns long, two tones 1.3 us, so that the last 500 ns hold one
 * whole period of their 2 MHz spacing.
 .control
 set wr_singlescale
@@ -42,7 +42,7 @@ foreach code 5 15
     alterparam a2 = $&amplitude
     alterparam f1 = 914meg
     reset
-    tran 20p 700n 0 20p
+    tran 20p 1300n 0 20p
     let vout = v(rf_out)
     wrdata lin_c{$code}_t2_{$dbm}.txt vout
     echo "$code 2 $dbm" >> lin_runs.txt

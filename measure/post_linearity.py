@@ -15,7 +15,7 @@ from .wrdata import read_wrdata
 ONE_TONE_HZ  = 915e6
 TWO_TONE_HZ  = (914e6, 916e6)
 ONE_WINDOW   = (70e-9, 100e-9)
-TWO_WINDOW   = (200e-9, 700e-9)
+TWO_WINDOW   = (800e-9, 1300e-9)
 
 
 def _record(folder, code, tones, dbm):
