@@ -6,21 +6,35 @@ Edelna noise figure at the nominal code
 .include $ROOT/netlist/edelna_amp.spice
 .param code = 5
 .include $ROOT/bench/edelna_bench.spice
+.include $ROOT/bench/source_temp.spice
 
-* Source at 290 K whatever the circuit's temperature
+* Source, set to 290 K in the control section
 vsrc    src    0      dc 0 ac 1
-rsrc    src    rf_in  50 temp=16.85
+rsrc    src    rf_in  50
 
 * Receiver load, its own noise belongs to the next stage
 rload   rf_out 0      50 noisy=0
 
 .control
+* Source at 290 K at every corner. signoff's .temp card sets the option temp,
+* and an instance temp=16.85 would be noise-simulated at 16.85 C plus the
+* nominal 27 C, so dtemp is taken from the circuit temperature instead.
+let source_dtemp = 16.85 - $temp
+alter rsrc dtemp = $&source_dtemp
+alter rtemp dtemp = $&source_dtemp
+
+* Noise figure, 27 points, 915 MHz is index 13
 noise v(rf_out) vsrc lin 27 902e6 928e6
 setplot noise1
 let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
-* 27 points, 915 MHz is index 13
 let nf_max_db = vecmax(nf_db)
 let nf_915_db = nf_db[13]
 print nf_max_db nf_915_db
+
+* Temperature of the lone source copy
+noise v(tsrc) itemp lin 1 915e6 915e6
+setplot noise3
+let source_temp_k = onoise_spectrum^2/(4*1.380649e-23*50)
+print source_temp_k
 .endc
 .end

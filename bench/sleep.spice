@@ -28,7 +28,7 @@ rcode2   k2_src   code2 50
 rcode3   0        code3 50
 
 * RF ports terminated, pads
-rsrc     rf_in    0 50 temp=16.85
+rsrc     rf_in    0 50
 cpadin   rf_in    0 0.1p
 cpadout  rf_out   0 0.1p
 rload    rf_out   0 50

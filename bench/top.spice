@@ -11,10 +11,12 @@ Edelna whole circuit with the sequencer
 * Schedule
 * ============================================================================
 * Three wake-ups from power-down, each after 0.5 us asleep (five time
-* constants of R_iso with Cs and Cin) and 1.8 us awake. The operating point
-* is awake because d_cosim holds pd low until the first time step, so the
-* first sleep also counts from time zero. The clock runs throughout and the
-* code changes only while asleep.
+* constants of R_iso with Cs and Cin). The first two stay awake 1.8 us. The
+* last stays awake 6 us, so that its final value is the steady state, and
+* post_top also reads it over its first 1.8 us. The operating point is awake
+* because d_cosim holds pd low until the first time step, so the first sleep
+* also counts from time zero. The clock runs throughout and the code changes
+* only while asleep.
 
 .param tone = 6.32m
 
@@ -46,7 +48,7 @@ rcode3   k3_src   code3 50
 * ============================================================================
 
 vtone    tone_src 0 dc 0 sin(0 {tone} 915meg)
-rsrc     tone_src rf_in 50 temp=16.85
+rsrc     tone_src rf_in 50
 cpadin   rf_in    0 0.1p
 cpadout  rf_out   0 0.1p
 rload    rf_out   0 50
@@ -67,7 +69,7 @@ xamp     rf_in rf_out rf_mix iref pd fc all cq0 cq1 cq2 cq3 vdda 0 edelna_amp
 +     v(vdda_src) v(vddd_src) i(vsupply) i(vsupplyd) l.xamp.xlload.l1#branch
 
 .control
-tran 100p 6.9u 0 100p
+tran 100p 11.1u 0 100p
 let en = v(en)
 let ready = v(ready)
 let code0 = v(code0)

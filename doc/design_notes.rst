@@ -94,3 +94,80 @@ operating points that converged only by the transient fallback at the other
 corners. The source reached rfb through a 10 pF capacitor, so rfb sat between
 that capacitor and Cs with no DC path. The source reactance is now a series
 inductor alone, which keeps rfb at 0 V through the source as Lb does.
+
+9. Noise source at 317 K
+------------------------
+
+The noise, noise_low and nparams benches gave their source resistor the
+instance parameter temp=16.85, which ngspice 45 noise-simulates at 16.85 C
+plus the nominal 27 C (317 K) whatever the circuit temperature. A lone 50 ohm
+resistor (tests/cases/source_temp.cir, run by tests/test_source_temp.py) read
+317 K at 27 and 85 C this way, and 290 K at -20, 27 and 85 C with dtemp set to
+16.85 C less the circuit temperature. signoff's .temp card sets the option
+temp, which the control section reads as $temp, so each bench now alters the
+source's dtemp before its noise runs and prints source_temp_k from a lone copy
+of the source with the same dtemp. With only this change, the noise bench gave
+NF = 1.569 dB at tt against 1.842 dB before, and 2.102 dB against 2.344 dB at
+slow_hot. In the nparams bench reset re-reads the netlist and drops every
+alter, so dtemp is altered again after each reset and read back.
+
+10. Reference pin current 2.4% high
+-----------------------------------
+
+The benches' sink delivered 10 uA and the 1 Mohm beside the pin added
+0.8 uA, so code 5 ran at 1.11 mA at tt. With the 1 Mohm's current taken off
+the mirror's input, the bias bench still read the pin 2.36% high at tt,
+because the sink's output sits at 0.85 V and its diode at 0.55 V. The
+mirror's input is now also divided by the gain of a replica pair whose output
+is held at the pin voltage. The first 20-sample run of the bias bench at tt
+then lost 4 samples to an overflow of the reference expression during gmin
+stepping, and the bench's own transistors added their mismatch (-0.53% on the
+pin in one sample). The pin voltage is clamped in that expression, and the
+bench transistors carry mm_ok=0.
+
+The bias bench then gave the pin current within 0.21% of 10 uA x T/300.15 K
+and Ic within -0.63% to +1.33% of the code law over the five corners. Over 20
+samples at tt, Ic at code 5 lay from -3.25% to +5.48% off the code law, with a
+sigma of 1.88%. The least S21 over the corners fell from 15.53 to 15.26 dB
+(sp bench, slow_hot). The tt figures on the schematic netlists moved as in
+the table below, from the old reference and 317 K source to the new ones.
+
+========================== ========= =========
+Figure at tt               Before    After
+========================== ========= =========
+Ic, nparams bench          1.027 mA  1.005 mA
+NF, noise bench            1.842 dB  1.625 dB
+NF at code 0, noise_low    2.384 dB  2.276 dB
+Fmin, nparams bench        1.106 dB  0.791 dB
+Re(Zopt), nparams bench    52.3 ohm  52.1 ohm
+S21, sp bench              17.25 dB  16.67 dB
+========================== ========= =========
+
+11. Loop bench broken at Qc's base
+----------------------------------
+
+The first loop bench broke bias_dac's beta compensation at Qc's base, with
+MPb1's drain on one side of the probe and Qc's base and Cm on the other. At
+tt and code 0 its loop gain was 74 at 1 kHz with a phase of -173 deg, so it
+gave no phase margin. The path from Qc's base holds a second loop, from Qc's
+collector through MNk, gl and MPx back to the collector. A dev run with MNb's
+gate held at its operating point and the probe on MNk's gate alone found that
+loop positive, with a gain of 17 at low frequency, so the loop broken at Qc's
+base has a pole in the right half plane. The bench now breaks Qc's collector
+node between its drivers (MPx, Qc, Cm and MNxpd) and the gates of MNb and MNk,
+which opens both loops. The loop bench then gave a phase margin of 80.9 to
+82.4 deg at codes 0 and 15 over the five corners, with the unity-gain
+frequency between 0.28 and 1.07 MHz and 52 to 65 dB of loop gain at 1 Hz.
+The compensation is unchanged.
+
+12. Wake-up final value from a short span
+-----------------------------------------
+
+Each wake-up of the top bench was judged against the mean of the last 20% of
+its 1.8 us awake span, while Ic at code 15 was still rising. The last wake-up
+(code 15) now stays awake 6 us, and post_top judges it against the mean of
+the last 20% of that span. At tt its short-span final value (the last 20% of
+its first 1.8 us) read 0.25% below the steady state (ic_final_gap_pct), and
+its Ic settling time rose from 1.077 to 1.105 us, still under the 1.338 us
+to ready. The top bench then took 5 min 45 s at tt against 3 min 30 s with
+the 6.9 us record. It was not run at the other corners.

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from .errors import MeasureError
+from .loop_gain import Margin, loop_gain, phase_margin
 from .noise_params import NoiseParameters, fit_noise_parameters
 from .settling import first_exit_after, settling_time
 from .stability import (KMinimum, delta_magnitude, k_min_over, read_two_port,
@@ -13,6 +14,7 @@ from .wrdata import read_wrdata
 
 __all__ = [
     "MeasureError",
+    "Margin", "loop_gain", "phase_margin",
     "NoiseParameters", "fit_noise_parameters",
     "first_exit_after", "settling_time",
     "KMinimum", "delta_magnitude", "k_min_over", "read_two_port", "rollett_k",

@@ -21,6 +21,7 @@ IC_BAND       = 0.02          # relative
 GAIN_BAND_DB  = 1.0
 WINDOW_CYCLES = 8
 SHORTEST_WAKE = 1e-6          # s
+LONG_FACTOR   = 2             # a long wake-up lasts this many short spans
 
 
 @dataclass(frozen=True)
@@ -34,19 +35,32 @@ class WakeUp:
     gain_db: float
     power_w: float
     early: bool
+    ic_final_gap_pct: float | None = None
+
+    @property
+    def long(self):
+        return self.ic_final_gap_pct is not None
 
     @property
     def t_wake(self):
         return max(self.ic_settle, self.gain_settle, self.t_ready - self.t_en)
 
 
-def wake_ups(wave, vs, freq, vhigh=None):
-    """Measure every wake-up in a top-bench record, one per en rising edge."""
+def wake_ups(wave, vs, freq, vhigh=None, short_span=None):
+    """Measure every wake-up in a top-bench record, one per en rising edge.
+
+    A wake-up that lasts LONG_FACTOR x short_span or more is judged against
+    its steady-state final value, and its WakeUp holds the gap between the
+    final value of its first short_span and that one.
+    """
     missing = [name for name in ("time",) + LOGIC + ANALOG if name not in wave]
     if missing:
         raise MeasureError(f"no column {' '.join(missing)}")
     if not (vs > 0 and freq > 0):
         raise MeasureError("tone amplitude and frequency must be positive")
+    if short_span is not None and not short_span >= SHORTEST_WAKE:
+        raise MeasureError(f"short span {short_span:g} s is shorter than "
+                           f"{SHORTEST_WAKE * 1e6:g} us")
     t = as_waveform(wave["time"], wave["en"])[0]
     if vhigh is None:
         vhigh = max(wave[name].max() for name in LOGIC)
@@ -63,13 +77,14 @@ def wake_ups(wave, vs, freq, vhigh=None):
         later = falling[falling > t_en]
         t_end = later[0] if later.size else t[-1]
         try:
-            result.append(_wake_up(wave, t, t_en, t_end, ready, vs, freq, level))
+            result.append(_wake_up(wave, t, t_en, t_end, ready, vs, freq, level,
+                                   short_span))
         except MeasureError as error:
             raise MeasureError(f"wake-up at {t_en * 1e6:.4g} us: {error}") from None
     return result
 
 
-def _wake_up(wave, t, t_en, t_end, ready, vs, freq, level):
+def _wake_up(wave, t, t_en, t_end, ready, vs, freq, level, short_span):
     if t_end - t_en < SHORTEST_WAKE:
         raise MeasureError(f"lasts {(t_end - t_en) * 1e6:.4g} us, "
                            f"less than {SHORTEST_WAKE * 1e6:g} us")
@@ -84,6 +99,14 @@ def _wake_up(wave, t, t_en, t_end, ready, vs, freq, level):
     gain_final = _gain_db(tone_amplitude(t, wave["vout"], freq, t_final, t_end),
                           vs)
     power = window_mean(t, wave["psupply"], t_final, t_end)
+
+    # final value of the first short span, against the steady state
+    gap = None
+    if short_span is not None and t_end - t_en >= LONG_FACTOR * short_span:
+        t_short = t_en + short_span
+        ic_short = window_mean(t, wave["ic"], t_short - FINAL_SHARE * short_span,
+                               t_short)
+        gap = 100 * (ic_short / ic_final - 1)
 
     # Ic averaged over whole tone periods, so the RF current is not taken
     # for a bias error
@@ -116,7 +139,8 @@ def _wake_up(wave, t, t_en, t_end, ready, vs, freq, level):
 
     return WakeUp(code=code, t_en=t_en, t_end=t_end, t_ready=t_ready,
                   ic_settle=ic_settle, gain_settle=gain_settle,
-                  gain_db=gain_final, power_w=power, early=early)
+                  gain_db=gain_final, power_w=power, early=early,
+                  ic_final_gap_pct=gap)
 
 
 def _gain_db(amplitude, vs):
@@ -131,15 +155,22 @@ def measure(argv=None):
     options.add_argument("--freq", type=float, default=915e6,
                          help="tone frequency (Hz)")
     options.add_argument("--nominal-code", type=int, default=5)
+    options.add_argument("--short-us", type=float, required=True,
+                         help="awake span of the short wake-ups (us)")
     options.add_argument("--vhigh", type=float,
                          help="logic high level (default: largest logic value)")
     arguments = options.parse_args(argv)
     path = arguments.dir / "top_wave.txt"
     wave = read_wrdata(path)
     try:
-        wakes = wake_ups(wave, arguments.vs, arguments.freq, arguments.vhigh)
+        wakes = wake_ups(wave, arguments.vs, arguments.freq, arguments.vhigh,
+                         arguments.short_us * 1e-6)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
+    if not any(wake.long for wake in wakes):
+        raise MeasureError(f"{path}: no wake-up lasts {LONG_FACTOR} x "
+                           f"{arguments.short_us:g} us, so none has a "
+                           "steady-state final value")
 
     nominal = [wake for wake in wakes if wake.code == arguments.nominal_code]
     if not nominal:
@@ -151,6 +182,8 @@ def measure(argv=None):
     figures += [(f"t_wake_code{wake.code}_us", wake.t_wake * 1e6)
                 for wake in wakes]
     figures.append(("ready_early", sum(wake.early for wake in wakes)))
+    figures += [("ic_final_gap_pct", wake.ic_final_gap_pct)
+                for wake in wakes if wake.long]
     for wake in nominal:
         figures += [("gain_db", wake.gain_db), ("p_mw", wake.power_w * 1e3)]
     return figures

@@ -13,6 +13,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from scipy.optimize import brentq
+
 from measure import post_top
 from measure.post_top import WakeUp
 
@@ -25,14 +27,15 @@ VDD       = 1.5
 LN_IC     = np.log(50)                            # 2% of the final value
 LN_GAIN   = -np.log(1 - 10 ** (-1 / 20))          # 1 dB under the final value
 
-# code, en rise, en fall, Ic settle, gain settle, ready, all in us; spans are
-# long enough for the final windows to hold the final values
+# code, en rise, en fall, Ic settle, gain settle, ready, all in us; the short
+# spans are long enough for the final windows to hold the final values
 WAKES = [
     (5,  1.0,  9.0,  1.6, 0.8, 1.2),              # Ic last, ready early
     (12, 10.0, 18.0, 0.9, 1.7, 1.3),              # gain last, ready early
-    (0,  19.0, None, 1.0, 0.7, 1.4),              # ready last, to the end
+    (0,  19.0, None, 1.0, 0.7, 1.4),              # ready last, long, to the end
 ]
-T_STOP = 27.0
+SHORT  = 8.0
+T_STOP = 39.0
 
 
 def ic_final(code):
@@ -43,7 +46,14 @@ def ramp(t, t_edge, rise=1e-9):
     return np.clip((t - t_edge) / rise, 0, 1)
 
 
-def synthesize(wakes=WAKES, t_stop=T_STOP, seed=7):
+def creep_mean(share, tau, t_start, t_stop):
+    """Mean of 1 - share exp(-t / tau) from t_start to t_stop."""
+    return 1 - share * tau * (np.exp(-t_start / tau) - np.exp(-t_stop / tau)) \
+        / (t_stop - t_start)
+
+
+def synthesize(wakes=WAKES, t_stop=T_STOP, seed=7, creep=(0.0, 1.0)):
+    """Top-bench record; creep (share, tau in us) slows the last wake-up's Ic."""
     steps = np.random.default_rng(seed).uniform(0.4, 1.6,
                                                int(t_stop * 1e-6 * FREQ * 16))
     t = np.concatenate(([0.0], np.cumsum(steps) / steps.sum() * t_stop * 1e-6))
@@ -60,7 +70,8 @@ def synthesize(wakes=WAKES, t_stop=T_STOP, seed=7):
     wave = {name: np.zeros_like(t) for name in
             ("en", "ready", "code0", "code1", "code2", "code3", "ic", "vout",
              "psupply")}
-    for code, t_en, t_off, ic_settle, gain_settle, t_ready in wakes:
+    for number, (code, t_en, t_off, ic_settle, gain_settle, t_ready) in \
+            enumerate(wakes):
         t_en, t_ready = t_en * 1e-6, (t_en + t_ready) * 1e-6
         t_off = t_stop * 1e-6 + 1 if t_off is None else t_off * 1e-6
         awake = ramp(t, t_en) - ramp(t, t_off)
@@ -75,6 +86,8 @@ def synthesize(wakes=WAKES, t_stop=T_STOP, seed=7):
 
         # Ic with 5% of RF current on it, gain rising to its final value
         bias = ic_final(code) * (1 - np.exp(-since / (ic_settle * 1e-6 / LN_IC)))
+        if number == len(wakes) - 1:
+            bias *= 1 - creep[0] * np.exp(-since / (creep[1] * 1e-6))
         envelope = 1 - np.exp(-since / (gain_settle * 1e-6 / LN_GAIN))
         wave["ic"] += awake * (bias + 0.05 * ic_final(code) * envelope
                                * np.cos(omega * t + 0.3))
@@ -108,7 +121,8 @@ def post(folder, *arguments):
     with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
         code = post_top.run(post_top.measure,
                             ["--dir", str(folder), "--vs", str(VS),
-                             "--freq", str(FREQ), *arguments])
+                             "--freq", str(FREQ), "--short-us", str(SHORT),
+                             *arguments])
     return code, stdout.getvalue(), stderr.getvalue()
 
 
@@ -133,7 +147,7 @@ def test_wake_up_figures(record):
 
     assert names == ["t_wake_us"] * 3 + ["t_wake_code5_us", "t_wake_code12_us",
                                          "t_wake_code0_us", "ready_early",
-                                         "gain_db", "p_mw"]
+                                         "ic_final_gap_pct", "gain_db", "p_mw"]
     t_wake = [value for name, value in result if name == "t_wake_us"]
     assert t_wake == pytest.approx([1.6, 1.7, 1.4], rel=0.01)
     assert t_wake[2] == pytest.approx(1.4, abs=1e-4)
@@ -143,13 +157,14 @@ def test_wake_up_figures(record):
     assert values["t_wake_code12_us"] == pytest.approx(1.7, rel=0.01)
     assert values["t_wake_code0_us"] == pytest.approx(1.4, abs=1e-4)
     assert values["ready_early"] == 2
+    assert values["ic_final_gap_pct"] == pytest.approx(0, abs=0.01)
     assert values["gain_db"] == pytest.approx(GAIN_DB, abs=0.01)
     assert values["p_mw"] == pytest.approx(VDD * 1.1 + 0.09, rel=1e-3)
 
 
 def test_settle_times_of_each_wake_up(record):
     wave = post_top.read_wrdata(record / "top_wave.txt")
-    wakes = post_top.wake_ups(wave, VS, FREQ)
+    wakes = post_top.wake_ups(wave, VS, FREQ, short_span=SHORT * 1e-6)
 
     assert [wake.code for wake in wakes] == [5, 12, 0]
     for wake, (_, t_en, _, ic_settle, gain_settle, t_ready) in zip(wakes, WAKES):
@@ -158,7 +173,43 @@ def test_settle_times_of_each_wake_up(record):
         assert wake.gain_settle == pytest.approx(gain_settle * 1e-6, rel=0.01)
         assert wake.t_ready - wake.t_en == pytest.approx(t_ready * 1e-6, abs=1e-10)
     assert [wake.early for wake in wakes] == [True, True, False]
+    assert [wake.long for wake in wakes] == [False, False, True]
     assert wakes[2].t_end == pytest.approx(T_STOP * 1e-6)
+
+
+@pytest.mark.parametrize("share", [0.03, -0.03])
+def test_long_wake_up_against_its_steady_state(tmp_path, share):
+    # Ic of the last wake-up creeps by 3% with a 4 us time constant; the
+    # short-span final reads it part way, the steady state does not
+    tau, span, long_span = 4.0, SHORT, T_STOP - WAKES[2][1]
+    wave = synthesize(creep=(share, tau))
+    values = dict(lines(write_wave(tmp_path, wave)))
+
+    short = creep_mean(share, tau, 0.8 * span, span)
+    steady = creep_mean(share, tau, 0.8 * long_span, long_span)
+    expected = 100 * (short / steady - 1)
+    assert abs(expected) > 0.3
+    assert values["ic_final_gap_pct"] == pytest.approx(expected, rel=0.02)
+
+    # settling judged against the steady state: the 2% band edge is where
+    # the main rise and the creep together leave 2% of the final value
+    final = steady
+    rise = WAKES[2][3] / LN_IC
+
+    def excess(t):
+        value = (1 - np.exp(-t / rise)) * (1 - share * np.exp(-t / tau))
+        return abs(value - final) - 0.02 * final
+
+    edge = brentq(excess, 0.3, 3.0)
+    wakes = post_top.wake_ups(post_top.read_wrdata(tmp_path / "top_wave.txt"),
+                              VS, FREQ, short_span=SHORT * 1e-6)
+    assert wakes[2].ic_settle == pytest.approx(edge * 1e-6, rel=0.01)
+    assert values["t_wake_code0_us"] == pytest.approx(max(edge, 1.4), rel=0.01)
+
+
+def test_no_long_wake_up(tmp_path):
+    failed(write_wave(tmp_path, synthesize(WAKES[:2], t_stop=19.0)),
+           "no wake-up lasts 2 x 8 us")
 
 
 @pytest.mark.parametrize("ic, gain, expected", [(1.0, 2.0, 2.0), (2.0, 1.0, 2.0),
@@ -183,7 +234,8 @@ def test_explicit_logic_high(record):
 def test_command_line(record):
     environment = dict(os.environ, SIGNOFF_DIR=str(record))
     result = subprocess.run([sys.executable, "-m", "measure.post_top", "--vs",
-                             str(VS), "--freq", str(FREQ)], cwd=ROOT,
+                             str(VS), "--freq", str(FREQ), "--short-us",
+                             str(SHORT)], cwd=ROOT,
                             env=environment, capture_output=True, text=True,
                             timeout=60)
     assert result.returncode == 0, result.stderr

@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------------
+# loop_bench.py : phase margin of the DAC's beta-compensation loop
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasureError
+from .loop_gain import loop_gain, phase_margin
+from .post import parser, run
+from .wrdata import read_wrdata
+
+ROOT     = Path(__file__).resolve().parents[1]
+DECK     = ROOT / "bench" / "loop.spice"
+CELL     = "bias_dac"
+NODE     = "bx"                   # Qc's collector
+SPLIT    = "bx_gate"
+MOVED    = {"xmnb": 2, "xmnk": 2} # gates that move to SPLIT, by field
+CODES    = (0, 15)
+TIMEOUT  = 900                    # s
+PROBE    = ["* Tian probe, added by measure/loop_bench.py",
+            f"vloop_probe {SPLIT} {NODE} dc 0 ac 0",
+            f"iloop_probe 0 {SPLIT} dc 0 ac 0"]
+COLUMNS  = ("frequency", "v_forward", "v_return", "i_probe")
+
+
+def probed_cells(text, cell=CELL):
+    """Netlist text with cell's loop broken at NODE and the probe inside."""
+    lines = _joined(text.splitlines())
+    starts = [index for index, line in enumerate(lines)
+              if re.match(rf"\.subckt\s+{cell}\s", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise MeasureError(f"{len(starts)} definitions of subcircuit {cell}, "
+                           "expected 1")
+    start = starts[0]
+    end = next((index for index in range(start + 1, len(lines))
+                if re.match(r"\.ends\b", lines[index], re.IGNORECASE)), None)
+    if end is None:
+        raise MeasureError(f"subcircuit {cell} has no .ends")
+
+    # the gates that read the node move to the split
+    body = lines[start + 1:end]
+    for instance, field in MOVED.items():
+        found = [index for index, line in enumerate(body)
+                 if line.split() and line.split()[0].lower() == instance]
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} instances {instance} in {cell}, "
+                               "expected 1")
+        fields = body[found[0]].split()
+        if len(fields) <= field or fields[field].lower() != NODE:
+            raise MeasureError(f"{instance} has no {NODE} as node {field}")
+        fields[field] = SPLIT
+        body[found[0]] = " ".join(fields)
+
+    # the node's drivers stay
+    if not any(NODE in (name.lower() for name in line.split()[1:])
+               for line in body if not line.startswith("*")):
+        raise MeasureError(f"nothing is left on {NODE} in {cell}")
+    return "\n".join(lines[:start + 1] + body + PROBE + lines[end:]) + "\n"
+
+
+def _joined(lines):
+    # continuation lines folded into the line they continue
+    result = []
+    for line in lines:
+        if line.startswith("+") and result:
+            result[-1] += " " + line[1:].strip()
+        else:
+            result.append(line)
+    return result
+
+
+def write_deck(folder, header, cells_text, template=DECK):
+    cells = folder / "loop_cells.spice"
+    cells.write_text(cells_text)
+    title, _, rest = template.read_text().partition("\n")
+    deck = folder / "loop.sp"
+    deck.write_text(f"{title}\n.include {header}\n.include {cells}\n{rest}")
+    return deck
+
+
+def simulate(folder, deck):
+    environment = dict(os.environ, ROOT=str(ROOT))
+    log = folder / "loop.log"
+    try:
+        with log.open("w") as output:
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                                    env=environment, stdout=output,
+                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice ran past {TIMEOUT} s, see {log}") from None
+    except OSError as error:
+        raise MeasureError(f"cannot run ngspice ({error.strerror})") from None
+    text = log.read_text()
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*error", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        detail = errors[0].strip() if errors else f"exit code {result.returncode}"
+        raise MeasureError(f"ngspice failed ({detail}), see {log}")
+
+
+def code_margin(folder, code):
+    """Margin of one code from the voltage and current injection tables."""
+    runs = {}
+    for kind in ("v", "i"):
+        path = folder / f"loop_code{code}_{kind}.txt"
+        table = read_wrdata(path)
+        missing = [name for name in COLUMNS if name not in table]
+        if missing:
+            raise MeasureError(f"{path}: no column {' '.join(missing)}")
+        runs[kind] = table
+    freq = runs["v"]["frequency"].real
+    if not np.array_equal(freq, runs["i"]["frequency"].real):
+        raise MeasureError(f"code {code}: the two injections differ in "
+                           "frequency")
+    gain = loop_gain(runs["v"]["v_forward"], runs["v"]["v_return"],
+                     runs["i"]["i_probe"])
+    try:
+        return phase_margin(freq, gain)
+    except MeasureError as error:
+        raise MeasureError(f"code {code}: {error}") from None
+
+
+def figures(margins):
+    """Worst margin first, then each code's, from a dict of code to Margin."""
+    if not margins:
+        raise MeasureError("no codes measured")
+    worst = min(margins, key=lambda code: margins[code].pm_deg)
+    result = [("pm_deg", margins[worst].pm_deg),
+              ("f_unity_mhz", margins[worst].f_unity_hz / 1e6)]
+    for code, margin in margins.items():
+        result += [(f"pm_code{code}_deg", margin.pm_deg),
+                   (f"f_unity_code{code}_mhz", margin.f_unity_hz / 1e6),
+                   (f"loop_gain_code{code}_db", 20 * np.log10(margin.low_gain))]
+    return result
+
+
+def measure(argv=None):
+    arguments = parser("Phase margin of bias_dac's beta-compensation loop "
+                       "at codes 0 and 15.").parse_args(argv)
+    header, netlist = (os.environ.get(name) for name in
+                       ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    if not (header and netlist):
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder = arguments.dir
+    try:
+        cells_text = Path(netlist).read_text()
+    except OSError as error:
+        raise MeasureError(f"{netlist}: cannot read ({error.strerror})") from None
+    if not Path(header).is_file():
+        raise MeasureError(f"{header}: no such file")
+
+    deck = write_deck(folder, header, probed_cells(cells_text))
+    simulate(folder, deck)
+    return figures({code: code_margin(folder, code) for code in CODES})
+
+
+if __name__ == "__main__":
+    sys.exit(run(measure))
