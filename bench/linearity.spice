@@ -16,8 +16,10 @@ rload   rf_out   0        50
 .options reltol=1e-3
 .save v(rf_out)
 
-* One tone 100 ns long, two tones 1.3 us, so that the last 500 ns hold one
-* whole period of their 2 MHz spacing.
+* One tone 100 ns long, two tones 1.3 us. The bias network takes about
+* 0.8 us to settle after the tones start, and its decay leaks sidebands into
+* the IM3 bins, so only the last 500 ns (one period of the 2 MHz spacing)
+* are fitted.
 .control
 set wr_singlescale
 set wr_vecnames

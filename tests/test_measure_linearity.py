@@ -62,8 +62,8 @@ def test_compression_levels_must_rise():
 # ============================================================================
 
 def cubic_record(a, k3, amplitude, tones=(914e6, 916e6)):
-    """Output a x + k3 x^3 of two equal input tones, sampled at 20 ps."""
-    t = np.linspace(0, 700e-9, 35001)
+    """Output a x + k3 x^3 of two equal input tones, 1.3 us at 20 ps."""
+    t = np.linspace(0, 1300e-9, 65001)
     x = amplitude * (np.cos(2 * np.pi * tones[0] * t)
                      + np.cos(2 * np.pi * tones[1] * t))
     return t, a * x + k3 * x ** 3
