@@ -147,12 +147,31 @@ def spacing_margins_um(cell):
 # Command
 # ============================================================================
 
+def check_extracted(netlist, name):
+    """Refuse a netlist that holds no subcircuit of the measured cell.
+
+    The figures then belong to the layout that the benches simulate.
+    """
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise MeasureError(f"{netlist}: cannot read ({error.strerror})") from None
+    heads = [line.split()[1].lower() for line in text.splitlines()
+             if line.lower().startswith(".subckt ") and len(line.split()) > 1]
+    if name.lower() not in heads:
+        raise MeasureError(f"{netlist}: no subcircuit {name}")
+
+
 def measure(argv=None):
     options = argparse.ArgumentParser(
         description="LU.b tie distance and wide-line spacing margin of a cell.")
     options.add_argument("gds", type=Path)
     options.add_argument("cell")
+    options.add_argument("--netlist", type=Path,
+                         help="extracted netlist that must hold the cell")
     arguments = options.parse_args(argv)
+    if arguments.netlist is not None:
+        check_extracted(arguments.netlist, arguments.cell)
     cell = Cell(arguments.gds, arguments.cell)
 
     figures = []

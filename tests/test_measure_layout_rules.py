@@ -146,3 +146,12 @@ def test_command_line(tmp_path):
                               str(path), "nocell"], cwd=ROOT,
                              capture_output=True, text=True, timeout=60)
     failed(missing, "no cell nocell")
+
+
+def test_netlist_must_hold_the_cell(tmp_path):
+    path = build("layout_lub_pass.txt", tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt other a b\n.ends\n.SUBCKT dut a b\n.ends\n")
+    assert figures(rules(path, "dut", "--netlist", netlist))["lub_max_um"] > 0
+    failed(rules(path, "other2", "--netlist", netlist), "no subcircuit other2")
+    failed(rules(path, "dut", "--netlist", tmp_path / "none.spice"), "cannot read")
