@@ -9,12 +9,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG   := signoff/edelna.toml
 CONFIGS  := $(CONFIG) signoff/bias_mirror.toml signoff/lna_core.toml
+RECORDS  := bench/records.toml
+CROSSINGS := slow_high_supply_cold,fast_low_supply_hot,mos_fast_passives_slow,mos_slow_passives_fast
 CELLS    := lna_core bias_mirror bias_dac
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := bias_mirror lna_core
 GDS      := $(LAYOUTS:%=build/layout/%.gds)
 
-.PHONY: all netlists layout layout-png sim test check signoff clean
+.PHONY: all netlists layout layout-png sim test check signoff crossings linearity clean
 all: netlists rtl layout
 
 include mk/rtl.mk
@@ -80,6 +82,18 @@ signoff: all
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 check: test signoff
+
+# ============================================================================
+# Records outside CI
+# ============================================================================
+
+# Shortest bench of each block at the supply, temperature and process
+# crossings; the figures go into doc/design_notes.rst.
+crossings: all
+	signoff sim $(RECORDS) sp noise bias loop swing --corner $(CROSSINGS) --samples 0
+
+linearity: all
+	signoff sim $(RECORDS) linearity --corner tt --samples 0
 
 clean:
 	rm -rf build

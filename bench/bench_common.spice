@@ -13,20 +13,20 @@ rfeedd   vfeedd   vddd     0.2
 * PTAT reference sink on its own supply, stops near vss
 * The 1 Mohm stands for the chip's bias block beside the pin, and the pin
 * current read by viref must be 10 uA x T/300.15 K with it included. The
-* wanted sink current (iwant, in A) is therefore divided by the mirror's gain,
-* which a replica pair reads with its output held at the pin voltage. The gain
-* is taken as 0.9 at least, so a pin pulled to vss in power-down raises the
-* mirror's input by 11% at most. The pin voltage is clamped to the supply
-* range in iwant, because a wild Newton step overflows its square.
+* wanted sink current (iwant, in A) is corrected for the mirror's gain g,
+* which a replica pair reads with its output held at the pin voltage: the
+* input is iwant (2 - g), which leaves an error of (1 - g)^2. The sources
+* stay linear and clamped, because a product or quotient of node values
+* overflows on a wild Newton step of the operating point.
 * mm_ok=0 keeps the kit's mismatch out of the bench's own transistors.
 vrefsup  refsup   0        {vdd}
 bwant    iwant    0        v=10u*(temper+273.15)/300.15 - max(0, min(v(isink), vdd))/1meg
-brep     refsup   nrep     i=v(iwant)
+brep     refsup   nrep     i=min(max(v(iwant), 0), 20u)
 xnrep    nrep     nrep     0 0 sg13_lv_nmos w=4u l=10u mm_ok=0
 xnrepout drep     nrep     0 0 sg13_lv_nmos w=4u l=10u mm_ok=0
-erep     repout   0        isink 0 1
+brepv    repout   0        v=max(0, min(v(isink), vdd))
 vrep     repout   drep     0
-bptat    refsup   nref     i=v(iwant)*v(iwant)/max(i(vrep), 0.9*v(iwant))
+bptat    refsup   nref     i=min(max(2*v(iwant) - i(vrep), 0), 25u)
 xnref    nref     nref     0 0 sg13_lv_nmos w=4u l=10u mm_ok=0
 xnsink   isink    nref     0 0 sg13_lv_nmos w=4u l=10u mm_ok=0
 rleak    isink    0        1meg

@@ -9,8 +9,10 @@ Edelna design review
 -----------
 
 The findings below come from working concrete cases through the plan against
-the specification and the locked limits (DR-1 to DR-7), and from a second
-reading of the plan (SR-1 to SR-3). The table lists each finding that held,
+the specification and the locked limits (DR-1 to DR-7), from a second
+reading of the plan (SR-1 to SR-3), from a review of the first cut on
+transistors (RV-1 to RV-9) and from a reading of the plan as changed after
+it (CR-1 to CR-4). The table lists each finding that held,
 its failing case, its severity, the fix and the test or run that covers it. A
 cover marked pending is listed in ``signoff/pending``.
 
@@ -75,8 +77,9 @@ cover marked pending is listed in ``signoff/pending``.
      - Q2's base and the tank sit at vdda, so only Q2's saturation clamps the
        swing, which reaches BVceo at fast_cold and code 15.
      - moderate
-     - Q2's base is held at RF by Rcb and Ccb (20 pF, 9 ohm at 915 MHz).
-     - swing bench, pending
+     - Q2's base is held at RF by Rcb and Ccb (20 pF, 9 ohm at 915 MHz), and
+       a code-switched tank shunt holds the code-15 gain near code 5 (RV-2).
+     - swing bench and the q2_rating row
    * - SR-1
      - Rows binding on the extracted layout can pass on schematic netlists,
        because the benches never load an extracted core. Wiring of the Q1
@@ -106,3 +109,88 @@ cover marked pending is listed in ``signoff/pending``.
        DAC gate line is cut from the pin and pulled to vdda. Benches sink
        iref with an NMOS mirror that stops near vss.
      - top and sleep benches
+   * - RV-1
+     - The sleep bench runs the sequencer as ideal logic, and its 19
+       flip-flops as kit cells leak about 1.05 uA at fast_hot, so the macro
+       draws about 1.3 uA asleep against the 1 uA stretch limit.
+     - serious
+     - The sleep bench runs the flow's gate netlist at transistor level, with
+       fewer flip-flops and cells.
+     - pending (sequencer and its flow)
+   * - RV-2
+     - Q2's peak Vce reaches 1.97 V at fast_cold, code 15 and -20 dBm, beyond
+       the 1.4 V BVceo of the kit's process specification.
+     - serious
+     - Rsh and MPsh load the tank at codes 8 to 15 (design notes, entry 9).
+       The absolute maximum input is stated from Q2's Vcb and base current.
+     - swing bench, q2_rating row at every corner
+   * - RV-3
+     - A code change while awake re-runs charge_all, so Ic stays near 2.2 mA
+       for 0.45 us after a change from code 15 to code 0.
+     - moderate
+     - charge_all only on a wake-up from sleep.
+     - pending (sequencer)
+   * - RV-4
+     - A source resistor with temp=16.85 is noise-simulated at 317 K, so NF
+       reads about 0.27 dB high.
+     - moderate
+     - dtemp = 16.85 C less the circuit temperature, and each noise bench
+       prints the source temperature that it measures.
+     - noise_source_temp and noise_low_source_temp rows,
+       tests/test_source_temp.py
+   * - RV-5
+     - Two tones give IIP3 of -11 to -17 dBm at tt and code 5, under the
+       -10 dBm stretch limit.
+     - moderate
+     - The tank shunt of RV-2 lowers the surplus gain at high codes. One
+       attempt is recorded in the design notes.
+     - ``make linearity`` (outside CI), model rows pending
+   * - RV-6
+     - The DAC's beta-compensation loop has no shown loop gain or margin.
+     - moderate
+     - A Tian probe breaks the loop at Qc's collector in a copy of bias_dac.
+     - loop bench, dac_loop_margin row at every corner
+   * - RV-7
+     - The bench reference delivers 10.8 uA at the pin, so code 5 runs at
+       1.11 mA at tt.
+     - minor
+     - The reference delivers 10 uA PTAT at the pin, the 1 Mohm included.
+     - bias bench, ic_law and ic_law_mismatch rows
+   * - RV-8
+     - Q1 and Qref in separate cells see different temperatures and
+       gradients, which the mismatch model cannot show.
+     - moderate
+     - Qref's three instances sit on the centre row of the Q1 array, with a
+       dummy at each row end.
+     - layout/lna_core.tcl, LVS in signoff/lna_core.toml, bias bench
+   * - RV-9
+     - The wake-up final value is taken from a 1.8 us awake span, 0.25 %
+       under the steady state at the slow corners.
+     - minor
+     - The last wake-up stays awake 6 us and the bench prints the gap.
+     - top bench (ic_final_gap_pct)
+   * - CR-1
+     - Power-gated registers released by awake are never cleared while
+       powered, so ready can rise at once with fc never asserted.
+     - serious
+     - Fewer flip-flops first; if gated, the synchronizer stays powered and
+       releases the gated registers' clear.
+     - pending (sequencer)
+   * - CR-2
+     - Fewer flip-flops alone leave the logic near 0.85 uA at fast_hot.
+     - moderate
+     - The logic's budget is 0.7 uA, with fewer and smaller cells.
+     - pending (sequencer)
+   * - CR-3
+     - RE left in bias_mirror puts the route between the cells (about 7.7
+       ohm) on the Qref side only, 5 % at code 15.
+     - moderate
+     - RE sits in lna_core beside Qref, tied at Le's ground point.
+     - bias bench on the extracted cells (capacitance only, so the wiring
+       resistance inside lna_core is not simulated)
+   * - CR-4
+     - A Q2 rating stated after the fact passes at any input.
+     - serious
+     - An own row holds Q2's peak Vce at -25 dBm at codes 5 and 15, and the
+       code-switched shunt keeps the high codes' gain near code 5.
+     - swing bench, q2_rating row
