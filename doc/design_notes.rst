@@ -252,3 +252,110 @@ its first 1.8 us) read 0.25% below the steady state (ic_final_gap_pct), and
 its Ic settling time rose from 1.077 to 1.105 us, still under the 1.338 us
 to ready. The top bench then took 5 min 45 s at tt against 3 min 30 s with
 the 6.9 us record. It was not run at the other corners.
+
+19. Bias mismatch samples without an operating point
+----------------------------------------------------
+
+A 20-sample run of the bias bench (``signoff sim signoff/edelna.toml bias
+--corner tt``) lost 4 to 5 samples with the message that a product was out of
+range, and a bench with a plain 10 uA source in place of the reference lost
+none. The pin reference read the pin voltage through a voltage-controlled
+source and divided by the replica's current, so a wild Newton step of the
+operating point overflowed. Every behavioural source of the reference now
+clamps what it reads, and the replica correction is linear, the input being
+iwant (2 - g) for a mirror gain g. All 20 samples then ran, with Ic at code 5
+against the code law from -3.59 to +6.10% and a sigma of 2.50% on the
+extracted cells.
+
+20. Top bench over the 8 minute budget with the extracted core
+--------------------------------------------------------------
+
+With lna_core and bias_mirror extracted and the last wake-up 6 us long, the
+top bench at slow_cold had not finished after 8 minutes, the bench's time-out
+and the plan's budget. A second run took 8.5 minutes while the crossing runs
+shared the machine. The time-out is 20 minutes. The record is kept, because
+the 6 us span is what gives the steady-state final value, so the top bench
+stays the longest bench of CI.
+
+21. Swing bench stopped at the top input levels
+-----------------------------------------------
+
+At fast_low_supply_hot (ff, 1.35 V, 85 C) the swing bench stopped with a time
+step too small in the mixer pair's input transistor at 0 dBm, and the failed
+measures then wrote zeros into the table. The deck now checks the time that
+each run reached and reruns a short run once with reltol 1e-4 and 5 ps steps
+(gear at the same steps stopped earlier), and post_swing refuses a peak Vce
+that is not positive. The linearity bench sweeps its one tone up to -14 dBm
+only, for the same reason.
+
+22. Two-tone intercept against level
+------------------------------------
+
+``make linearity`` on the schematic netlists at tt gave an input P1dB of
+-20.3 dBm at code 5 and -20.6 dBm at code 15. The two-tone intercept was not
+a constant: -17.3 dBm from tones at -40 dBm and -12.1 dBm from tones at -34
+dBm at code 5 (-15.3 and -9.4 dBm at code 15). Its third-order products rise
+by about 1.3 dB for each dB of input, and fifth- and seventh-order products
+stand only 6 to 10 dB below them, so a slow mechanism beside the cubic term
+sets them. The same two-tone fit on a linear RLC deck found no product above
+-195 dB, so the fit is not the cause. The first record fitted the 500 ns that
+followed a 200 ns start, and moving the window to 0.8 to 1.3 us did not
+change the figures by more than 0.3 dB.
+
+The recorded attempt at more headroom lowered the base bias impedance at the
+tones' spacing, R_iso from 20 to 5 kohm and its replica with it, on the
+schematic. The intercept from -40 dBm tones moved from -17.6 to -17.2 dBm at
+code 5 and tt, with the noise figure 0.05 dB higher at tt, so the change was
+not kept. An attempt at less surplus gain has no room: S21 at slow_hot is
+15.54 dB on the extracted cells, against the 15 dB that it must keep. The
+stretch limit of -10 dBm stays open for the model's figure.
+
+23. Crossings
+-------------
+
+``make crossings`` runs sp, noise, bias, loop and swing of bench/records.toml
+with lna_core and bias_mirror extracted at four crossings of the
+specification's ranges. All rows met there. The swing run at
+fast_low_supply_hot is the one of entry 21, made again after the fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21
+     - S11
+     - NF
+     - Ic law
+     - Loop margin
+     - Q2 Vce at -25 dBm
+   * - ss, 1.65 V, -20 C, passives wcs
+     - 15.77 dB
+     - -15.17 dB
+     - 1.56 dB
+     - +0.71%
+     - 81.8 deg
+     - 1.280 V
+   * - ff, 1.35 V, 85 C, passives bcs
+     - 15.72 dB
+     - -12.90 dB
+     - 1.85 dB
+     - -0.31%
+     - 81.5 deg
+     - 1.191 V
+   * - MOS ff, passives and HBT wcs, 1.35 V, 85 C
+     - 15.54 dB
+     - -14.40 dB
+     - 2.18 dB
+     - -0.54%
+     - 80.5 deg
+     - 1.179 V
+   * - MOS ss, passives and HBT bcs, 1.65 V, -20 C
+     - 15.96 dB
+     - -12.40 dB
+     - 1.34 dB
+     - +0.49%
+     - 82.7 deg
+     - 1.306 V
+
+Ic law is the worst of codes 0, 5 and 15, and Q2's Vce the worse of codes 5
+and 15. No crossing gave a case that needs a row of its own.

@@ -29,6 +29,9 @@ def swing_figures(table, rated_dbm=RATED_DBM, bvcbo=BVCBO_V):
     missing = [name for name in COLUMNS if name not in table]
     if missing:
         raise MeasureError(f"no column {' '.join(missing)}")
+    if (table["vce_peak_v"] <= 0).any():
+        raise MeasureError("a peak Vce that is not positive, from a run that "
+                           "did not finish")
     codes = np.unique(table["code"]).astype(int)
     levels = np.unique(table["dbm"])
     for code in codes:

@@ -84,6 +84,13 @@ def test_code_missing_a_level_fails():
         swing_figures(table(rows))
 
 
+def test_zero_row_of_an_unfinished_run_fails():
+    rows = sweep()
+    rows[-1][2:] = [0, 0, 0, 0]
+    with pytest.raises(MeasureError, match="not positive"):
+        swing_figures(table(rows))
+
+
 def test_missing_column_fails():
     broken = table(sweep())
     del broken["ib_mean_ua"]
