@@ -73,12 +73,18 @@ def test_tie_distance(tmp_path, case, distance):
     assert values == {"lub_max_um": pytest.approx(distance, abs=0.02)}
 
 
-def test_nplus_without_tie_fails(tmp_path):
+def one_box(folder, layer, box):
+    """A cell dut holding one box, in um, on one layer."""
     layout = db.Layout()
     cell = layout.create_cell("dut")
-    cell.shapes(layout.layer(1, 0)).insert(db.DBox(0, 0, 2, 2))
-    path = tmp_path / "untied.gds"
+    cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    path = folder / "one_box.gds"
     layout.write(str(path))
+    return path
+
+
+def test_nplus_without_tie_fails(tmp_path):
+    path = one_box(tmp_path, (1, 0), (0, 0, 2, 2))
     failed(rules(path, "dut"), "no substrate tie")
 
 
@@ -106,11 +112,7 @@ def test_spacing_margin(tmp_path, case, expected):
 
 
 def test_lone_wide_line_reads_the_reach(tmp_path):
-    layout = db.Layout()
-    cell = layout.create_cell("dut")
-    cell.shapes(layout.layer(10, 0)).insert(db.DBox(0, 0, 1, 20))
-    path = tmp_path / "lone.gds"
-    layout.write(str(path))
+    path = one_box(tmp_path, (10, 0), (0, 0, 1, 20))
     assert figures(rules(path, "dut")) == {
         "wide_space_margin_um": layout_rules.REACH_UM,
         "margin_metal2_um": layout_rules.REACH_UM}
