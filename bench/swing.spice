@@ -30,22 +30,19 @@ foreach code 5 15
     alterparam code = $code
     alterparam vs = $&vs_now
     reset
-    tran 20p 100n 0 20p
-    let reached = time[length(time) - 1]
 
-    * Rerun a run that stops on a time step too small, which the mixer
-    * pair's overdriven input gives at the top levels, with tighter steps.
-    if reached < 99.9n
-      destroy all
-      reset
+    * The top levels overdrive the mixer pair's input, whose time step then
+    * collapses at the default tolerance, so they run with tighter steps.
+    if $dbm > -22
       option reltol=1e-4
       tran 5p 100n 0 5p
-      let reached = time[length(time) - 1]
-      if reached < 99.9n
-        echo "swing: run at code $code and $dbm dBm stopped at $&reached s"
-        quit 1
-      end
-      echo "swing: code $code at $dbm dBm rerun with reltol 1e-4 and 5 ps steps"
+    else
+      tran 20p 100n 0 20p
+    end
+    let reached = time[length(time) - 1]
+    if reached < 99.9n
+      echo "swing: run at code $code and $dbm dBm stopped at $&reached s"
+      quit 1
     end
     let vce = v(rf_mix) - v(xamp.xcore.c1)
     let vcb = v(rf_mix) - v(xamp.xcore.cbase)
