@@ -33,7 +33,7 @@ foreach code 5 15
 
     * The top levels overdrive the mixer pair's input, whose time step then
     * collapses at the default tolerance, so they run with tighter steps.
-    if $dbm > -22
+    if $dbm > -15
       option reltol=1e-4
       tran 5p 100n 0 5p
     else

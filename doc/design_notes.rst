@@ -282,11 +282,14 @@ stays the longest bench of CI.
 
 At fast_low_supply_hot (ff, 1.35 V, 85 C) the swing bench stopped with a time
 step too small in the mixer pair's input transistor at 0 dBm, and the failed
-measures then wrote zeros into the table. The deck now checks the time that
-each run reached and reruns a short run once with reltol 1e-4 and 5 ps steps
-(gear at the same steps stopped earlier), and post_swing refuses a peak Vce
-that is not positive. The linearity bench sweeps its one tone up to -14 dBm
-only, for the same reason.
+measures then wrote zeros into the table. A rerun of the stopped run with
+reltol 1e-4 and 5 ps steps finished (gear at the same steps stopped earlier),
+but the first run's error still voided the bench at tt and fast_hot. The
+levels above -15 dBm now run with reltol 1e-4 and 5 ps steps from the
+start, the deck stops with an error if a run ends early, and post_swing
+refuses a peak Vce that is not positive. At 5 ps steps up to -20 dBm the
+bench took 8 min 17 s for the five corners on five cores. The linearity bench
+sweeps its one tone up to -14 dBm only, for the same reason.
 
 22. Two-tone intercept against level
 ------------------------------------
