@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # make_plots.py : datasheet curves from sign-off run folders
 # ----------------------------------------------------------------------------
-"""Usage: python3 doc/make_plots.py STAB_RUN_DIR TOP_RUN_DIR OUT_DIR"""
+"""Usage: python3 doc/make_plots.py STAB_DIR TOP_DIR SWING_DIR OUT_DIR LABEL"""
 
 import sys
 from pathlib import Path
@@ -59,10 +59,30 @@ def wakeup(top_dir, out, label):
     figure.savefig(out)
 
 
+def swing(swing_dir, out, label):
+    table = read_wrdata(Path(swing_dir) / "swing_points.txt")
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
+    for code in (5, 15):
+        rows = table["code"] == code
+        axis.plot(table["dbm"][rows], table["vce_peak_v"][rows], marker="o",
+                  label=f"peak Vce, code {code}")
+        axis.plot(table["dbm"][rows], table["vcb_peak_v"][rows], marker="s",
+                  linestyle="--", label=f"peak Vcb, code {code}")
+    axis.axhline(1.4, color="0.4", linewidth=0.8)
+    axis.axvline(-25, color="0.6", linewidth=0.8)
+    axis.set_xlabel("input (dBm)")
+    axis.set_ylabel("V")
+    axis.set_title(f"Cascode Q2 against input level, {label}", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 6:
         sys.exit(__doc__)
-    stab_dir, top_dir, out_dir = sys.argv[1:]
-    label = "schematic, tt"
+    stab_dir, top_dir, swing_dir, out_dir, label = sys.argv[1:]
     sparameters(stab_dir, Path(out_dir) / "sparams_tt.png", label)
     wakeup(top_dir, Path(out_dir) / "wakeup_tt.png", label)
+    swing(swing_dir, Path(out_dir) / "swing_tt.png", label)
