@@ -20,6 +20,16 @@ from measure.wrdata import read_wrdata  # noqa: E402
 TONE = 915e6
 
 
+def finish(figure, axis, xlabel, ylabel, title, out, legend_size=8):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=legend_size)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def sparameters(stab_dir, out, label):
     network = skrf.Network(str(Path(stab_dir) / "stab_code5.s2p"))
     freq = network.f / 1e6
@@ -29,13 +39,8 @@ def sparameters(stab_dir, out, label):
     axis.plot(freq, network.s_db[:, 1, 1], label="S22")
     axis.axvspan(902, 928, color="0.8")
     axis.set_xscale("log")
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("dB")
-    axis.set_title(f"S-parameters, code 5, {label}", fontsize=9)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axis, "frequency (MHz)", "dB",
+           f"S-parameters, code 5, {label}", out)
 
 
 def wakeup(top_dir, out, label):
@@ -70,13 +75,8 @@ def swing(swing_dir, out, label):
                   linestyle="--", label=f"peak Vcb, code {code}")
     axis.axhline(1.4, color="0.4", linewidth=0.8)
     axis.axvline(-25, color="0.6", linewidth=0.8)
-    axis.set_xlabel("input (dBm)")
-    axis.set_ylabel("V")
-    axis.set_title(f"Cascode Q2 against input level, {label}", fontsize=9)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axis, "input (dBm)", "V",
+           f"Cascode Q2 against input level, {label}", out, legend_size=7)
 
 
 if __name__ == "__main__":
