@@ -18,12 +18,16 @@ ONE_WINDOW   = (70e-9, 100e-9)
 TWO_WINDOW   = (800e-9, 1300e-9)
 
 
-def _record(folder, code, tones, dbm):
+def _from_record(folder, code, tones, dbm, figure):
+    """figure(t, vout) of one record, with the record's path on an error."""
     path = folder / f"lin_c{code}_t{tones}_{dbm:g}.txt"
     wave = read_wrdata(path)
     if "time" not in wave or "vout" not in wave:
         raise MeasureError(f"{path}: no column time or vout")
-    return path, wave["time"], wave["vout"]
+    try:
+        return figure(wave["time"], wave["vout"])
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
 
 def two_tone_iip3(t, vout, pin_dbm, tones=TWO_TONE_HZ, window=TWO_WINDOW):
@@ -52,28 +56,20 @@ def measure(argv=None):
         if one.size < 2 or two.size < 1:
             raise MeasureError(f"code {code}: too few one-tone or two-tone runs")
 
-        gain = []
-        for dbm in one:
-            path, t, vout = _record(folder, code, 1, dbm)
-            try:
-                amplitude = tone_amplitude(t, vout, ONE_TONE_HZ, *ONE_WINDOW)
-            except MeasureError as error:
-                raise MeasureError(f"{path}: {error}") from None
-            gain.append(float(dbm_of_amplitude(amplitude)) - dbm)
+        gain = [float(dbm_of_amplitude(_from_record(
+                    folder, code, 1, dbm,
+                    lambda t, vout: tone_amplitude(t, vout, ONE_TONE_HZ,
+                                                   *ONE_WINDOW)))) - dbm
+                for dbm in one]
         figures.append((f"gain_code{code}_db", gain[0]))
         figures.append((f"p1db_code{code}_dbm", input_compression_dbm(one, gain)))
 
-        for dbm in two:
-            path, t, vout = _record(folder, code, 2, dbm)
-            try:
-                value = two_tone_iip3(t, vout, dbm)
-            except MeasureError as error:
-                raise MeasureError(f"{path}: {error}") from None
-            figures.append((f"iip3_code{code}_{'m' if dbm < 0 else 'p'}"
-                            f"{abs(dbm):g}dbm_dbm", value))
-        figures.append((f"iip3_code{code}_dbm",
-                        min(value for name, value in figures
-                            if name.startswith(f"iip3_code{code}_") )))
+        intercepts = [_from_record(folder, code, 2, dbm,
+                                   lambda t, vout: two_tone_iip3(t, vout, dbm))
+                      for dbm in two]
+        figures += [(f"iip3_code{code}_{'m' if dbm < 0 else 'p'}{abs(dbm):g}dbm_dbm",
+                     value) for dbm, value in zip(two, intercepts)]
+        figures.append((f"iip3_code{code}_dbm", min(intercepts)))
     return figures
 
 
