@@ -1,0 +1,36 @@
+Edelna noise figure at the model's fit codes
+* ----------------------------------------------------------------------------
+* model_noise.spice : transistor noise figure at codes 0, 5, 8 and 15
+* ----------------------------------------------------------------------------
+
+* measure/model_bench.py runs this deck with the corner header and the cells
+* added after the title line.
+
+.include $ROOT/netlist/edelna_amp.spice
+.param code = 0
+.include $ROOT/bench/edelna_bench.spice
+
+* Source, set to 290 K after each reset
+vsrc    src    0      dc 0 ac 1
+rsrc    src    rf_in  50
+
+* Receiver load, its own noise belongs to the next stage
+rload   rf_out 0      50 noisy=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+let source_dtemp = 16.85 - $temp
+foreach index 0 5 8 15
+  alterparam code = $index
+  reset
+  alter rsrc dtemp = $&source_dtemp
+  noise v(rf_out) vsrc lin 3 902e6 928e6
+  setplot previous
+  let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+  wrdata amp_noise_code{$index}.txt nf_db
+  destroy all
+end
+quit 0
+.endc
+.end

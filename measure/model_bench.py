@@ -1,0 +1,258 @@
+# ----------------------------------------------------------------------------
+# model_bench.py : fit the Verilog-A model and compare it at every code
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model_fit
+from .errors import MeasureError
+from .linearity import dbm_of_amplitude
+from .post import parser, run
+from .post_linearity import two_tone_iip3
+from .stability import read_two_port
+from .tone import tone_amplitude
+from .wrdata import read_wrdata
+
+ROOT        = Path(__file__).resolve().parents[1]
+OSDI        = ROOT / "build" / "model" / "edelna.osdi"
+CARD        = "edelna_card"
+TYPICAL     = "tt"
+TIMEOUT     = 900                     # s, each ngspice run
+
+# ============================================================================
+# What the decks run
+# ============================================================================
+
+# These lists must match the foreach lines of the decks in bench/.
+CODES        = tuple(range(16))
+FIT_CODES    = (0, 5, 8, 15)
+TONE_CODES   = (5, 15)
+TONE_DBM     = (-26, -22, -18, -14)
+TWO_TONE_DBM = -40
+IIP3_CODE    = 5
+
+FREQ_HZ      = 915e6
+TONE_WINDOW  = (70e-9, 100e-9)
+AMP_WINDOW   = (800e-9, 1300e-9)
+MODEL_WINDOW = (100e-9, 600e-9)
+
+AMP_DECKS    = ("model_sp", "model_noise", "model_tone")
+TYPICAL_DECK = "model_two_tone"
+MODEL_DECKS  = ("model_card_sp", "model_card_noise", "model_card_tones")
+
+
+# ============================================================================
+# Decks and runs
+# ============================================================================
+
+def write_deck(folder, name, lines):
+    """Copy bench/NAME.spice into folder with lines after its title."""
+    template = ROOT / "bench" / f"{name}.spice"
+    try:
+        title, _, rest = template.read_text().partition("\n")
+    except OSError as error:
+        raise MeasureError(f"{template}: cannot read ({error.strerror})") from None
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([title, *lines, rest]))
+    return deck
+
+
+def simulate(folder, deck):
+    """Run ngspice on deck in folder; any error line or exit code fails."""
+    environment = dict(os.environ, ROOT=str(ROOT))
+    log = deck.with_suffix(".log")
+    try:
+        with log.open("w") as output:
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                                    env=environment, stdout=output,
+                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice ran past {TIMEOUT} s, see {log}") from None
+    except OSError as error:
+        raise MeasureError(f"cannot run ngspice ({error.strerror})") from None
+    errors = [line for line in log.read_text().splitlines()
+              if re.match(r"\s*error", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        detail = errors[0].strip() if errors else f"exit code {result.returncode}"
+        raise MeasureError(f"ngspice failed ({detail}), see {log}")
+
+
+# ============================================================================
+# Readers
+# ============================================================================
+
+def s_at(network, freq=FREQ_HZ):
+    """S-parameter matrix of a network at one of its own frequencies."""
+    index = int(np.argmin(np.abs(network.f - freq)))
+    if abs(network.f[index] - freq) > 1.0:
+        raise MeasureError(f"no point at {freq:g} Hz "
+                           f"(nearest {network.f[index]:g} Hz)")
+    return network.s[index]
+
+
+def read_networks(folder, prefix, codes=CODES):
+    networks = {}
+    for code in codes:
+        networks[code] = read_two_port(folder / f"{prefix}_code{code}.s2p")
+    return networks
+
+
+def s21_db(networks):
+    return {code: float(20 * np.log10(abs(s_at(network)[1, 0])))
+            for code, network in networks.items()}
+
+
+def read_noise(folder, prefix, codes):
+    """Noise figure at 915 MHz of each code's table."""
+    result = {}
+    for code in codes:
+        path = folder / f"{prefix}_code{code}.txt"
+        table = read_wrdata(path)
+        if "frequency" not in table or "nf_db" not in table:
+            raise MeasureError(f"{path}: no column frequency or nf_db")
+        index = int(np.argmin(np.abs(table["frequency"] - FREQ_HZ)))
+        if abs(table["frequency"][index] - FREQ_HZ) > 1.0:
+            raise MeasureError(f"{path}: no point at {FREQ_HZ:g} Hz")
+        result[code] = float(table["nf_db"][index])
+    return result
+
+
+def _wave(path):
+    wave = read_wrdata(path)
+    if "time" not in wave or "vout" not in wave:
+        raise MeasureError(f"{path}: no column time or vout")
+    return wave["time"], wave["vout"]
+
+
+def tone_gain_db(path, pin_dbm, window=TONE_WINDOW, freq=FREQ_HZ):
+    """Gain 2 Vout / EMF of a one-tone record, in dB."""
+    time, vout = _wave(path)
+    try:
+        amplitude = tone_amplitude(time, vout, freq, *window)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return float(dbm_of_amplitude(amplitude)) - pin_dbm
+
+
+def intercept_dbm(path, pin_dbm, window):
+    time, vout = _wave(path)
+    try:
+        return float(two_tone_iip3(time, vout, pin_dbm, window=window))
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+
+def corner_environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+             "SIGNOFF_TEMP")
+    values = {name: os.environ.get(name) for name in names}
+    missing = [name for name, value in values.items() if not value]
+    if missing:
+        raise MeasureError(f"{' '.join(missing)} must be set")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(values[name]).is_file():
+            raise MeasureError(f"{values[name]}: no such file ({name})")
+    try:
+        temp_c = float(values["SIGNOFF_TEMP"])
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP {values['SIGNOFF_TEMP']!r} is not "
+                           "a number") from None
+    return values, temp_c
+
+
+def fit(folder, transistor_networks, temp_c):
+    """Card from the transistor runs at the fit codes."""
+    networks = {code: (transistor_networks[code].f,
+                       transistor_networks[code].s[:, 0, 0],
+                       transistor_networks[code].s[:, 1, 0],
+                       transistor_networks[code].s[:, 1, 1])
+                for code in FIT_CODES}
+    card = model_fit.fit_small_signal(networks)
+
+    noise = read_noise(folder, "amp_noise", FIT_CODES)
+    model_fit.fit_noise(card, noise, temp_c + 273.15)
+
+    small = s21_db({code: transistor_networks[code] for code in TONE_CODES})
+    runs = [(code, dbm, tone_gain_db(folder / f"amp_tone_code{code}_{dbm}.txt",
+                                     dbm) - small[code])
+            for code in TONE_CODES for dbm in TONE_DBM]
+    card, residual = model_fit.fit_limits(card, runs)
+    return card, noise, runs, residual
+
+
+def measure(argv=None):
+    arguments = parser("Fit model/edelna.va from transistor runs and compare "
+                       "its S21 at 915 MHz at all sixteen codes.").parse_args(argv)
+    folder = arguments.dir
+    environment, temp_c = corner_environment()
+    corner = environment["SIGNOFF_CORNER"]
+    if not OSDI.is_file():
+        raise MeasureError(f"{OSDI}: no such file (make all builds it)")
+
+    # transistor runs
+    cells = [f".include {environment['SIGNOFF_HEADER']}",
+             f".include {environment['SIGNOFF_NETLIST']}"]
+    decks = AMP_DECKS + ((TYPICAL_DECK,) if corner == TYPICAL else ())
+    for name in decks:
+        simulate(folder, write_deck(folder, name, cells))
+    transistors = read_networks(folder, "amp_sp")
+
+    # fitted card
+    card, noise, runs, residual = fit(folder, transistors, temp_c)
+    card_path = folder / f"{CARD}.spice"
+    card_path.write_text(model_fit.card_text(card, CARD, notes=(
+        f"{CARD}.spice, written by measure/model_bench.py at corner {corner}",
+        f"from transistor runs at codes {' '.join(map(str, FIT_CODES))} "
+        f"(S-parameters, noise) and {' '.join(map(str, TONE_CODES))} "
+        "(one tone)")))
+
+    # model runs
+    for name in MODEL_DECKS:
+        simulate(folder, write_deck(folder, name, [f".temp {temp_c:g}",
+                                                   f".include {card_path}"]))
+    models = read_networks(folder, "model_sp")
+    worst, worst_code, errors = model_fit.worst_error(s21_db(models),
+                                                      s21_db(transistors))
+    model_noise = read_noise(folder, "model_noise", CODES)
+    model_iip3 = intercept_dbm(folder / "model_two_tone.txt", TWO_TONE_DBM,
+                               MODEL_WINDOW)
+
+    # figures
+    others = [abs(errors[code]) for code in CODES if code not in FIT_CODES]
+    figures = [("s21_error_db", worst),
+               ("s21_error_code", worst_code),
+               ("s21_error_fit_codes_db",
+                max(abs(errors[code]) for code in FIT_CODES)),
+               ("s21_error_other_codes_db", max(others)),
+               ("iip3_dbm", model_iip3),
+               ("iip3_tone_dbm", TWO_TONE_DBM)]
+    if corner == TYPICAL:
+        figures.append(("iip3_transistor_dbm",
+                        intercept_dbm(folder / "amp_two_tone.txt",
+                                      TWO_TONE_DBM, AMP_WINDOW)))
+    figures.append(("limit_fit_residual_db", residual))
+    figures += [("vsat_code5_v", model_fit.law(card, "vsat", IIP3_CODE)),
+                ("vlim_v", card["vlim"])]
+    transistor_db, model_db = s21_db(transistors), s21_db(models)
+    for code in CODES:
+        figures += [(f"s21_code{code}_db", transistor_db[code]),
+                    (f"s21_model_code{code}_db", model_db[code]),
+                    (f"nf_model_code{code}_db", model_noise[code])]
+    figures += [(f"nf_code{code}_db", value) for code, value in noise.items()]
+    figures += [(f"compression_code{code}_{'m' if dbm < 0 else 'p'}"
+                 f"{abs(dbm):g}dbm_db", drop) for code, dbm, drop in runs]
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(run(measure))
