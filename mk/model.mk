@@ -13,3 +13,22 @@ model: $(MODEL_OSDI)
 $(MODEL_OSDI): $(MODEL_VA)
 	@mkdir -p $(@D)
 	$(OPENVAF) $< -o $@
+
+# ============================================================================
+# Records outside CI
+# ============================================================================
+
+# The records read the committed tt card. make model-card fits it again from
+# a model bench run at tt and notes the commit that the run was made on.
+MODEL_CARD    := model/edelna_card_tt.spice
+MODEL_RUN_DIR := build/signoff/edelna.sim.model/spec/model/tt
+
+.PHONY: model-card model-records
+model-card: all
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1
+	{ echo "* Generated: copied by make model-card from the model bench run"; \
+	  echo "* signoff sim $(CONFIG) model --corner tt on commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')"; \
+	  cat $(MODEL_RUN_DIR)/edelna_card.spice; } > $(MODEL_CARD)
+
+model-records: model
+	$(PYTHON) -m measure.model_records --card $(MODEL_CARD) --dir build/model_records --doc doc

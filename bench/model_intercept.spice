@@ -1,0 +1,38 @@
+Edelna model two-tone intercept at every code
+* ----------------------------------------------------------------------------
+* model_intercept.spice : two tones of -40 dBm into the fitted model
+* ----------------------------------------------------------------------------
+
+* measure/model_records.py runs this deck with the card (model edelna_card)
+* added after the title line.
+
+.param code = 5 amplitude = 6.32456m
+
+* Model between the pads
+cpadin  rf_in  0 0.1p
+cpadout rf_out 0 0.1p
+nlna    rf_in  rf_out 0 edelna_card code={code}
+
+* Tones at 914 and 916 MHz, each of -40 dBm available
+vtone1  tone_mid 0        dc 0 sin(0 {amplitude} 914meg)
+vtone2  tone_src tone_mid dc 0 sin(0 {amplitude} 916meg)
+rsrc    tone_src rf_in    50
+rload   rf_out   0        50
+
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+.control
+pre_osdi $ROOT/build/model/edelna.osdi
+set wr_singlescale
+set wr_vecnames
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $index
+  reset
+  tran 20p 600n 0 20p
+  let vout = v(rf_out)
+  wrdata ip3_code{$index}.txt vout
+  destroy all
+end
+quit 0
+.endc
+.end
