@@ -19,6 +19,7 @@ rsrc    src    rf_in  50
 rload   rf_out 0      50 noisy=0
 
 .control
+set num_threads=1
 pre_osdi $ROOT/build/model/edelna.osdi
 set wr_singlescale
 set wr_vecnames

@@ -18,6 +18,7 @@ vport1  rf_in  0 dc 0 ac 1 portnum 1 z0 50
 vport2  rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
+set num_threads=1
 pre_osdi $ROOT/build/model/edelna.osdi
 foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $index

@@ -21,6 +21,7 @@ rload   rf_out   0      50
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 .control
+set num_threads=1
 pre_osdi $ROOT/build/model/edelna.osdi
 set wr_singlescale
 set wr_vecnames

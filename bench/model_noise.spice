@@ -18,6 +18,7 @@ rsrc    src    rf_in  50
 rload   rf_out 0      50 noisy=0
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let source_dtemp = 16.85 - $temp

@@ -20,6 +20,7 @@ rload   rf_out   0      50
 .save v(rf_out)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 foreach index 5 15

@@ -21,6 +21,7 @@ rload   rf_out   0        50
 .save v(rf_out)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 20p 1300n 0 20p

@@ -102,6 +102,7 @@ rsrc    src    rf_in  50
 rload   rf_out 0      50 noisy=0
 
 .control
+set num_threads=1
 pre_osdi $ROOT/build/model/edelna.osdi
 set wr_singlescale
 set wr_vecnames
@@ -178,16 +179,25 @@ def _table(header, rows):
     rule = " ".join("=" * width for width in widths)
     lines = [rule, " ".join(str(cell).ljust(width)
                             for cell, width in zip(header, widths)), rule]
-    lines += [" ".join(str(cell).ljust(width) for cell, width in zip(row, widths))
+    lines += [" ".join(str(cell).ljust(width)
+                       for cell, width in zip(row, widths)).rstrip()
               for row in rows]
-    return "\n".join(lines + [rule])
+    return "\n".join(line.rstrip() for line in lines + [rule])
 
 
 def _p1db_text(value):
     return f"{value:.1f}" if value is not None else "above -2"
 
 
-def write_report(path, records, card_name, images):
+def card_run(card):
+    """The run line that make model-card writes at the top of a card."""
+    for line in card.read_text().splitlines()[:5]:
+        if line.startswith("* signoff sim"):
+            return line[2:].strip()
+    raise MeasureError(f"{card}: no line naming the run that made it")
+
+
+def write_report(path, records, card_name, run_line, images):
     """doc/model_records.rst from the records."""
     codes = CODES
     by_code = _table(
@@ -218,10 +228,11 @@ def write_report(path, records, card_name, images):
         "====================",
         "",
         "The figures below come from the Verilog-A model (model/edelna.va) with",
-        f"the card {card_name}, which the model bench fitted from the transistor",
-        "runs at tt named in its first lines. They are model figures, not",
-        "transistor or layout figures. Every run is a 50 ohm bench with the",
-        "0.1 pF pads at 27 C.",
+        f"the card {card_name}, which the model bench fitted from transistor",
+        "runs at tt with lna_core and bias_mirror extracted. The card was",
+        f"copied from the run ``{run_line}``.",
+        "They are model figures, not transistor or layout figures. Every run",
+        "is a 50 ohm bench with the 0.1 pF pads at 27 C.",
         "",
         "1. Gain, noise and linearity against code",
         "-----------------------------------------",
@@ -237,8 +248,9 @@ def write_report(path, records, card_name, images):
         "",
         "The model's intercept follows from its cubic term, which the model",
         "bench fits to one-tone compression. The transistor two-tone intercept",
-        "at code 5 is lower and depends on the tone level (design note 22),",
-        "so the intercept above is not a transistor figure.",
+        "at code 5 and tt from the same tones is -17.6 dBm in the model bench,",
+        "and it depends on the tone level (design notes, entries 22 and 26),",
+        "so the intercepts above are not figures of the macro.",
         "",
         "2. Compression",
         "--------------",
@@ -257,8 +269,8 @@ def write_report(path, records, card_name, images):
         "3. Blocker desense",
         "------------------",
         "",
-        f"A wanted tone of {WANTED_DBM} dBm at 915 MHz is fitted beside a "
-        "blocker 20 or 100 MHz above it, from 100 to 300 ns of each run. The "
+        f"A wanted tone of {WANTED_DBM} dBm at 915 MHz is fitted beside a",
+        "blocker 20 or 100 MHz above it, from 100 to 300 ns of each run. The",
         "gain drop is the wanted tone's gain less its gain with no blocker.",
         "",
         "ngspice has no large-signal noise analysis, so the noise figure under",
@@ -272,11 +284,11 @@ def write_report(path, records, card_name, images):
         text += [f"3.{number} Blocker {offset} MHz above the wanted tone",
                  "~" * len(f"3.{number} Blocker {offset} MHz above the wanted tone"),
                  "",
-                 f"The table gives the gain drop in dB for each blocker level.",
+                 "The table gives the gain drop in dB for each blocker level.",
                  "",
                  gain_table,
                  "",
-                 "The table gives the estimated noise figure in dB for each "
+                 "The table gives the estimated noise figure in dB for each",
                  "blocker level.",
                  "",
                  noise_table,
@@ -357,13 +369,15 @@ def main(argv=None):
     try:
         if not options.card.is_file():
             raise MeasureError(f"{options.card}: no such file")
+        card_run(options.card)
         records = run_records(options.dir.resolve(), options.card.resolve())
         images = write_plots(options.doc / "img", records)
         relative = {key: str(path.relative_to(options.doc))
                     for key, path in images.items()}
         card = options.card.resolve()
         name = str(card.relative_to(ROOT)) if card.is_relative_to(ROOT) else str(card)
-        write_report(options.doc / "model_records.rst", records, name, relative)
+        write_report(options.doc / "model_records.rst", records, name,
+                     card_run(card), relative)
     except MeasureError as error:
         print(f"model_records: {error}", file=sys.stderr)
         return 1

@@ -31,4 +31,4 @@ model-card: all
 	  cat $(MODEL_RUN_DIR)/edelna_card.spice; } > $(MODEL_CARD)
 
 model-records: model
-	$(PYTHON) -m measure.model_records --card $(MODEL_CARD) --dir build/model_records --doc doc
+	OMP_NUM_THREADS=1 $(PYTHON) -m measure.model_records --card $(MODEL_CARD) --dir build/model_records --doc doc

@@ -72,3 +72,14 @@ def test_table_columns_line_up():
     lines = text.splitlines()
     assert lines[0] == lines[2] == lines[-1] == "==== ====="
     assert lines[3] == "5    16.40"
+    assert all(line == line.rstrip() for line in lines)
+
+
+def test_card_run_line(tmp_path):
+    card = tmp_path / "card.spice"
+    card.write_text("* Generated\n* signoff sim signoff/edelna.toml model --corner tt on commit abc\n"
+                    ".model edelna_card edelna\n")
+    assert model_records.card_run(card).endswith("on commit abc")
+    card.write_text(".model edelna_card edelna\n")
+    with pytest.raises(MeasureError):
+        model_records.card_run(card)
