@@ -362,3 +362,43 @@ fast_low_supply_hot is the one of entry 21, made again after the fix.
 
 Ic law is the worst of codes 0, 5 and 15, and Q2's Vce the worse of codes 5
 and 15. No crossing gave a case that needs a row of its own.
+
+24. Model output as a parallel tank at rf_out
+---------------------------------------------
+
+The first output of the model was a parallel R, L and C at rf_out driven by
+the transconductance. Fitted code by code to the transistor S-parameters
+from 815 to 1015 MHz at tt (dev run, lna_core and bias_mirror extracted), it
+left S21 at 915 MHz 0.65 dB under the transistors at codes 0 to 7 and
+0.42 dB at codes 8 to 15, up to 1.7 dB at the band edges, and the fitted
+capacitance and inductance came out negative. The port sits behind the
+capacitive tap, so it sees C1 in series with the tank and C2 to vss, which a
+single parallel tank cannot reproduce. The tank now sits on an inner node
+behind ctap and cout. The same dev fit then left 0.03 dB at 915 MHz, and the
+model bench gave a worst S21 difference of 0.056 dB over the sixteen codes
+at tt.
+
+25. Swing limit with a fixed clamp conductance
+----------------------------------------------
+
+The first swing limit clamped the tank with a fixed 0.1 S beyond vlim. Its
+fit to the one-tone runs at tt left 0.30 dB at the compression points: the
+transistors' output still rises by about 0.5 dB for each dB of input at
+-14 dBm, so the hard clamp gave too sharp a knee, and the fit moved the
+compression into the cubic term, which then compressed 0.31 dB at -26 dBm
+where the transistors compress 0.12 dB. The clamp conductance glim is now
+fitted with vsat and vlim. The model bench then left 0.14 dB at the eight
+compression points at tt (vlim 0.62 V on the tank, glim 3.3 mS).
+
+26. Model intercept above the transistors'
+------------------------------------------
+
+The model bench gave the model a two-tone intercept of -5.6 dBm at code 5
+and tt from tones of -40 dBm, against -17.6 dBm for the transistors with
+the same tones on the extracted cells (-8.7 dBm for the model at
+slow_hot). The cubic term is fitted to one-tone compression from -26 to
+-14 dBm, which the tank limit dominates, while the transistors' third-order
+products at -40 dBm come from the slower mechanism of entry 22. The model's
+figure therefore meets the stretch limit of -10 dBm where the transistors
+do not. No fix is in this cut, and the model's intercept must not be
+quoted as the macro's.

@@ -89,9 +89,9 @@ cover marked pending is listed in ``signoff/pending``.
        Q1's base. The sp, noise, stab and model benches must load the
        extracted lna_core and bias_mirror and fail if either is missing, and
        both blocks get configurations of kind analog.
-     - done for sp, noise and stab: both blocks are drawn and extracted in
-       every edelna bench, with signoff/lna_core.toml and
-       signoff/bias_mirror.toml; pending for the model
+     - done: both blocks are drawn and extracted in every edelna bench,
+       with signoff/lna_core.toml and signoff/bias_mirror.toml, and the
+       model bench fits from the cells of $SIGNOFF_NETLIST
    * - SR-2
      - t_wake_us timed only current and gain, so ready rising before the bias
        settled, or long after it, passed the wakeup row.
@@ -144,7 +144,8 @@ cover marked pending is listed in ``signoff/pending``.
      - moderate
      - The tank shunt of RV-2 lowers the surplus gain at high codes. One
        attempt is recorded in the design notes.
-     - ``make linearity`` (outside CI), model rows pending
+     - ``make linearity`` (outside CI), and the model bench, which prints
+       the transistor intercept at tt beside the model's (doc/model.rst)
    * - RV-6
      - The DAC's beta-compensation loop has no shown loop gain or margin.
      - moderate

@@ -1,0 +1,146 @@
+.. ---------------------------------------------------------------------------
+.. model.rst : behavioural model of Edelna and its fit
+.. ---------------------------------------------------------------------------
+
+Edelna behavioural model
+========================
+
+1. Model
+--------
+
+model/edelna.va is a Verilog-A two-port of the macro between its 50 ohm
+ports, compiled by OpenVAF into build/model/edelna.osdi (``make all``). It is
+continuous in time and holds no events. Every quantity that follows the
+bias is a parabola in d = code - 5, and bit 3 of the code adds the tank
+shunt. The model has the ports below.
+
+======= ========= ============================================
+Port    Direction Description
+======= ========= ============================================
+rf_in   input     RF input, the outer end of Lb
+rf_out  output    50 ohm output through the capacitive tap
+vss     ground
+======= ========= ============================================
+
+The model is made of four parts:
+
+* Input impedance. A series Rin, Lin and Cin runs from rf_in to vss. Rin
+  stands for the real part that the emitter degeneration presents and is
+  noiseless.
+* Gain. The voltage across Cin drives a current gm vsat tanh(v / vsat) into
+  a tank on an inner node (gtank, ltank, ctank), which reaches rf_out
+  through ctap and has cout from rf_out to vss. For codes 8 to 15 the tank
+  conductance grows by gshunt.
+* Noise. Two white sources, named ``input`` (an input noise voltage of
+  4 k T rn in series with Rin) and ``tank`` (4 k T times the tank
+  conductance). ngspice reads them under their own vectors in .noise.
+* Cubic term and swing limit. The tanh gives the cubic term
+  -gm v^3 / (3 vsat^2). A smooth clamp of softplus form adds a conductance
+  glim on the tank beyond +-vlim. It is symmetric, while the transistors
+  clip on the downward swing at Q2's saturation.
+
+The instance parameters are ``code`` (0 to 15) and ``compression`` (a scale
+on gm, 1 unless a record sets it). Every other parameter is a model-card
+parameter.
+
+2. Fit
+------
+
+The model bench (``model`` in bench/edelna_benches.toml, run by
+measure/model_bench.py at each corner) simulates netlist/edelna_amp.spice
+through bench/edelna_bench.spice with the cells that signoff gives it:
+lna_core and bias_mirror extracted, bias_dac on its schematic. It runs the
+transistor decks below, fits the card and writes it to edelna_card.spice in
+its run folder.
+
+=================== ===================================== ====================================
+Deck                Run                                   Fits
+=================== ===================================== ====================================
+model_sp            S-parameters, 815 to 1015 MHz, 16     Rin, Lin, Cin and gm at codes 0, 5,
+                    codes                                 8 and 15; the shared tank and tap
+model_noise         noise figure, 902 to 928 MHz, codes   rn at 915 MHz
+                    0, 5, 8 and 15
+model_tone          one tone at 915 MHz, -26 to -14 dBm,  vsat, vlim and glim
+                    codes 5 and 15, 70 to 100 ns
+model_two_tone      two tones of -40 dBm, code 5, tt      nothing, printed beside the model
+                    only, 0.8 to 1.3 us
+=================== ===================================== ====================================
+
+The input impedance is fitted from S11 with the pad taken off, the tank and
+tap from S22 at all four codes together, and gm from S21 over 902 to
+928 MHz. The compression of each tone is its gain less S21 at the same code.
+The bench then simulates the model in ngspice at all sixteen codes and
+compares S21 at 915 MHz with the transistors' at all sixteen codes, so twelve
+of the codes are not in the fit. The intercepts of the model and of the
+transistors come from tones of -40 dBm at 914 and 916 MHz, and the bench
+prints that level as ``iip3_tone_dbm``.
+
+3. Results
+----------
+
+The table gives the figures of ``signoff sim signoff/edelna.toml model
+--corner CORNER --samples 0 -j 1`` on the tree of commit e3979bd, with
+lna_core and bias_mirror extracted. ``make model-card`` on commit 452295e
+gave the same tt figures. signoff marks them "on the schematic"
+because bias_dac is not drawn. The other three corners were not run.
+
+================================== ============== ===========
+Figure                             tt             slow_hot
+================================== ============== ===========
+S21 error, worst of 16 codes       0.056 dB       0.048 dB
+Code of the worst error            3              3
+S21 error, fit codes               0.035 dB       0.030 dB
+Transistor S21, code 5             16.40 dB       15.54 dB
+Model S21, code 5                  16.36 dB       15.51 dB
+Model NF, code 5                   1.69 dB        2.20 dB
+Model IIP3, code 5, -40 dBm tones  -5.6 dBm       -8.7 dBm
+Transistor IIP3, same tones        -17.6 dBm      not run
+Compression fit residual           0.14 dB        0.13 dB
+Run time, one core                 5.6 to 6.5 min 3.0 min
+================================== ============== ===========
+
+The run times were taken with other simulations sharing the machine. At tt
+the runs took 5 min 36 s and 6 min 29 s (the second on commit 2afa13a, with
+the same figures). In dev runs of the same decks the transistor two-tone run
+and the eight one-tone runs took about 2.4 min each.
+
+The model's intercept is not the macro's. The cubic term follows one-tone
+compression, which the tank limit dominates, while the transistors'
+third-order products at -40 dBm come from a slower mechanism (design notes,
+entries 22 and 26). The stretch row on IIP3 judges the model's figure.
+
+4. Records
+----------
+
+``make model-card`` runs the model bench at tt and copies its card to
+model/edelna_card_tt.spice with the commit it ran on. ``make model-records``
+runs the model with that card through compression, blocker, noise and
+two-tone decks at every code, outside CI, and writes doc/model_records.rst
+and its plots in doc/img. The model's input P1dB at code 5 is -20.0 dBm
+there, against -20.3 dBm for the transistors on the schematic netlists in
+``make linearity`` (design notes, entry 22). The noise figure under a
+blocker in those records is an estimate, as they state.
+
+5. Planted fault
+----------------
+
+tests/faults/edelna_amp_lb_without_cs.patch sets Lb for resonance with Q1's
+input capacitance alone, leaving out Cs, which gives 11.5 nH in place of
+26.2 nH. The input then resonates near 1.4 GHz. The s11 row catches it. The
+table gives the figures of one run of each bench at tt on a patched clone,
+lna_core and bias_mirror extracted, beside those of the unpatched tree.
+
+=============================== ============ ============
+Figure at tt                    Unpatched    Fault
+=============================== ============ ============
+S11, worst of 902 to 928 MHz    -24.88 dB    -3.28 dB
+Model Lin (card)                26.3 nH      11.6 nH
+Transistor S21, code 5          16.40 dB     14.30 dB
+Model S21, code 5               16.36 dB     14.27 dB
+Model NF, code 5                1.69 dB      1.92 dB
+Model IIP3, code 5              -5.6 dBm     -7.7 dBm
+S21 error, worst of 16 codes    0.056 dB     0.052 dB
+=============================== ============ ============
+
+The S11 figures come from the sp bench. The model follows the circuit that
+it is fitted to, so model_s21 stays met under the fault.
