@@ -1,6 +1,6 @@
 Edelna bias: mirror error and code law at codes 0, 5 and 15, fc low and high
 * ----------------------------------------------------------------------------
-* bias.spice : Q1 collector current against the DAC and the code law
+* bias.spice : Q1 collector current against the DAC and code law
 * ----------------------------------------------------------------------------
 
 * Ic1 is the current in Le, which also carries Q1's base current, so both

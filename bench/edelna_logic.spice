@@ -1,17 +1,17 @@
-* ============================================================================
-* edelna_logic.spice  --  sequencer co-simulation with stdcell output buffers
-* ============================================================================
-*
+* ----------------------------------------------------------------------------
+* edelna_logic.spice : sequencer co-simulation with stdcell output buffers
+* ----------------------------------------------------------------------------
+
 * The including deck must define .param vddd, load the lv MOS models and
-* include the sg13g2_stdcell spice netlist. ROOT must name the project root,
-* where make rtl has built build/rtl.
+* include the sg13g2_stdcell netlist. ROOT must name the project root, where
+* make rtl has built build/rtl.
 
 .subckt edelna_logic en clk rst_n code0 code1 code2 code3
 + pd fc charge_all cq0 cq1 cq2 cq3 ready vddd vss
 
-* ----------------------------------------------------------------------------
+* ============================================================================
 * Input threshold
-* ----------------------------------------------------------------------------
+* ============================================================================
 
 .model edelna_in adc_bridge
 + in_low     = {vddd/2}
@@ -23,26 +23,25 @@ ain [%vd(clk vss) %vd(rst_n vss) %vd(en vss)
 +    %vd(code3 vss) %vd(code2 vss) %vd(code1 vss) %vd(code0 vss)]
 +   [clk_d rst_n_d en_d code3_d code2_d code1_d code0_d] edelna_in
 
-* ----------------------------------------------------------------------------
+* ============================================================================
 * Sequencer RTL
-* ----------------------------------------------------------------------------
+* ============================================================================
 
-* ngspice expands $ROOT in an .include path but not inside the sim_args
-* string, so mk/rtl.mk writes the d_cosim card (model edelna_seq_rtl) with
-* the absolute path of build/rtl/edelna_seq.vvp.
+* mk/rtl.mk writes the d_cosim card (model edelna_seq_rtl) with the absolute
+* path of the .vvp, because ngspice does not expand $ROOT inside sim_args.
 .param cosim_delay = 100p
 .include $ROOT/build/rtl/edelna_seq_cosim.spice
 
 * d_cosim holds every output low through the operating point, so pd reads
 * awake until about 0.2 ns into the transient. A .vvp that cannot be opened
-* only draws a warning and leaves the outputs low for the whole run.
-* The Verilog vector code[3:0] enters MSB first.
+* only draws a warning and leaves the outputs low for the whole run. The
+* vector code[3:0] enters MSB first.
 aseq [clk_d rst_n_d en_d code3_d code2_d code1_d code0_d]
 +    [pd_d fc_d charge_all_d cq3_d cq2_d cq1_d cq0_d ready_d] edelna_seq_rtl
 
-* ----------------------------------------------------------------------------
+* ============================================================================
 * Output drive
-* ----------------------------------------------------------------------------
+* ============================================================================
 
 .model edelna_out dac_bridge
 + out_low   = 0

@@ -1,6 +1,6 @@
 Edelna one-tone compression and two-tone intercept
 * ----------------------------------------------------------------------------
-* linearity.spice : input P1dB and IIP3 on transistors, codes 5 and 15
+* linearity.spice : transistor P1dB and IIP3 at codes 5 and 15
 * ----------------------------------------------------------------------------
 
 .include $ROOT/netlist/edelna_amp.spice

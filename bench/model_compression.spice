@@ -1,6 +1,6 @@
 Edelna model one-tone compression at every code
 * ----------------------------------------------------------------------------
-* model_compression.spice : one tone into the fitted model, -40 to -2 dBm
+* model_compression.spice : one tone, -40 to -2 dBm, into the model
 * ----------------------------------------------------------------------------
 
 * measure/model_records.py runs this deck with the card (model edelna_card)

@@ -1,6 +1,6 @@
 Edelna noise figure at the model's fit codes
 * ----------------------------------------------------------------------------
-* model_noise.spice : transistor noise figure at codes 0, 5, 8 and 15
+* model_noise.spice : transistor noise figure at the model's fit codes
 * ----------------------------------------------------------------------------
 
 * measure/model_bench.py runs this deck with the corner header and the cells

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* source_temp.spice : lone copy of the 50 ohm source, for its temperature
+* source_temp.spice : lone 50 ohm source copy for its temperature
 * ----------------------------------------------------------------------------
 
 * The copy sits on its own node and no path joins it to the amplifier, so

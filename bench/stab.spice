@@ -1,6 +1,6 @@
 Edelna stability over all sixteen codes
 * ----------------------------------------------------------------------------
-* stab.spice : S-parameters from 10 MHz to 10 GHz at every code
+* stab.spice : S-parameters from 10 MHz to 10 GHz, all codes
 * ----------------------------------------------------------------------------
 
 .include $ROOT/netlist/edelna_amp.spice

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# pcells.py : writes one kit KLayout PCell (library SG13_dev) as a flat GDS cell
+# pcells.py : writes one kit PCell as a flat GDS cell
 # ----------------------------------------------------------------------------
 # Usage: $PYTHON_EXE layout/pcells.py OUT.gds PCELL [NAME=VALUE ...]
 #

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# png.py : draws a layout GDS to a PNG with the kit's layer colours
+# png.py : draws a layout GDS in the kit's layer colours
 # ----------------------------------------------------------------------------
 # Usage: klayout -zz -r layout/png.py -rd gds=IN.gds -rd png=OUT.png [-rd width=900]
 import os

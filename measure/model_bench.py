@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# model_bench.py : fit the Verilog-A model and compare it at every code
+# model_bench.py : fits the Verilog-A model and compares every code
 # ----------------------------------------------------------------------------
 
 import os

@@ -1,6 +1,6 @@
-# ============================================================================
-# rtl.mk  --  Icarus build of the sequencer for d_cosim
-# ============================================================================
+# ----------------------------------------------------------------------------
+# rtl.mk : Icarus build of the sequencer for d_cosim
+# ----------------------------------------------------------------------------
 
 IVERILOG ?= iverilog
 
@@ -11,20 +11,20 @@ RTL_SEQ_COSIM := build/rtl/edelna_seq_cosim.spice
 .PHONY: rtl
 rtl: $(RTL_SEQ_VVP) $(RTL_SEQ_COSIM)
 
-# ----------------------------------------------------------------------------
+# ============================================================================
 # Compiled model
-# ----------------------------------------------------------------------------
+# ============================================================================
 
 $(RTL_SEQ_VVP): $(RTL_SEQ_SRC)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s edelna_seq -o $@ $<
 
-# ----------------------------------------------------------------------------
+# ============================================================================
 # d_cosim model card
-# ----------------------------------------------------------------------------
+# ============================================================================
 
-# ngspice expands environment variables in .include paths but not inside
-# model strings, so the card carries the absolute path of the .vvp.
+# Write the absolute path of the .vvp into the card, because ngspice expands
+# variables in .include paths but not inside model strings.
 RTL_SEQ_VVP_PATH = $(abspath $(RTL_SEQ_VVP))
 
 $(RTL_SEQ_COSIM): $(RTL_SEQ_VVP) mk/rtl.mk
