@@ -2,7 +2,7 @@
 * bench_common.spice : supplies, reference sink and the next stage
 * ----------------------------------------------------------------------------
 
-* Supply feeds, 1 nH and 0.2 ohm each
+* Supply feeds
 vsupply  vdda_src 0        {vdd}
 lfeed    vdda_src vfeed    1n
 rfeed    vfeed    vdda     0.2
@@ -10,15 +10,15 @@ vsupplyd vddd_src 0        {vddd}
 lfeedd   vddd_src vfeedd   1n
 rfeedd   vfeedd   vddd     0.2
 
-* PTAT reference sink on its own supply, stops near vss
-* The 1 Mohm stands for the chip's bias block beside the pin, and the pin
-* current read by viref must be 10 uA x T/300.15 K with it included. The
-* wanted sink current (iwant, in A) is corrected for the mirror's gain g,
-* which a replica pair reads with its output held at the pin voltage: the
-* input is iwant (2 - g), which leaves an error of (1 - g)^2. The sources
-* stay linear and clamped, because a product or quotient of node values
-* overflows on a wild Newton step of the operating point.
-* mm_ok=0 keeps the kit's mismatch out of the bench's own transistors.
+* PTAT reference sink
+* The sink has its own supply and stops near vss. The 1 Mohm stands for the
+* bias block beside the pin, and the pin current read by viref must be
+* 10 uA x T/300.15 K with it included. A replica pair reads the mirror gain g
+* with its output held at the pin voltage, and the mirror is fed iwant (in A)
+* times (2 - g), which leaves an error of (1 - g)^2. Keep the sources linear
+* and clamped, because a product or quotient of node values overflows on a
+* wild Newton step of the operating point. mm_ok=0 keeps the kit's mismatch
+* out of these transistors.
 vrefsup  refsup   0        {vdd}
 bwant    iwant    0        v=10u*(temper+273.15)/300.15 - max(0, min(v(isink), vdd))/1meg
 brep     refsup   nrep     i=min(max(v(iwant), 0), 20u)
@@ -32,6 +32,6 @@ xnsink   isink    nref     0 0 sg13_lv_nmos w=4u l=10u mm_ok=0
 rleak    isink    0        1meg
 viref    iref     isink    0
 
-* Mixer input pair on its own supply
+* Mixer input pair
 vmixsup  mixsup   0        {vdd}
 xmix     rf_mix   mixsup   0 mixer_pair

@@ -15,7 +15,7 @@ Edelna bias: mirror error and code law at codes 0, 5 and 15, fc low and high
 rsrc    rf_in  0     50
 rload   rf_out 0     50
 
-* Logic levels: awake, charge_all low, fc and code from the parameters
+* Logic levels from the parameters
 vpd     pd  0 0
 vall    all 0 0
 vfc     fc  0 {vdd*fcs}

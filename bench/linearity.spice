@@ -7,7 +7,7 @@ Edelna one-tone compression and two-tone intercept
 .param code = 5 a1 = 1m a2 = 0 f1 = 915meg f2 = 916meg
 .include $ROOT/bench/edelna_bench.spice
 
-* Two tone sources in series, EMF amplitudes a1 and a2 into 50 ohm
+* Two tone sources in series
 vtone1  tone_mid 0        dc 0 sin(0 {a1} {f1})
 vtone2  tone_src tone_mid dc 0 sin(0 {a2} {f2})
 rsrc    tone_src rf_in    50
@@ -16,10 +16,9 @@ rload   rf_out   0        50
 .options reltol=1e-3
 .save v(rf_out)
 
-* One tone 100 ns long, two tones 1.3 us. The bias network takes about
-* 0.8 us to settle after the tones start, and its decay leaks sidebands into
-* the IM3 bins, so only the last 500 ns (one period of the 2 MHz spacing)
-* are fitted.
+* Two-tone runs last 1.3 us and only their last 500 ns (one period of the
+* 2 MHz spacing) are fitted. The bias network takes about 0.8 us to settle
+* after the tones start, and its decay leaks sidebands into the IM3 bins.
 .control
 set wr_singlescale
 set wr_vecnames

@@ -3,10 +3,10 @@ Edelna DAC beta-compensation loop gain at codes 0 and 15
 * loop.spice : Tian probe in the base node of bias_dac's Qc
 * ----------------------------------------------------------------------------
 
-* measure/loop_bench.py runs this deck with the corner header and the cells
-* added after the title line. Its copy of bias_dac splits Qc's collector node:
-* bx keeps Qc's collector, MPx, Cm and MNxpd, bx_gate takes the gates of MNb
-* and MNk, and the probe (vloop_probe from bx_gate to bx, iloop_probe into
+* measure/loop_bench.py adds the corner header and the cells after the title
+* line. Its copy of bias_dac splits the collector node of Qc. Node bx keeps
+* the collector of Qc, MPx, Cm and MNxpd, bx_gate takes the gates of MNb and
+* MNk, and the probe (vloop_probe from bx_gate to bx, iloop_probe into
 * bx_gate) joins them.
 
 .include $ROOT/netlist/edelna_amp.spice

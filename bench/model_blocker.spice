@@ -3,8 +3,8 @@ Edelna model gain under a blocker at every code
 * model_blocker.spice : -50 dBm wanted tone beside a blocker, fitted model
 * ----------------------------------------------------------------------------
 
-* measure/model_records.py runs this deck with the card (model edelna_card)
-* added after the title line. A blocker of -200 dBm is the reference run.
+* measure/model_records.py adds the card (model edelna_card) after the title
+* line. The run with a -200 dBm blocker is the reference.
 
 .param code = 5 wanted = 2m blocker = 0 offset = 20meg
 
@@ -13,7 +13,7 @@ cpadin  rf_in  0 0.1p
 cpadout rf_out 0 0.1p
 nlna    rf_in  rf_out 0 edelna_card code={code}
 
-* Wanted tone at 915 MHz and the blocker above it, in series into 50 ohm
+* Wanted tone and blocker in series
 vwanted tone_mid 0        dc 0 sin(0 {wanted} 915meg)
 vblock  tone_src tone_mid dc 0 sin(0 {blocker} {915meg + offset})
 rsrc    tone_src rf_in    50

@@ -3,8 +3,8 @@ Edelna model noise figure at every code
 * model_card_noise.spice : noise figure of the fitted Verilog-A model
 * ----------------------------------------------------------------------------
 
-* measure/model_bench.py runs this deck with the corner temperature and the
-* fitted card (model edelna_card) added after the title line.
+* measure/model_bench.py adds the corner temperature and the fitted card
+* (model edelna_card) after the title line.
 
 .param code = 5 compression = 1
 
@@ -13,7 +13,7 @@ cpadin  rf_in  0 0.1p
 cpadout rf_out 0 0.1p
 nlna    rf_in  rf_out 0 edelna_card code={code} compression={compression}
 
-* Source, set to 290 K after each reset, and a noiseless receiver load
+* Source and noiseless load
 vsrc    src    0      dc 0 ac 1
 rsrc    src    rf_in  50
 rload   rf_out 0      50 noisy=0

@@ -3,8 +3,8 @@ Edelna model S-parameters near 915 MHz at every code
 * model_card_sp.spice : fitted Verilog-A model between 50 ohm ports
 * ----------------------------------------------------------------------------
 
-* measure/model_bench.py runs this deck with the corner temperature and the
-* fitted card (model edelna_card) added after the title line.
+* measure/model_bench.py adds the corner temperature and the fitted card
+* (model edelna_card) after the title line.
 
 .param code = 5
 

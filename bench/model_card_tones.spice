@@ -3,9 +3,9 @@ Edelna model two-tone intercept at code 5
 * model_card_tones.spice : two tones of -40 dBm into the fitted model
 * ----------------------------------------------------------------------------
 
-* measure/model_bench.py runs this deck with the corner temperature and the
-* fitted card (model edelna_card) added after the title line. The model has
-* no bias network, so 100 ns of start suffice before the 500 ns window.
+* measure/model_bench.py adds the corner temperature and the fitted card
+* (model edelna_card) after the title line. Only 100 ns of start precede the
+* 500 ns window, because the model has no bias network to settle.
 
 .param code = 5 amplitude = 6.32456m
 
@@ -14,7 +14,7 @@ cpadin  rf_in  0 0.1p
 cpadout rf_out 0 0.1p
 nlna    rf_in  rf_out 0 edelna_card code={code}
 
-* Tones at 914 and 916 MHz, each of -40 dBm available
+* Two tones of -40 dBm
 vtone1  tone_mid 0        dc 0 sin(0 {amplitude} 914meg)
 vtone2  tone_src tone_mid dc 0 sin(0 {amplitude} 916meg)
 rsrc    tone_src rf_in    50

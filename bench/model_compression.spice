@@ -3,8 +3,8 @@ Edelna model one-tone compression at every code
 * model_compression.spice : one tone, -40 to -2 dBm, into the model
 * ----------------------------------------------------------------------------
 
-* measure/model_records.py runs this deck with the card (model edelna_card)
-* added after the title line.
+* measure/model_records.py adds the card (model edelna_card) after the title
+* line.
 
 .param code = 5 amplitude = 1m
 
@@ -13,7 +13,7 @@ cpadin  rf_in  0 0.1p
 cpadout rf_out 0 0.1p
 nlna    rf_in  rf_out 0 edelna_card code={code}
 
-* Tone source, EMF amplitude into 50 ohm
+* Tone source
 vtone   tone_src 0      dc 0 sin(0 {amplitude} 915meg)
 rsrc    tone_src rf_in  50
 rload   rf_out   0      50

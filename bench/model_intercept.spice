@@ -3,8 +3,8 @@ Edelna model two-tone intercept at every code
 * model_intercept.spice : two tones of -40 dBm into the fitted model
 * ----------------------------------------------------------------------------
 
-* measure/model_records.py runs this deck with the card (model edelna_card)
-* added after the title line.
+* measure/model_records.py adds the card (model edelna_card) after the title
+* line.
 
 .param code = 5 amplitude = 6.32456m
 
@@ -13,7 +13,7 @@ cpadin  rf_in  0 0.1p
 cpadout rf_out 0 0.1p
 nlna    rf_in  rf_out 0 edelna_card code={code}
 
-* Tones at 914 and 916 MHz, each of -40 dBm available
+* Two tones of -40 dBm
 vtone1  tone_mid 0        dc 0 sin(0 {amplitude} 914meg)
 vtone2  tone_src tone_mid dc 0 sin(0 {amplitude} 916meg)
 rsrc    tone_src rf_in    50

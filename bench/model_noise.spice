@@ -3,18 +3,18 @@ Edelna noise figure at the model's fit codes
 * model_noise.spice : transistor noise figure at the model's fit codes
 * ----------------------------------------------------------------------------
 
-* measure/model_bench.py runs this deck with the corner header and the cells
-* added after the title line.
+* measure/model_bench.py adds the corner header and the cells after the
+* title line.
 
 .include $ROOT/netlist/edelna_amp.spice
 .param code = 0
 .include $ROOT/bench/edelna_bench.spice
 
-* Source, set to 290 K after each reset
+* Source at 290 K
 vsrc    src    0      dc 0 ac 1
 rsrc    src    rf_in  50
 
-* Receiver load, its own noise belongs to the next stage
+* Noiseless receiver load
 rload   rf_out 0      50 noisy=0
 
 .control

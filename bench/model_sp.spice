@@ -3,8 +3,8 @@ Edelna S-parameters near 915 MHz at every code, for the model
 * model_sp.spice : transistor S-parameters near 915 MHz, all codes
 * ----------------------------------------------------------------------------
 
-* measure/model_bench.py runs this deck with the corner header and the cells
-* added after the title line.
+* measure/model_bench.py adds the corner header and the cells after the
+* title line.
 
 .include $ROOT/netlist/edelna_amp.spice
 .param code = 0

@@ -3,15 +3,15 @@ Edelna one-tone compression at codes 5 and 15, for the model
 * model_tone.spice : transistor one-tone gain at four input levels
 * ----------------------------------------------------------------------------
 
-* measure/model_bench.py runs this deck with the corner header and the cells
-* added after the title line. The tone gain is read from 70 to 100 ns, as in
+* measure/model_bench.py adds the corner header and the cells after the
+* title line. The tone gain is read from 70 to 100 ns, as in
 * bench/linearity.spice.
 
 .include $ROOT/netlist/edelna_amp.spice
 .param code = 5 amplitude = 1m
 .include $ROOT/bench/edelna_bench.spice
 
-* Tone source, EMF amplitude into 50 ohm
+* Tone source
 vtone   tone_src 0      dc 0 sin(0 {amplitude} 915meg)
 rsrc    tone_src rf_in  50
 rload   rf_out   0      50

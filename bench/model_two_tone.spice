@@ -3,15 +3,15 @@ Edelna two-tone intercept at code 5, beside the model's
 * model_two_tone.spice : transistor two tones of -40 dBm at code 5
 * ----------------------------------------------------------------------------
 
-* measure/model_bench.py runs this deck at tt only, with the corner header
-* and the cells added after the title line. The bias network settles in
-* about 0.8 us, so the intercept is fitted from 0.8 to 1.3 us.
+* measure/model_bench.py runs this deck at tt only and adds the corner header
+* and the cells after the title line. The intercept is fitted from 0.8 to
+* 1.3 us, because the bias network takes about 0.8 us to settle.
 
 .include $ROOT/netlist/edelna_amp.spice
 .param code = 5 amplitude = 6.32456m
 .include $ROOT/bench/edelna_bench.spice
 
-* Tones at 914 and 916 MHz, each of -40 dBm available
+* Two tones of -40 dBm
 vtone1  tone_mid 0        dc 0 sin(0 {amplitude} 914meg)
 vtone2  tone_src tone_mid dc 0 sin(0 {amplitude} 916meg)
 rsrc    tone_src rf_in    50

@@ -8,17 +8,17 @@ Edelna noise figure at the 0.5 mA code
 .include $ROOT/bench/edelna_bench.spice
 .include $ROOT/bench/source_temp.spice
 
-* Source, set to 290 K in the control section
+* Source at 290 K
 vsrc    src    0      dc 0 ac 1
 rsrc    src    rf_in  50
 
-* Receiver load, its own noise belongs to the next stage
+* Noiseless receiver load
 rload   rf_out 0      50 noisy=0
 
 .control
-* Source at 290 K at every corner. signoff's .temp card sets the option temp,
-* and an instance temp=16.85 would be noise-simulated at 16.85 C plus the
-* nominal 27 C, so dtemp is taken from the circuit temperature instead.
+* Source at 290 K at every corner. Set dtemp from the circuit temperature,
+* because signoff's .temp card sets the option temp and an instance
+* temp=16.85 would be noise-simulated at 16.85 C plus the nominal 27 C.
 let source_dtemp = 16.85 - $temp
 alter rsrc dtemp = $&source_dtemp
 alter rtemp dtemp = $&source_dtemp

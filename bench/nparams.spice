@@ -26,8 +26,8 @@ xmirror idac qb vbias pd fc vdda 0                           bias_mirror
 xdac    iref idac pd all c0 c1 c2 c3 vdda 0                  bias_dac
 rload   rf_out 0 50 noisy=0
 
-* Source impedance rs + j w lsrc, DC-coupled like Lb, because rfb has no
-* other DC path. rsrc is set to 290 K in the control section.
+* Source impedance rs + j w lsrc
+* The source is DC-coupled like Lb, because rfb has no other DC path.
 vsrc    src   0     dc 0 ac 1
 rsrc    src   s1    {rs}
 lsrc    s1    rfb   {lsrc}
@@ -37,8 +37,8 @@ op
 let ic_ma = 1e3*i(l.xle.l1)
 print ic_ma
 
-* Source at 290 K at every corner, as in the noise bench. reset re-reads the
-* netlist and drops every alter, so dtemp is altered again after each one.
+* Source at 290 K at every corner, as in the noise bench. Alter dtemp again
+* after every reset, because reset re-reads the netlist and drops each alter.
 setplot const
 let source_dtemp = 16.85 - $temp
 alter rtemp dtemp = $&source_dtemp

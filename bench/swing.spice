@@ -7,12 +7,13 @@ Edelna cascode swing against input level
 .param code = 5 vs = 10m
 .include $ROOT/bench/edelna_bench.spice
 
-* Tone source, EMF amplitude vs into 50 ohm
+* Tone source
 vtone   tone_src 0      dc 0 sin(0 {vs} 915meg)
 rsrc    tone_src rf_in  50
 rload   rf_out   0      50
 
-* Copy of Rcb, read at DC, turns the drop across Rcb into Q2's base current
+* Copy of Rcb, read at DC
+* Its value turns the drop across Rcb into the base current of Q2.
 vrcb    rcb_top  0      1
 xrcb    rcb_top  0      0 rppd w=1u l=3.6u
 
