@@ -1,23 +1,12 @@
 # ----------------------------------------------------------------------------
-# bias_mirror.tcl : Magic layout of bias_mirror (writes build/layout/bias_mirror.gds)
+# bias_mirror.tcl : Magic layout of bias_mirror
 # ----------------------------------------------------------------------------
-# Run from the project root by `make layout`:
-#   magic -dnull -noconsole -rcfile $MAGICRC layout/bias_mirror.tcl
-# The rppd and cmim come from the kit's KLayout PCells (layout/bias_mirror.pcells,
-# written by layout/pcells.py); the MOS devices from Magic's own generator.
-# Units are microns. Floor plan, left to right:
-#   C_f   four 58 um cmim in a 2 x 2 block, bottom plates joined on Metal5 (vss),
-#         top plates joined on TopMetal1 and taken to vbias by a TopVia1 stack
-#   rows  R_iso replica (dummy, Rrepi9..Rrepi0, dummy) at the bottom, and above it
-#         the R_f row (dummy, Rrepf0..4, Rf, Rrepf5..9, dummy): R_f is one unit
-#         of its own 10 x R_f replica
-#   MOS   NMOS row, a channel of nine Metal2 tracks, PMOS row in one NWell with
-#         its ntap; gates reach the tracks on Metal3
-# A ptap ring surrounds the cell, with a ptap strip between the capacitors and
-# the rows and one under the NMOS row.
 
 set out build/layout/bias_mirror.gds
 
+# Kit PCells
+# The rppd and cmim cells are kit KLayout PCells written by layout/pcells.py
+# from layout/bias_mirror.pcells. The MOS devices come from Magic's generator.
 gds readonly true
 foreach pcell {rppd_rf rppd_riso cmim_cf} {
     gds read build/layout/pcells/$pcell.gds
@@ -25,9 +14,9 @@ foreach pcell {rppd_rf rppd_riso cmim_cf} {
 load bias_mirror -silent
 snap internal
 
-# ----------------------------------------------------------------------------
+# ============================================================================
 # Helpers
-# ----------------------------------------------------------------------------
+# ============================================================================
 proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -35,8 +24,9 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# single-cut vias, 0.3 um square, centred on (x, y); kinds: via1 .. via4. In a
-# stack, the metals between two cuts get 0.4 um pads (M2.d to M4.d: 0.144 um2).
+# Single-cut vias, 0.3 um square, via1 to via4
+# The metals between two cuts of a stack get 0.4 um pads, because M2.d to M4.d
+# ask for 0.144 um2.
 proc via {kinds x y} {
     set seen {}
     foreach kind $kinds {
@@ -51,7 +41,7 @@ proc via {kinds x y} {
     }
 }
 
-# substrate and well ties: diffusion, contacts 0.07 um inside, Metal1 on top
+# Substrate and well ties
 proc tie {kind x1 y1 x2 y2} {
     rect $kind $x1 $y1 $x2 $y2
     rect ${kind}c [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
@@ -63,9 +53,9 @@ proc place {cell name x y} {
     identify $name
 }
 
-# MOS from Magic's generator, with its origin placed at (x, y). NMOS have their
-# gate contacts below the channel (botc), PMOS above it (topc), so the source
-# and drain strips of both rows face the channel between them.
+# MOS from Magic's generator
+# NMOS take their gate contacts below the channel (botc) and PMOS above it
+# (topc), so the source and drain strips of both rows face the channel.
 proc mos {name type w l nf x y} {
     box 0 0 0 0
     if {$type eq "sg13_lv_nmos"} { set tb {topc 0 botc 1} } else { set tb {topc 1 botc 0} }
@@ -77,28 +67,32 @@ proc mos {name type w l nf x y} {
     place $def $name $x $y
 }
 
-# generator geometry of an nf-finger device centred on x: half the active
-# width, the left edge of source/drain strip k and the centre of gate k
+# Generator geometry of an nf-finger device
+# strip gives the left edge of source/drain strip k, gate the centre of gate k.
 proc half {l nf} { return [expr {($nf * $l + ($nf + 1) * 0.26 + 2 * $nf * 0.06 + 0.04) / 2.0}] }
 proc strip {x l nf k} { return [expr {$x - [half $l $nf] + 0.02 + $k * ($l + 0.38)}] }
 proc gate {x l nf k} { return [expr {$x - [half $l $nf] + 0.34 + $l / 2.0 + $k * ($l + 0.38)}] }
 
-# ----------------------------------------------------------------------------
+# ============================================================================
 # Outline, substrate ring and strips
-# ----------------------------------------------------------------------------
+# ============================================================================
+# Units are microns
 set W 157.0
 set H 126.0
 set X0 126.0                ;# left edge of the resistor rows and MOS block
 
+# A ptap ring surrounds the cell, with strips beside C_f and under the NMOS row.
 tie ptap 0 0 $W 1.0
 tie ptap 0 [expr {$H - 1.0}] $W $H
 tie ptap 0 0 1.0 $H
 tie ptap [expr {$W - 1.0}] 0 $W $H
 tie ptap 123.6 0 124.6 $H                       ;# between C_f and the rows
 
-# ----------------------------------------------------------------------------
-# C_f: 4 x cmim 58u x 58u, vbias on TopMetal1, vss on Metal5
-# ----------------------------------------------------------------------------
+# ============================================================================
+# C_f capacitor block
+# ============================================================================
+# Four 58 um cmim in a 2 x 2 block. Bottom plates join on Metal5 (vss), top
+# plates on TopMetal1, taken to vbias by a TopVia1 stack.
 set k 0
 foreach {px py} {4 4 64 4 4 64 64 64} {
     place cmim_cf Cf$k $px $py
@@ -119,9 +113,10 @@ rect metal6 110 69.4 [expr {$xvb + 1.2}] 71.6
 rect via5 [expr {$xvb - 0.5}] 70.0 [expr {$xvb + 0.5}] 71.0
 via {via4 via3} $xvb 70.5
 
-# ----------------------------------------------------------------------------
-# Resistor rows, pitch 1.5 um
-# ----------------------------------------------------------------------------
+# ============================================================================
+# Resistor rows
+# ============================================================================
+# R_iso replica at the bottom, R_f row above it, pitch 1.5 um
 set P 1.5
 set YRI 4.0
 set YRF 48.0
@@ -163,6 +158,7 @@ dummy ri 0 left
 dummy ri 11 right
 
 # R_f row: dummy, Rrepf0..4, Rf, Rrepf5..9, dummy
+# Rf is one unit of its own 10 x R_f replica.
 place rppd_rf DRf0 [rx 0] $YRF
 for {set k 0} {$k < 5} {incr k} { place rppd_rf Rrepf$k [rx [expr {$k + 1}]] $YRF }
 place rppd_rf Rf [rx 6] $YRF
@@ -216,13 +212,15 @@ lassign [padc ri 1 t] xq yq
 rect metal1 [expr {$xq - 0.23}] [expr {$yq - 0.15}] [expr {$xq + 0.23}] 44.0
 rect metal1 125.0 43.6 [expr {$xq + 0.23}] 44.0
 
-# ----------------------------------------------------------------------------
+# ============================================================================
 # MOS block
-# ----------------------------------------------------------------------------
+# ============================================================================
 set yN 74.5                 ;# top of every NMOS active
 set yP 80.5                 ;# bottom of every PMOS active
 tie ptap 124.6 71.0 [expr {$W - 1.0}] 72.0
-# channel tracks, bottom to top
+# Channel tracks, bottom to top
+# Nine Metal2 tracks run between the NMOS row and the PMOS row, and the gates
+# reach them on Metal3.
 set nets {vss idac vbias rmid pdl fcl pdb fcb vdda}
 for {set k 0} {$k < 9} {incr k} { set t([lindex $nets $k]) [expr {$yN + 0.5 + 0.6 * $k}] }
 
@@ -346,9 +344,9 @@ tie ntap [expr {$cx(A) - 2.7}] $yt0 [expr {$X0 + 28.6}] [expr {$yt0 + 1.0}]
 rect metal1 [expr {$xdd - 0.15}] [expr {$t(vdda) - 0.15}] [expr {$xdd + 0.15}] $yt0
 via via1 $xdd $t(vdda)
 
-# ----------------------------------------------------------------------------
+# ============================================================================
 # Ports, in the order of the schematic
-# ----------------------------------------------------------------------------
+# ============================================================================
 proc port_label {name layer x y n} {
     box values [r5 $x] [r5 $y] [r5 $x] [r5 $y]
     label $name c $layer

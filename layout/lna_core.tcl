@@ -1,13 +1,10 @@
 # ----------------------------------------------------------------------------
 # lna_core.tcl : Magic layout of the cascode core
 # ----------------------------------------------------------------------------
-# Units are microns, on the 5 nm grid. The array is 11 rows of five npn13G2
-# (dummy, three devices, dummy); row 5 holds Qref, the others Q1. Metal3
-# carries the emitter and base stripes of the array, Metal4 the collector
-# straps of each row, Metal5 and TopMetal1 the capacitor plates.
 
 set out build/layout/lna_core.gds
 
+# Kit PCells
 gds readonly true
 foreach pcell {npn10 rppd_rcb rppd_riso rppd_re rppd_rsh
                cmim_ccb cmim_cs cmim_c1 cmim_c2 cmim_ctrim} {
@@ -20,7 +17,8 @@ snap internal
 # Helpers
 # ============================================================================
 
-# Coordinates go to Magic rounded to the 5 nm grid, lower left corner first.
+# Units are microns. Coordinates go to Magic rounded to the 5 nm grid, lower
+# left corner first.
 proc grid {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -73,6 +71,9 @@ proc label_at {name layer x y {port 0}} {
 # ============================================================================
 # Transistor array
 # ============================================================================
+# Eleven rows of five npn13G2 (dummy, three devices, dummy). Row 5 holds Qref
+# and the others Q1. Metal3 carries the emitter and base stripes, Metal4 the
+# collector strap of each row, Metal5 and TopMetal1 the capacitor plates.
 
 set pitch_x 24.0
 set pitch_y 8.0
@@ -85,9 +86,10 @@ for {set i 0} {$i < 11} {incr i} {
     for {set j 0} {$j < 5} {incr j} { place npn10 N${i}_$j [ox $j] [oy $i] }
 }
 
-# Collector strips joined along each row on Metal1, with a pad in each gap.
-# Q1 bases get a pad under their stripe only; the Qref row joins its bases
-# and emitters along the row for the stacks in the gaps.
+# Row strips on Metal1
+# Collector strips are joined along each row, with a pad in each gap. Q1 bases
+# get a pad under their stripe only, while the Qref row joins its bases and
+# emitters along the row for the stacks in the gaps.
 proc gap {k} { expr {[ox $k] + 20.325} }
 for {set i 0} {$i < 11} {incr i} {
     set y [oy $i]
@@ -119,7 +121,7 @@ for {set i 0} {$i < 11} {incr i} {
     }
 }
 
-# Emitter and base stripes over each device, mirror-symmetric about its centre
+# Emitter and base stripes, mirror-symmetric per device
 set stripe_gap 1.6
 set base_half  1.5
 set edge [expr {8.325 - $base_half - $stripe_gap}]
@@ -143,9 +145,10 @@ for {set j 1} {$j <= 3} {incr j} {
 rect metal3 35.1 19.0 101.55 25.0
 rect metal3 42.8 119.0 93.85 123.0
 
-# Collector stacks in the four gaps of each row, up to the row's Metal4 strap.
-# Q1 rows run their straps right to the c1 bus; the Qref row runs qc and qb
-# left to its ports and qe down the centre on Metal5.
+# Collector stacks and straps
+# Each row has stacks in its four gaps up to its Metal4 strap. Q1 rows run
+# their straps right to the c1 bus. The Qref row runs qc and qb left to its
+# ports and qe down the centre on Metal5.
 for {set i 0} {$i < 11} {incr i} {
     set y [oy $i]
     for {set k 0} {$k < 4} {incr k} {
@@ -179,8 +182,10 @@ rect metal1 6.3    0.0 7.3    26.32
 rect metal1 129.35 0.0 130.35 26.32
 
 # ============================================================================
-# RE below the emitter bus, its lower end on the vss strip at Le's ground
+# RE
 # ============================================================================
+# RE sits below the emitter bus, with its lower end on the vss strip at the
+# ground of Le.
 
 place rppd_re RE 62.125 12.0
 rect via1   62.3 12.63 74.35 12.93
@@ -189,8 +194,9 @@ stack {via2 via3 via4} [expr {$centre - 1.5}] 13.0 [expr {$centre + 1.5}] 13.8
 rect metal1 62.145 4.0 74.505 11.87
 
 # ============================================================================
-# Cs and R_iso on the centre line above the base bus, R_iso under Cs
+# Cs and R_iso
 # ============================================================================
+# Both sit on the centre line above the base bus, R_iso under Cs.
 
 place cmim_cs Cs [expr {$centre - 20.5}] 127.0
 rect metal5 [expr {$centre - 10.0}] 119.5 [expr {$centre + 10.0}] 126.4
@@ -202,8 +208,9 @@ stack {via1 via2} [expr {$centre - 0.5}] 120.2 [expr {$centre + 0.5}] 121.2
 rect metal1 [expr {$centre - 0.5}] 165.63 [expr {$centre + 0.5}] 171.0
 
 # ============================================================================
-# Ccb: 2 x 2 block, bottom plates and the vss strip on Metal5
+# Ccb
 # ============================================================================
+# A 2 x 2 block, with its bottom plates and the vss strip on Metal5
 
 set k 0
 foreach {x y} {141.0 5.0 201.0 5.0 141.0 65.0 201.0 65.0} {
@@ -263,8 +270,9 @@ rect metal1 137.5 139.73 138.5 160.5
 rect via1 137.6 159.6 138.4 160.4
 
 # ============================================================================
-# Tank shunt: inverter, MPsh and Rsh above Q2
+# Tank shunt
 # ============================================================================
+# Inverter, MPsh and Rsh above Q2
 
 set nx 146.0
 set ny 151.0

@@ -2,13 +2,7 @@
 # ----------------------------------------------------------------------------
 # pcells.py : writes one kit PCell as a flat GDS cell
 # ----------------------------------------------------------------------------
-# Usage: $PYTHON_EXE layout/pcells.py OUT.gds PCELL [NAME=VALUE ...]
-#
-# The GDS holds one cell, named after OUT's stem, with the PCell flattened
-# into it. An integer value (Nx=10) is passed as an integer, any other as the
-# string the PCell expects ('0.5u'). The callers' tables are
-# layout/<layout>.pcells, one PCell a row, which the Makefile turns into one
-# call a row: IHP's PCells are run one at a time (tool-notes).
+
 import os
 import sys
 from pathlib import Path
@@ -21,10 +15,13 @@ sys.modules["pya"] = db            # the kit's PCell code imports pya
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
 
+# Integers (Nx=10) pass as int, others as the string the PCell expects ('0.5u')
 def value(text):
     return int(text) if text.lstrip("-").isdigit() else text
 
 
+# One PCell per call, because IHP's PCells are run one at a time. The GDS
+# holds one cell, named after the stem of OUT, with the PCell flattened in.
 def main(argv):
     if len(argv) < 2:
         sys.exit("usage: pcells.py OUT.gds PCELL [NAME=VALUE ...]")

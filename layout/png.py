@@ -1,13 +1,14 @@
 # ----------------------------------------------------------------------------
 # png.py : draws a layout GDS in the kit's layer colours
 # ----------------------------------------------------------------------------
-# Usage: klayout -zz -r layout/png.py -rd gds=IN.gds -rd png=OUT.png [-rd width=900]
+
 import os
 
 import pya
 
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
+# gds, png and an optional width are set by klayout -rd
 view = pya.LayoutView()
 view.load_layout(gds, False)            # noqa: F821 (set by -rd)
 view.load_layer_props(LYP)
