@@ -75,9 +75,9 @@ module edelna(rf_in, rf_out, vss);
         v_soft = softness * vlim;
 
         // ====================================================================
-        // Input impedance: series Rin, Lin and Cin from rf_in to vss
+        // Input impedance
         // ====================================================================
-
+        // Series Rin, Lin and Cin from rf_in to vss
         // The input noise voltage sits in series with Rin and is written as
         // its Norton current, so that no branch current is needed there.
         I(rf_in, mid) <+ V(rf_in, mid) / r_in;
@@ -86,9 +86,9 @@ module edelna(rf_in, rf_out, vss);
         I(gate, vss)  <+ c_in * ddt(V(gate, vss));
 
         // ====================================================================
-        // Gain: transconductance from the Cin voltage into the tank
+        // Gain
         // ====================================================================
-
+        // Transconductance from the Cin voltage into the tank
         // tanh gives the cubic term -g_m v^3 / (3 v_sat^2) and saturates
         v_gate = V(gate, vss);
         I(tank, vss) <+ g_m * v_sat * tanh(v_gate / v_sat);
