@@ -31,9 +31,17 @@ let nf_max_db = vecmax(nf_db)
 let nf_915_db = nf_db[13]
 print nf_max_db nf_915_db
 
+* Curve for the datasheet, 500 MHz to 1.5 GHz
+noise v(rf_out) vsrc lin 101 500e6 1.5e9
+setplot noise3
+let nf_curve_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+set wr_singlescale
+set wr_vecnames
+wrdata nf_curve.txt nf_curve_db
+
 * Temperature of the lone source copy
 noise v(tsrc) itemp lin 1 915e6 915e6
-setplot noise3
+setplot noise5
 let source_temp_k = onoise_spectrum^2/(4*1.380649e-23*50)
 print source_temp_k
 .endc

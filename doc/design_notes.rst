@@ -402,3 +402,45 @@ products at -40 dBm come from the slower mechanism of entry 22. The model's
 figure therefore meets the stretch limit of -10 dBm where the transistors
 do not. No fix is in this cut, and the model's intercept must not be
 quoted as the macro's.
+27. Ic mismatch against the 1% budget
+-------------------------------------
+
+The plan budgets a sigma below 1% for the mirror and the DAC. The bias
+bench's 20 samples at tt gave 2.50% at code 5 on the extracted cells and
+2.14% on the schematic (``signoff sim signoff/edelna.toml bias --corner tt
+--samples 20 --schematic``). The kit's npn13G2 mismatch card draws one area
+factor for each instance, agauss(1, 0.1, 1), whatever its Nx, so the spread
+of the 1:10 ratio falls with the count of instances and not with their
+emitters. Qref, with three instances, carried most of it.
+
+Three attempts on the schematic kept Qref's thirty emitters and split them
+into more instances, with everything else unchanged. The table gives the
+sigma of Ic against the code law over the same 20 seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Qref
+     - Code 0
+     - Code 5
+     - Code 15
+   * - 3 x Nx=10 (drawn)
+     - 3.08%
+     - 2.14%
+     - 1.33%
+   * - 6 x Nx=5
+     - 2.07%
+     - 1.42%
+     - 0.89%
+   * - 10 x Nx=3
+     - 1.38%
+     - 0.98%
+     - 0.64%
+   * - 15 x Nx=2
+     - 1.40%
+     - 1.02%
+     - 0.74%
+
+From ten instances on, Q1's own thirty instances and the DAC's units set
+the floor, so 10 x Nx=3 is the best split. It meets the budget at codes 5
+and 15 but not at code 0, where only five DAC units carry the current.

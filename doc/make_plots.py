@@ -2,7 +2,10 @@
 # ----------------------------------------------------------------------------
 # make_plots.py : datasheet curves from sign-off run folders
 # ----------------------------------------------------------------------------
-"""Usage: python3 doc/make_plots.py STAB_DIR TOP_DIR SWING_DIR OUT_DIR LABEL"""
+"""Usage: python3 doc/make_plots.py SPEC_DIR OUT_DIR LABEL
+
+SPEC_DIR is the spec folder of a sign-off run, with the tt runs of the
+stab, noise, top and swing benches."""
 
 import sys
 from pathlib import Path
@@ -43,6 +46,16 @@ def sparameters(stab_dir, out, label):
            f"S-parameters, code 5, {label}", out)
 
 
+def noise_figure(noise_dir, out, label):
+    curve = read_wrdata(Path(noise_dir) / "nf_curve.txt")
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
+    axis.plot(curve["frequency"] / 1e6, curve["nf_curve_db"], label="NF")
+    axis.axvspan(902, 928, color="0.8")
+    axis.axhline(3.5, color="0.4", linewidth=0.8)
+    finish(figure, axis, "frequency (MHz)", "dB",
+           f"Noise figure, code 5, {label}", out)
+
+
 def wakeup(top_dir, out, label):
     wave = read_wrdata(Path(top_dir) / "top_wave.txt")
     time = wave["time"] * 1e6
@@ -80,9 +93,10 @@ def swing(swing_dir, out, label):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 6:
+    if len(sys.argv) != 4:
         sys.exit(__doc__)
-    stab_dir, top_dir, swing_dir, out_dir, label = sys.argv[1:]
-    sparameters(stab_dir, Path(out_dir) / "sparams_tt.png", label)
-    wakeup(top_dir, Path(out_dir) / "wakeup_tt.png", label)
-    swing(swing_dir, Path(out_dir) / "swing_tt.png", label)
+    spec_dir, out_dir, label = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
+    sparameters(spec_dir / "stab" / "tt", out_dir / "sparams_tt.png", label)
+    noise_figure(spec_dir / "noise" / "tt", out_dir / "nf_tt.png", label)
+    wakeup(spec_dir / "top" / "tt", out_dir / "wakeup_tt.png", label)
+    swing(spec_dir / "swing" / "tt", out_dir / "swing_tt.png", label)
