@@ -8,17 +8,17 @@ Edelna noise figure at the nominal code
 .include $ROOT/bench/edelna_bench.spice
 .include $ROOT/bench/source_temp.spice
 
-* Source, set to 290 K in the control section
+* Source at 290 K
 vsrc    src    0      dc 0 ac 1
 rsrc    src    rf_in  50
 
-* Receiver load, its own noise belongs to the next stage
+* Noiseless receiver load
 rload   rf_out 0      50 noisy=0
 
 .control
-* Source at 290 K at every corner. signoff's .temp card sets the option temp,
-* and an instance temp=16.85 would be noise-simulated at 16.85 C plus the
-* nominal 27 C, so dtemp is taken from the circuit temperature instead.
+* Source at 290 K at every corner. Set dtemp from the circuit temperature,
+* because signoff's .temp card sets the option temp and an instance
+* temp=16.85 would be noise-simulated at 16.85 C plus the nominal 27 C.
 let source_dtemp = 16.85 - $temp
 alter rsrc dtemp = $&source_dtemp
 alter rtemp dtemp = $&source_dtemp
@@ -31,7 +31,7 @@ let nf_max_db = vecmax(nf_db)
 let nf_915_db = nf_db[13]
 print nf_max_db nf_915_db
 
-* Curve for the datasheet, 500 MHz to 1.5 GHz
+* Datasheet curve, 500 MHz to 1.5 GHz
 noise v(rf_out) vsrc lin 101 500e6 1.5e9
 setplot noise3
 let nf_curve_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
