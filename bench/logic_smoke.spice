@@ -74,6 +74,8 @@ cready      ready      0 20f
 * Every window below follows from the stimulus. The sequence starts on the
 * third rising edge after en rises (two synchronizer stages), ready rises
 * fast_charge + settle cycles later, and each output adds at most path_max.
+* A code change while ready passes one edge in the settle state before the
+* charge phase starts again.
 * A measurement that cannot be made leaves its vector undefined, which the
 * check counts as a failure.
 
@@ -129,7 +131,7 @@ let code_new  = (cq0_code gt vth) + 2 * (cq1_code gt vth) + 4 * (cq2_code gt vth
 let cq_skew   = abs(t_cq3_rise - t_cq2_fall)
 let t_ready_nominal = (2 + fast_charge + settle) * t_cycle
 let t_ready_window  = t_cycle + t_path
-let t_code_nominal  = (fast_charge + settle) * t_cycle
+let t_code_nominal  = (1 + fast_charge + settle) * t_cycle
 echo "code_q at wake    = $&code_wake"
 echo "code_q after code = $&code_new"
 
@@ -190,10 +192,10 @@ else
 end
 
 if t_ready_code > t_code_nominal & t_ready_code < t_code_nominal + t_ready_window
-  echo "PASS ready returns (fast_charge + settle) cycles after the code change"
+  echo "PASS ready returns (1 + fast_charge + settle) cycles after the code change"
   let passed = passed + 1
 else
-  echo "FAIL ready returns (fast_charge + settle) cycles after the code change"
+  echo "FAIL ready returns (1 + fast_charge + settle) cycles after the code change"
   let failed = failed + 1
 end
 
