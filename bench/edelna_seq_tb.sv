@@ -283,8 +283,10 @@ module edelna_seq_tb;
         // clock stopped zero or one rising edge after en falls, high or low
         for (int edges_after = 0; edges_after <= 1; edges_after++) begin
             for (int level = 0; level <= 1; level++) begin
-                case_name = $sformatf("clock stopped %s, %0d edge after en falls",
-                                      level ? "high" : "low", edges_after);
+                if (level) case_name = "clock stopped high";
+                else       case_name = "clock stopped low";
+                if (edges_after) case_name = {case_name, ", one edge after en falls"};
+                else             case_name = {case_name, ", no edge after en falls"};
                 wake(4'd5);
                 if (edges_after == 0 && level == 1) after_edge(LATE);
                 if (edges_after == 0 && level == 0) after_fall(LATE);
