@@ -37,6 +37,12 @@ WAKES = [
 SHORT  = 8.0
 T_STOP = 39.0
 
+# new code, change, Ic settle, gain settle, ready fall, ready rise, in us
+# from the change, and whether charge_all pulses; applied to the last wake-up
+CHANGE       = (9, 36.0, 0.8, 0.5, 0.03, 1.3, False)
+CHANGE_STOP  = 45.0           # the step has settled long before the end
+GAIN_STEP_DB = -3.0
+
 
 def ic_final(code):
     return 0.5e-3 + 0.1e-3 * code
@@ -52,8 +58,12 @@ def creep_mean(share, tau, t_start, t_stop):
         / (t_stop - t_start)
 
 
-def synthesize(wakes=WAKES, t_stop=T_STOP, seed=7, creep=(0.0, 1.0)):
-    """Top-bench record; creep (share, tau in us) slows the last wake-up's Ic."""
+def synthesize(wakes=WAKES, t_stop=T_STOP, seed=7, creep=(0.0, 1.0),
+               change=None):
+    """Top-bench record; creep (share, tau in us) slows the last wake-up's Ic.
+
+    change (CHANGE's fields) steps the code of the last wake-up while awake.
+    """
     steps = np.random.default_rng(seed).uniform(0.4, 1.6,
                                                int(t_stop * 1e-6 * FREQ * 16))
     t = np.concatenate(([0.0], np.cumsum(steps) / steps.sum() * t_stop * 1e-6))
@@ -63,13 +73,18 @@ def synthesize(wakes=WAKES, t_stop=T_STOP, seed=7, creep=(0.0, 1.0)):
                for _, t_en, t_off, _, _, t_ready in wakes
                for edge in (t_en, t_en + t_ready, t_off or t_stop + 1)
                for offset in (0, 1e-9)]
+    if change is not None:
+        _, t_change, _, _, fall, rise, _ = change
+        corners += [edge * 1e-6 + offset
+                    for edge in (t_change, t_change + fall, t_change + rise)
+                    for offset in (0, 1e-9)]
     t = np.union1d(t, [corner for corner in corners if corner < t[-1]])
     omega = 2 * np.pi * FREQ
     a_final = VS / 2 * 10 ** (GAIN_DB / 20)
 
     wave = {name: np.zeros_like(t) for name in
-            ("en", "ready", "code0", "code1", "code2", "code3", "ic", "vout",
-             "psupply")}
+            ("en", "ready", "charge_all", "code0", "code1", "code2", "code3",
+             "ic", "vout", "psupply")}
     for number, (code, t_en, t_off, ic_settle, gain_settle, t_ready) in \
             enumerate(wakes):
         t_en, t_ready = t_en * 1e-6, (t_en + t_ready) * 1e-6
@@ -83,12 +98,15 @@ def synthesize(wakes=WAKES, t_stop=T_STOP, seed=7, creep=(0.0, 1.0)):
             wave[f"code{bit}"] += VDD * held * (code >> bit & 1)
         wave["en"] += VDD * awake
         wave["ready"] += VDD * (ramp(t, t_ready) - ramp(t, t_off))
+        wave["charge_all"] += VDD * (ramp(t, t_en) - ramp(t, t_en + 0.375e-6))
 
         # Ic with 5% of RF current on it, gain rising to its final value
         bias = ic_final(code) * (1 - np.exp(-since / (ic_settle * 1e-6 / LN_IC)))
         if number == len(wakes) - 1:
             bias *= 1 - creep[0] * np.exp(-since / (creep[1] * 1e-6))
         envelope = 1 - np.exp(-since / (gain_settle * 1e-6 / LN_GAIN))
+        if change is not None and number == len(wakes) - 1:
+            bias, envelope = _code_step(wave, t, change, code, bias, envelope)
         wave["ic"] += awake * (bias + 0.05 * ic_final(code) * envelope
                                * np.cos(omega * t + 0.3))
         wave["vout"] += awake * a_final * envelope * np.cos(omega * t)
@@ -100,6 +118,27 @@ def synthesize(wakes=WAKES, t_stop=T_STOP, seed=7, creep=(0.0, 1.0)):
     wave["vout"] += 0.4 + 1e-5 * np.cos(omega * t)
     wave["psupply"] += VDD * (wave["ic"] + 0.1e-3 * wave["en"] / VDD + 2e-9)
     return {"time": t, **wave}
+
+
+def _code_step(wave, t, change, old_code, bias, envelope):
+    # code bits, ready and charge_all of the change; Ic and the gain move
+    # exponentially so that each enters its band at its settle time
+    code, t_change, ic_settle, gain_settle, fall, rise, all_units = change
+    t_change, step = t_change * 1e-6, ramp(t, t_change * 1e-6)
+    after = np.clip(t - t_change, 0, None)
+    for bit in range(4):
+        wave[f"code{bit}"] += VDD * step * ((code >> bit & 1) - (old_code >> bit & 1))
+    wave["ready"] -= VDD * (ramp(t, t_change + fall * 1e-6)
+                            - ramp(t, t_change + rise * 1e-6))
+    if all_units:
+        wave["charge_all"] += VDD * (step - ramp(t, t_change + 0.3e-6))
+
+    delta = ic_final(code) - ic_final(old_code)
+    tau = ic_settle * 1e-6 / np.log(abs(delta) / (0.02 * ic_final(code)))
+    bias = bias + step * delta * (1 - np.exp(-after / tau))
+    tau_gain = gain_settle * 1e-6 / np.log(abs(GAIN_STEP_DB))
+    gain_db = GAIN_STEP_DB * (1 - np.exp(-after / tau_gain))
+    return bias, envelope * 10 ** (step * gain_db / 20)
 
 
 def write_wave(folder, wave):
@@ -277,3 +316,92 @@ def test_garbled_record(tmp_path):
     path.write_text("\n".join(text) + "\n")
     failed(tmp_path, "top_wave.txt:101")
     failed(tmp_path / "none", "cannot read")
+
+
+# ============================================================================
+# Code change while awake
+# ============================================================================
+
+def change_record(folder, **fields):
+    names = ("code", "t_change", "ic_settle", "gain_settle", "fall", "rise",
+             "all_units")
+    change = dict(zip(names, CHANGE)) | fields
+    return write_wave(folder, synthesize(t_stop=CHANGE_STOP,
+                                         change=tuple(change[name] for name in names)))
+
+
+def test_code_change_figures(tmp_path):
+    result = lines(change_record(tmp_path), "--code-changes", "1")
+    names = [name for name, _ in result]
+    values = dict(result)
+
+    assert names[names.index("ic_final_gap_pct") + 1:] == [
+        "t_code_us", "t_code_ic_us", "t_code_gain_us", "t_code_ready_us",
+        "code_change_charge_all", "gain_db", "p_mw"]
+    assert values["t_code_ic_us"] == pytest.approx(CHANGE[2], rel=0.01)
+    assert values["t_code_gain_us"] == pytest.approx(CHANGE[3], rel=0.02)
+    assert values["t_code_us"] == pytest.approx(CHANGE[2], rel=0.01)
+    assert values["t_code_ready_us"] == pytest.approx(CHANGE[5], abs=1e-3)
+    assert values["ready_early"] == 2
+    assert values["code_change_charge_all"] == 0
+
+
+def test_code_change_ends_the_wake_up(tmp_path):
+    wave = post_top.read_wrdata(change_record(tmp_path) / "top_wave.txt")
+
+    wakes = post_top.wake_ups(wave, VS, FREQ, short_span=SHORT * 1e-6)
+    changes = post_top.code_changes(wave, VS, FREQ)
+
+    assert wakes[2].t_end == pytest.approx(CHANGE[1] * 1e-6 + 0.5e-9, abs=1e-12)
+    assert wakes[2].code == 0 and wakes[2].long
+    assert len(changes) == 1
+    assert (changes[0].old_code, changes[0].code) == (0, CHANGE[0])
+    assert changes[0].t_end == pytest.approx(CHANGE_STOP * 1e-6)
+
+
+@pytest.mark.parametrize("ic, gain", [(0.8, 0.5), (0.5, 0.8)])
+def test_code_change_settles_at_the_later_of_ic_and_gain(tmp_path, ic, gain):
+    values = dict(lines(change_record(tmp_path, ic_settle=ic, gain_settle=gain),
+                        "--code-changes", "1"))
+
+    assert values["t_code_us"] == pytest.approx(max(ic, gain), rel=0.02)
+    assert values["t_code_ic_us"] == pytest.approx(ic, rel=0.02)
+    assert values["t_code_gain_us"] == pytest.approx(gain, rel=0.02)
+
+
+def test_ready_back_before_the_code_change_settles(tmp_path):
+    values = dict(lines(change_record(tmp_path, rise=0.6), "--code-changes", "1"))
+
+    assert values["ready_early"] == 3
+    assert values["t_code_ready_us"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_ready_that_never_falls_at_a_code_change(tmp_path):
+    values = dict(lines(change_record(tmp_path, fall=1.3, rise=1.3),
+                        "--code-changes", "1"))
+
+    assert values["ready_early"] == 3
+    assert "t_code_ready_us" not in values
+
+
+def test_charge_all_at_a_code_change(tmp_path):
+    values = dict(lines(change_record(tmp_path, all_units=True),
+                        "--code-changes", "1"))
+
+    assert values["code_change_charge_all"] == 1
+
+
+def test_code_change_count_is_held(tmp_path, record):
+    failed(change_record(tmp_path), "1 code changes while awake, expected 0")
+    failed(record, "0 code changes while awake, expected 1", "--code-changes", "1")
+
+
+def test_ready_never_back_after_a_code_change(tmp_path):
+    failed(change_record(tmp_path, rise=9.0), "ready never rises again",
+           "--code-changes", "1")
+
+
+def test_missing_charge_all_column(tmp_path):
+    wave = synthesize(WAKES[:1], t_stop=10.0)
+    del wave["charge_all"]
+    failed(write_wave(tmp_path, wave), "no column charge_all")
