@@ -362,3 +362,26 @@ fast_low_supply_hot is the one of entry 21, made again after the fix.
 
 Ic law is the worst of codes 0, 5 and 15, and Q2's Vce the worse of codes 5
 and 15. No crossing gave a case that needs a row of its own.
+
+40. Sequencer leakage with a loaded down count
+----------------------------------------------
+
+The repaired sequencer first counted down from a loaded value, as the first
+cut did, with 14 flip-flops (2 synchronizer, 2 state, 5 count, 4 code and the
+all-units flag). Yosys (``synth -nofsm``, abc on the kit's typ_1p50V_25C
+Liberty) mapped it to 70 cells, 56 of them combinational. A dev run of that
+gate netlist at ff, 1.65 V and 85 C, with en low, code 5 and the clock
+stopped, gave 0.81 uA on vddd with the clock low and 0.78 uA with it high,
+against the 0.7 uA logic budget. The first cut gave 17 flip-flops, 80 cells
+and 0.93 and 0.90 uA in the same run. The count now runs up from zero and is
+held at zero in sleep and ready, so the two load values and their
+multiplexers are gone, and it gave 60 cells (46 combinational) and 0.65 and
+0.63 uA. A 5-bit LFSR count gave 59 cells but 0.72 and 0.69 uA, and was not
+kept.
+
+In the same dev run a flip-flop held in reset leaks 26 to 29 nA, a buf_2
+15.5 nA with its input low (9.1 nA high), a buf_1 8.3 nA (6.6 nA), an inv_1
+1.8 nA with its input low (6.0 nA high), a nand2_1 1.8 nA, and an xnor2_1 or
+a mux2_1 12.6 to 14.6 nA. The figures leave out the eight output
+buffers and every cell that the flow adds (tie, clock and hold buffers),
+which the sleep bench counts on the flow's gate netlist.

@@ -50,8 +50,10 @@ cover marked pending is listed in ``signoff/pending``.
      - serious
      - en low and rst_n low force pd high and fc and ready low with no clock
        edge. Only the rise of en is synchronized.
-     - sleep bench (clock stopped right after en falls). Logic bench cases
-       pending.
+     - sleep bench (clock stopped right after en falls), logic bench (clock
+       stopped high or low with no edge and one edge after en falls,
+       power-up without reset or clock, en falling in fast-charge, rst_n low
+       while awake) and the logic_bench and logic_reset rows
    * - DR-4
      - At code 0 and slow_cold, 16 fast-charge cycles at 50 uA end 54 mV
        short because Cs was left out of the charge budget, and ready rises
@@ -128,8 +130,12 @@ cover marked pending is listed in ``signoff/pending``.
      - A code change while awake re-runs charge_all, so Ic stays near 2.2 mA
        for 0.45 us after a change from code 15 to code 0.
      - moderate
-     - charge_all only on a wake-up from sleep.
-     - pending (sequencer)
+     - charge_all only on a wake-up from sleep. A code change while ready
+       passes one edge in the settle state, then re-runs fc and the settle
+       count with charge_all low.
+     - logic bench code-change cases, and the top bench's change from code
+       15 to 12 while awake at every corner (ready_settled and
+       code_change_all_units rows)
    * - RV-4
      - A source resistor with temp=16.85 is noise-simulated at 317 K, so NF
        reads about 0.27 dB high.
@@ -175,7 +181,8 @@ cover marked pending is listed in ``signoff/pending``.
      - serious
      - Fewer flip-flops first; if gated, the synchronizer stays powered and
        releases the gated registers' clear.
-     - pending (sequencer)
+     - no power gating: the 14 flip-flops stay on vddd and are cleared by en
+       and rst_n (logic bench, reset test)
    * - CR-2
      - Fewer flip-flops alone leave the logic near 0.85 uA at fast_hot.
      - moderate
