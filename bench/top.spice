@@ -13,10 +13,11 @@ Edelna whole circuit with the sequencer
 * Three wake-ups from power-down, each after 0.5 us asleep (five time
 * constants of R_iso with Cs and Cin). The first two stay awake 1.8 us. The
 * last stays awake 6 us, so that its final value is the steady state, and
-* post_top also reads it over its first 1.8 us. The operating point is awake
-* because d_cosim holds pd low until the first time step, so the first sleep
-* also counts from time zero. The clock runs throughout and the code changes
-* only while asleep.
+* post_top also reads it over its first 1.8 us. The code then steps from 15
+* to 12 while awake and is held 1.8 us, which re-runs fc without charge_all.
+* The operating point is awake because d_cosim holds pd low until the first
+* time step, so the first sleep also counts from time zero. The clock runs
+* throughout.
 
 .param tone = 6.32m
 
@@ -33,9 +34,9 @@ ren      en_src   en    50
 vrst     rst_src  0 pwl(0 0 50n 0 50.1n {vddd})
 rrst     rst_src  rst_n 50
 
-* Code 0, then 5, then 15
-vcode0   k0_src   0 pwl(0 0 2.55u 0 2.5501u {vddd})
-vcode1   k1_src   0 pwl(0 0 4.85u 0 4.8501u {vddd})
+* Code 0, then 5, then 15, then 12 while awake
+vcode0   k0_src   0 pwl(0 0 2.55u 0 2.5501u {vddd} 11.1u {vddd} 11.1001u 0)
+vcode1   k1_src   0 pwl(0 0 4.85u 0 4.8501u {vddd} 11.1u {vddd} 11.1001u 0)
 vcode2   k2_src   0 pwl(0 0 2.55u 0 2.5501u {vddd})
 vcode3   k3_src   0 pwl(0 0 4.85u 0 4.8501u {vddd})
 rcode0   k0_src   code0 50
@@ -65,13 +66,14 @@ xamp     rf_in rf_out rf_mix iref pd fc all cq0 cq1 cq2 cq3 vdda 0 edelna_amp
 * the tone gain 0.15 dB below the default's 17.24 dB, and the wake-up times
 * and power within 0.02 us and 0.1%.
 .options reltol=3e-3
-.save v(en) v(ready) v(code0) v(code1) v(code2) v(code3) v(rf_out)
+.save v(en) v(ready) v(all) v(code0) v(code1) v(code2) v(code3) v(rf_out)
 +     v(vdda_src) v(vddd_src) i(vsupply) i(vsupplyd) l.xamp.xlload.l1#branch
 
 .control
-tran 100p 11.1u 0 100p
+tran 100p 12.9u 0 100p
 let en = v(en)
 let ready = v(ready)
+let charge_all = v(all)
 let code0 = v(code0)
 let code1 = v(code1)
 let code2 = v(code2)
@@ -81,6 +83,6 @@ let vout = v(rf_out)
 let psupply = -(v(vdda_src)*i(vsupply) + v(vddd_src)*i(vsupplyd))
 set wr_singlescale
 set wr_vecnames
-wrdata top_wave.txt en ready code0 code1 code2 code3 ic vout psupply
+wrdata top_wave.txt en ready charge_all code0 code1 code2 code3 ic vout psupply
 .endc
 .end
