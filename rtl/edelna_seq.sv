@@ -97,7 +97,7 @@ module edelna_seq #(
                      : code_changed;
     assign to_settle = (state == ST_CHARGE) & ~code_changed & charge_done;
 
-    // count is held at zero in ST_SLEEP and ST_READY
+    // count clears in ST_SLEEP and ST_READY
     assign count_clear = ~state[0] | to_charge | to_settle;
 
     always_comb begin
