@@ -385,3 +385,19 @@ In the same dev run a flip-flop held in reset leaks 26 to 29 nA, a buf_2
 a mux2_1 12.6 to 14.6 nA. The figures leave out the eight output
 buffers and every cell that the flow adds (tie, clock and hold buffers),
 which the sleep bench counts on the flow's gate netlist.
+
+41. Top bench time with a code change while awake
+-------------------------------------------------
+
+The code change from 15 to 12 while awake adds 1.8 us to the top bench,
+because the span must hold ready, which returns 1.31 us after the change,
+and a final window after it. ``signoff sim signoff/edelna.toml top --corner
+tt --samples 0 -j 1``, with lna_core and bias_mirror extracted and bias_dac
+and the output buffers on their schematics, took 771 s of CPU time (13 min 5
+s on a shared machine). A dev copy of the same deck without the change and
+its last 1.8 us took 638 s, so the change costs about 21% at tt, and the
+bench stays over the 8 minute plan of entry 20. It is kept, since no other
+bench changes the code of the whole circuit while awake, and the bench keeps
+its 20 minute time-out. In that run Ic came within 2% of its new steady state 0.175 us
+after the change and the gain stayed within 1 dB throughout (0.004 us), and
+charge_all stayed low.
