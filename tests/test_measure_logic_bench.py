@@ -132,6 +132,14 @@ def test_zero_failures_beside_fail_lines_is_refused(tmp_path):
         benches(root, tmp_path / "run")
 
 
+def test_bench_past_its_time_limit_fails(tmp_path):
+    root = project_copy(tmp_path / "root", [(
+        "bench/edelna_seq_tb.sv", "RUN_LIMIT   = 200000.0;", "RUN_LIMIT   = 1000.0;")])
+
+    with pytest.raises(MeasureError, match="vvp exited with 1"):
+        benches(root, tmp_path / "run")
+
+
 def test_missing_source_fails(tmp_path):
     root = project_copy(tmp_path / "root")
     (root / "bench" / "bias_model.sv").unlink()
