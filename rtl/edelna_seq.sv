@@ -38,8 +38,10 @@ module edelna_seq #(
 
     // The outputs reach the analog switches through buffers, so a decode of
     // bits that change on the same edge could pulse pd or fc. The states are
-    // Gray coded and every move flips one bit, which is why a code change
-    // in ST_READY passes through ST_SETTLE for one cycle before ST_CHARGE.
+    // Gray coded and every clocked move flips one bit, which is why a code
+    // change in ST_READY passes through ST_SETTLE for one cycle before
+    // ST_CHARGE. The clear to ST_SLEEP can move both bits, but awake masks
+    // the outputs while it acts.
     typedef enum logic [1:0] {
         ST_SLEEP  = 2'b00,
         ST_CHARGE = 2'b01,
