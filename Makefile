@@ -21,6 +21,7 @@ all: netlists rtl layout
 
 include mk/rtl.mk
 include mk/model.mk
+include mk/logic.mk
 
 # ============================================================================
 # Netlists from the schematics

@@ -444,3 +444,41 @@ sigma of Ic against the code law over the same 20 seeds.
 From ten instances on, Q1's own thirty instances and the DAC's units set
 the floor, so 10 x Nx=3 is the best split. It meets the budget at codes 5
 and 15 but not at code 0, where only five DAC units carry the current.
+28. Sequencer leakage with a loaded down count
+----------------------------------------------
+
+The repaired sequencer first counted down from a loaded value, as the first
+cut did, with 14 flip-flops (2 synchronizer, 2 state, 5 count, 4 code and the
+all-units flag). Yosys (``synth -nofsm``, abc on the kit's typ_1p50V_25C
+Liberty) mapped it to 70 cells, 56 of them combinational. A dev run of that
+gate netlist at ff, 1.65 V and 85 C, with en low, code 5 and the clock
+stopped, gave 0.81 uA on vddd with the clock low and 0.78 uA with it high,
+against the 0.7 uA logic budget. The first cut gave 17 flip-flops, 80 cells
+and 0.93 and 0.90 uA in the same run. The count now runs up from zero and is
+held at zero in sleep and ready, so the two load values and their
+multiplexers are gone, and it gave 60 cells (46 combinational) and 0.65 and
+0.63 uA. A 5-bit LFSR count gave 59 cells but 0.72 and 0.69 uA, and was not
+kept.
+
+In the same dev run a flip-flop held in reset leaks 26 to 29 nA, a buf_2
+15.5 nA with its input low (9.1 nA high), a buf_1 8.3 nA (6.6 nA), an inv_1
+1.8 nA with its input low (6.0 nA high), a nand2_1 1.8 nA, and an xnor2_1 or
+a mux2_1 12.6 to 14.6 nA. The figures leave out the eight output
+buffers and every cell that the flow adds (tie, clock and hold buffers),
+which the sleep bench counts on the flow's gate netlist.
+
+29. Top bench time with a code change while awake
+-------------------------------------------------
+
+The code change from 15 to 12 while awake adds 1.8 us to the top bench,
+because the span must hold ready, which returns 1.31 us after the change,
+and a final window after it. ``signoff sim signoff/edelna.toml top --corner
+tt --samples 0 -j 1``, with lna_core and bias_mirror extracted and bias_dac
+and the output buffers on their schematics, took 771 s of CPU time (13 min 5
+s on a shared machine). A dev copy of the same deck without the change and
+its last 1.8 us took 638 s, so the change costs about 21% at tt, and the
+bench stays over the 8 minute plan of entry 20. It is kept, since no other
+bench changes the code of the whole circuit while awake, and the bench keeps
+its 20 minute time-out. In that run Ic came within 2% of its new steady state 0.175 us
+after the change and the gain stayed within 1 dB throughout (0.004 us), and
+charge_all stayed low.
