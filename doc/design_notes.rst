@@ -444,6 +444,7 @@ sigma of Ic against the code law over the same 20 seeds.
 From ten instances on, Q1's own thirty instances and the DAC's units set
 the floor, so 10 x Nx=3 is the best split. It meets the budget at codes 5
 and 15 but not at code 0, where only five DAC units carry the current.
+
 28. Sequencer leakage with a loaded down count
 ----------------------------------------------
 
