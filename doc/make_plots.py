@@ -65,7 +65,7 @@ def wakeup(top_dir, out, label):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4), dpi=110, sharex=True)
     upper.plot(centres * 1e6, ic * 1e3)
     upper.set_ylabel("Ic, 8-cycle mean (mA)")
-    upper.set_title(f"Wake-up at codes 0, 5 and 15, {label}", fontsize=9)
+    upper.set_title(f"Wake-up at codes 0, 5 and 15, then code 15 to 12, {label}", fontsize=9)
     lower.plot(time, wave["en"], label="en")
     lower.plot(time, wave["ready"], label="ready")
     lower.set_ylabel("V")
