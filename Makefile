@@ -20,6 +20,7 @@ GDS      := $(LAYOUTS:%=build/layout/%.gds)
 all: netlists rtl layout
 
 include mk/rtl.mk
+include mk/flow.mk
 
 # ============================================================================
 # Netlists from the schematics

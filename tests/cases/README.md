@@ -38,3 +38,21 @@ The table below gives what each file draws and the figure it must give.
 | layout_topmetal2_pass.txt | TopMetal2 6 um line 5.2 um from a neighbour over 55 um, one at 2.5 um over 50 um | margin_topmetal2_um = 0.2 |
 | layout_topmetal2_fail.txt | TopMetal2 8 um line 4.5 um from a neighbour over 60 um | margin_topmetal2_um = -0.5 |
 | layout_empty.txt | nothing, a cell that must be refused | none |
+
+## Flow reports
+
+The flow bench's readers take the files below. flow_sta.log is the timing
+log of `signoff sim signoff/edelna.toml flow --corner tt` on the first flow
+run of the sequencer. flow_route_clean.log holds the iteration lines of that
+run's detailed-routing log, whose report was empty. flow_route_iter0.log and
+flow_route_iter0.rpt come from OpenROAD's detailed_route stopped after its
+first iteration (-droute_end_iter 0) on the same run's global route, and
+list 46 violations. gates_small.v is written by hand, a short netlist in the
+form of the flow's 6_final.v for measure/gate_netlist.py.
+
+| File | Figure |
+|------|--------|
+| flow_sta.log | setup 24.3487 ns at slow, 24.6673 ns at fast, hold 0.1435 ns at slow, 0.0416 ns at fast |
+| flow_route_clean.log | 0 violations |
+| flow_route_iter0.log, flow_route_iter0.rpt | 46 violations |
+| gates_small.v | 11 kit cells, one fill cell dropped |
