@@ -4,21 +4,27 @@ Edelna power-down supply current
 * ----------------------------------------------------------------------------
 
 .include $ROOT/netlist/edelna_amp.spice
-.include $ROOT/bench/edelna_logic.spice
+.include $ROOT/bench/edelna_gates.spice
 .include $ROOT/bench/bench_common.spice
 
 * ============================================================================
 * Control inputs
 * ============================================================================
-* en falls at 2.01 us and the clock stops in its low phase at 2.02 us,
-* so the sequencer sees no clock edge after en falls.
+* The macro wakes with the clock running (en rises at 0.1 us, ready about
+* 1.44 us), so every gate holds a real awake state before sleep. en falls at
+* 1.501 us, just after a rising clock edge at 1.500 us, and the clock stops
+* high at 1.505 us. At 5 us it falls and stays low. No rising edge follows en,
+* and every register is held in its clear, so the state in the second window
+* is that of a clock stopped low right after en fell. One wake-up serves both
+* clock levels because the gates make every awake time step costly.
 
 vclkfree clk_free 0 pulse(0 {vddd} 0 100p 100p 15.525n 31.25n)
-bclk     clk_src  0 v=(time < 2.02u) ? v(clk_free) : 0
+vclkstop clk_stop 0 pwl(0 {vddd} 5u {vddd} 5.0001u 0)
+bclk     clk_src  0 v=(time < 1.505u) ? v(clk_free) : v(clk_stop)
 rclk     clk_src  clk   50
-ven      en_src   0 pwl(0 0 0.2u 0 0.2001u {vddd} 2.01u {vddd} 2.0101u 0)
+ven      en_src   0 pwl(0 0 0.1u 0 0.1001u {vddd} 1.501u {vddd} 1.5011u 0)
 ren      en_src   en    50
-vrst     rst_src  0 pwl(0 0 50n 0 50.1n {vddd})
+vrst     rst_src  0 pwl(0 0 20n 0 20.1n {vddd})
 rrst     rst_src  rst_n 50
 vcode0   k0_src   0 {vddd}
 vcode2   k2_src   0 {vddd}
@@ -37,18 +43,21 @@ rload    rf_out   0 50
 * Circuit
 * ============================================================================
 
-xlogic   en clk rst_n code0 code1 code2 code3 pd fc all cq0 cq1 cq2 cq3 ready vddd 0 edelna_logic
+xlogic   en clk rst_n code0 code1 code2 code3 pd fc all cq0 cq1 cq2 cq3 ready
++        vddd vddd_seq 0 edelna_logic_gates
+vseq     vddd     vddd_seq 0
 xamp     rf_in rf_out rf_mix iref pd fc all cq0 cq1 cq2 cq3 vdda 0 edelna_amp
 
 .options method=gear reltol=1e-4
-.save v(en) i(vsupply) i(vsupplyd)
+.save v(en) v(clk) v(pd) v(ready) i(vsupply) i(vsupplyd) i(vseq)
 
 .control
-tran 1n 6u 0 2n
-let en = v(en)
+tran 2n 8u 0 50n
 let isupply = -(i(vsupply) + i(vsupplyd))
+let ilogic = -i(vsupplyd)
+let iseq = i(vseq)
 set wr_singlescale
 set wr_vecnames
-wrdata sleep_wave.txt en isupply
+wrdata sleep_wave.txt en clk pd ready isupply ilogic iseq
 .endc
 .end

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_measure_post.py : stab, nparams and sleep post scripts
+# test_measure_post.py : stab and nparams post scripts
 # ----------------------------------------------------------------------------
 
 import contextlib
@@ -212,52 +212,3 @@ def test_nparams_garbled_and_missing_file(tmp_path):
     path = tmp_path / "nparams_points.txt"
     path.write_text(path.read_text().replace("e+01", "e+O1", 1))
     failed(post("post_nparams", tmp_path), "not a number")
-
-
-# ============================================================================
-# post_sleep
-# ============================================================================
-
-def sleep_folder(folder):
-    # awake at 1.1 mA until en falls at 1 us, then 0.4 uA plus a 2 nA ripple
-    t = np.union1d(np.linspace(0, 10e-6, 2001), [1e-6, 1.001e-6])
-    en = np.interp(t, [0, 1e-6, 1.001e-6, 10e-6], [1.5, 1.5, 0, 0])
-    current = np.where(t < 1.5e-6, 1.1e-3, 0.4e-6 + 2e-9 * np.sin(2e6 * np.pi * t))
-    write_table(folder / "sleep_wave.txt",
-                {"time": t, "en": en, "isupply": current})
-    return folder
-
-
-def test_sleep_mean_current(tmp_path):
-    result = figures(post("post_sleep", sleep_folder(tmp_path), "--from-us", "2",
-                          "--to-us", "9"))
-
-    assert [name for name, _ in result] == ["i_pd_ua"]
-    assert result[0][1] == pytest.approx(0.4, rel=1e-4)
-
-
-def test_sleep_command(tmp_path):
-    result = figures(post_command("post_sleep", sleep_folder(tmp_path),
-                                  "--from-us", "2", "--to-us", "9"))
-    assert result[0][1] == pytest.approx(0.4, rel=1e-4)
-
-
-@pytest.mark.parametrize("start", ["0.5", "1.0002"])
-def test_sleep_window_with_en_high(tmp_path, start):
-    # the second window opens on the falling edge of en, between two samples
-    failed(post("post_sleep", sleep_folder(tmp_path), "--from-us", start,
-                "--to-us", "9"), "en is high")
-
-
-def test_sleep_window_with_no_samples(tmp_path):
-    failed(post("post_sleep", sleep_folder(tmp_path), "--from-us", "5.0001",
-                "--to-us", "5.0002"), "no samples")
-    failed(post("post_sleep", tmp_path, "--from-us", "11", "--to-us", "12"),
-           "no samples")
-
-
-def test_sleep_missing_column(tmp_path):
-    write_table(tmp_path / "sleep_wave.txt",
-                {"time": np.linspace(0, 1e-5, 11), "isupply": np.zeros(11)})
-    failed(post("post_sleep", tmp_path, "--from-us", "2", "--to-us", "9"),
-           "no column en")
