@@ -24,7 +24,7 @@ make -C "$flow_home" \
     FLOW_HOME="$flow_home" \
     WORK_HOME="$work" \
     NUM_CORES="$cores" \
-    finish 2>&1 | tee "$work/flow.log"
+    "$@" finish 2>&1 | tee "$work/flow.log"
 
 results="$work/results/ihp-sg13g2/edelna_seq/base"
 for name in 6_final.odb 6_final.v 6_final.spef 6_final.sdc; do

@@ -86,7 +86,10 @@ def sta_script(results, library_dir):
 # ============================================================================
 
 def summary_slack(text, label="report"):
-    """Slack of the one path in a report_checks -format summary table."""
+    """Worst slack of a report_checks -format summary table.
+
+    The table holds the worst path of each path group, a row each.
+    """
     lines = [line for line in text.splitlines() if line.strip()]
     rules = [index for index, line in enumerate(lines)
              if re.fullmatch(r"-{20,}", line.strip())]
@@ -94,12 +97,15 @@ def summary_slack(text, label="report"):
             not lines[rules[0] - 1].split()[-1:] == ["Slack"]:
         raise MeasureError(f"{label}: no summary table")
     rows = lines[rules[0] + 1:]
-    if len(rows) != 1:
-        raise MeasureError(f"{label}: {len(rows)} rows, expected one path")
-    value = rows[0].split()[-1]
-    if not NUMBER.match(value):
-        raise MeasureError(f"{label}: slack {value!r} is not a number")
-    return float(value)
+    if not rows:
+        raise MeasureError(f"{label}: the summary table has no path")
+    slacks = []
+    for row in rows:
+        value = row.split()[-1]
+        if not NUMBER.match(value):
+            raise MeasureError(f"{label}: slack {value!r} is not a number")
+        slacks.append(float(value))
+    return min(slacks)
 
 
 def corner_slacks(log):
@@ -209,7 +215,7 @@ def measure(argv=None):
     arguments = options.parse_args(argv)
     folder = arguments.dir
     folder.mkdir(parents=True, exist_ok=True)
-    work = arguments.work
+    work = arguments.work.resolve()
 
     check_stamp(work)
     results = work / "results" / STAGE

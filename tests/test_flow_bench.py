@@ -82,10 +82,21 @@ def test_no_paths():
         summary_slack("No paths found.\n")
 
 
-def test_two_paths():
-    table = STA.split("flow_bench: setup slow\n")[1].split("\nflow_bench:")[0]
-    with pytest.raises(MeasureError, match="2 rows"):
-        summary_slack(table + "\nother/Q (cell) other/D (cell)   3.0000\n")
+@pytest.mark.parametrize("rows, worst", [
+    (("3.0000", "-0.5000"), -0.5),
+    (("-0.5000", "3.0000"), -0.5),
+])
+def test_worst_path_group(rows, worst):
+    header = STA.split("flow_bench: setup slow\n")[1].split("\n")[:2]
+    table = "\n".join(header + [f"start{index}/Q (cell) end{index}/D (cell)   {slack}"
+                               for index, slack in enumerate(rows)])
+    assert summary_slack(table) == worst
+
+
+def test_empty_summary_table():
+    header = STA.split("flow_bench: setup slow\n")[1].split("\n")[:2]
+    with pytest.raises(MeasureError, match="has no path"):
+        summary_slack("\n".join(header))
 
 
 def test_script_times_every_corner():
