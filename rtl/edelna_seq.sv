@@ -1,6 +1,6 @@
-// ============================================================================
-// edelna_seq.sv  --  LNA wake-up and DAC code sequencer
-// ============================================================================
+// ----------------------------------------------------------------------------
+// edelna_seq.sv : LNA wake-up and DAC code sequencer
+// ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
@@ -20,9 +20,9 @@ module edelna_seq #(
     output logic       ready
 );
 
-    // ------------------------------------------------------------------------
-    // Parameter limits
-    // ------------------------------------------------------------------------
+    // ========================================================================
+    // Parameters and state encoding
+    // ========================================================================
 
     if (FAST_CHARGE < 1 || SETTLE < 1 || CHARGE_TAIL < 0 || CHARGE_TAIL > FAST_CHARGE) begin : bad_timing
         $error("edelna_seq: need FAST_CHARGE >= 1, SETTLE >= 1 and 0 <= CHARGE_TAIL <= FAST_CHARGE");
@@ -31,32 +31,40 @@ module edelna_seq #(
     localparam int COUNT_TOP  = ((FAST_CHARGE > SETTLE) ? FAST_CHARGE : SETTLE) - 1;
     localparam int COUNT_BITS = (COUNT_TOP > 0) ? $clog2(COUNT_TOP + 1) : 1;
 
-    localparam logic [COUNT_BITS-1:0] CHARGE_LOAD = COUNT_BITS'(FAST_CHARGE - 1);
-    localparam logic [COUNT_BITS-1:0] SETTLE_LOAD = COUNT_BITS'(SETTLE - 1);
+    localparam logic [COUNT_BITS-1:0] CHARGE_LAST = COUNT_BITS'(FAST_CHARGE - 1);
+    localparam logic [COUNT_BITS-1:0] SETTLE_LAST = COUNT_BITS'(SETTLE - 1);
+    localparam logic [COUNT_BITS-1:0] ALL_LAST    = COUNT_BITS'(FAST_CHARGE - CHARGE_TAIL - 1);
+    localparam logic                  WAKE_ALL    = (FAST_CHARGE > CHARGE_TAIL);
 
+    // The outputs reach the analog switches through buffers, so a decode of
+    // bits that change on the same edge could pulse pd or fc. The states are
+    // Gray coded and every clocked move flips one bit, which is why a code
+    // change in ST_READY passes through ST_SETTLE for one cycle before
+    // ST_CHARGE. The clear to ST_SLEEP can move both bits, but awake masks
+    // the outputs while it acts.
     typedef enum logic [1:0] {
-        ST_SLEEP,
-        ST_CHARGE,
-        ST_SETTLE,
-        ST_READY
+        ST_SLEEP  = 2'b00,
+        ST_CHARGE = 2'b01,
+        ST_SETTLE = 2'b11,
+        ST_READY  = 2'b10
     } state_t;
 
-    // ------------------------------------------------------------------------
+    // ========================================================================
     // Sleep request
-    // ------------------------------------------------------------------------
+    // ========================================================================
 
-    // awake clears every register and also gates the outputs directly, so
-    // the sleep state holds at power-up and with the clock stopped, before
-    // any register has been cleared. Its rise is released without regard to
-    // clk. That is safe because every register other than wake_sync[0]
-    // reloads its clear value until wake_sync[1] rises.
+    // awake clears every register and gates pd, fc, charge_all and ready
+    // directly, so sleep holds at power-up and with the clock stopped. Its
+    // rise is released without regard to clk. That is safe because every
+    // register other than wake_sync[0] reloads its clear value until
+    // wake_sync[1] rises.
     logic awake;
 
     assign awake = en & rst_n;
 
-    // ------------------------------------------------------------------------
+    // ========================================================================
     // Wake synchronizer
-    // ------------------------------------------------------------------------
+    // ========================================================================
 
     logic [1:0] wake_sync;
 
@@ -65,82 +73,78 @@ module edelna_seq #(
         else        wake_sync <= {wake_sync[0], 1'b1};
     end
 
-    // ------------------------------------------------------------------------
-    // Sequence state
-    // ------------------------------------------------------------------------
+    // ========================================================================
+    // Sequence
+    // ========================================================================
 
     state_t                state, state_next;
     logic [COUNT_BITS-1:0] count, count_next;
     logic [3:0]            code_reg;
-    logic                  restart;
+    logic                  wake_all, wake_all_next;
+    logic                  code_changed, to_charge, to_settle;
+    logic                  charge_done, settle_done, tail_done, count_clear;
 
     // code is compared without a synchronizer, so it must meet setup and
-    // hold to clk. Code bits that land on two successive edges only restart
-    // the sequence a second time with the complete code.
-    assign restart = (state == ST_SLEEP) ? wake_sync[1] : (code != code_reg);
+    // hold to clk. Bits that land on two successive edges restart the
+    // sequence a second time with the complete code.
+    assign code_changed = (code != code_reg);
+
+    assign charge_done = (count == CHARGE_LAST);
+    assign settle_done = (count == SETTLE_LAST);
+    assign tail_done   = (count == ALL_LAST);
+
+    // phase moves
+    assign to_charge = (state == ST_SLEEP) ? wake_sync[1]
+                     : (state == ST_READY) ? 1'b0
+                     : code_changed;
+    assign to_settle = (state == ST_CHARGE) & ~code_changed & charge_done;
+
+    // count clears in ST_SLEEP and ST_READY
+    assign count_clear = ~state[0] | to_charge | to_settle;
 
     always_comb begin
         state_next = state;
-        count_next = count;
+        if (to_charge)                              state_next = ST_CHARGE;
+        else if (to_settle)                         state_next = ST_SETTLE;
+        else if (state == ST_SETTLE && settle_done) state_next = ST_READY;
+        else if (state == ST_READY && code_changed) state_next = ST_SETTLE;
 
-        if (restart) begin
-            state_next = ST_CHARGE;
-            count_next = CHARGE_LOAD;
-        end else begin
-            case (state)
-                ST_CHARGE: begin
-                    if (count != '0) begin
-                        count_next = count - 1'b1;
-                    end else begin
-                        state_next = ST_SETTLE;
-                        count_next = SETTLE_LOAD;
-                    end
-                end
-
-                ST_SETTLE: begin
-                    if (count != '0) count_next = count - 1'b1;
-                    else             state_next = ST_READY;
-                end
-
-                default: ;
-            endcase
-        end
+        count_next = count_clear ? '0 : count + 1'b1;
     end
 
-    // ------------------------------------------------------------------------
-    // Registers
-    // ------------------------------------------------------------------------
+    // All twenty DAC units are driven only on a wake-up from sleep. The
+    // flag stays set through a code change in the charge phase, which
+    // restarts the count, and falls CHARGE_TAIL cycles before fc. It is a
+    // register of its own, so charge_all cannot pulse as the count moves.
+    assign wake_all_next = (state == ST_SLEEP) ? (wake_sync[1] & WAKE_ALL)
+                         : wake_all & (code_changed | ~tail_done);
 
-    logic pd_q, fc_q, charge_all_q, ready_q;
+    // ========================================================================
+    // Registers
+    // ========================================================================
 
     always_ff @(posedge clk or negedge awake) begin
         if (!awake) begin
-            state        <= ST_SLEEP;
-            count        <= '0;
-            code_reg     <= 4'b0000;
-            pd_q         <= 1'b1;
-            fc_q         <= 1'b0;
-            charge_all_q <= 1'b0;
-            ready_q      <= 1'b0;
+            state    <= ST_SLEEP;
+            count    <= '0;
+            code_reg <= 4'b0000;
+            wake_all <= 1'b0;
         end else begin
-            state        <= state_next;
-            count        <= count_next;
-            if (restart) code_reg <= code;
-            pd_q         <= (state_next == ST_SLEEP);
-            fc_q         <= (state_next == ST_CHARGE);
-            charge_all_q <= (state_next == ST_CHARGE) && (int'(count_next) >= CHARGE_TAIL);
-            ready_q      <= (state_next == ST_READY);
+            state    <= state_next;
+            count    <= count_next;
+            wake_all <= wake_all_next;
+            if (to_charge) code_reg <= code;
         end
     end
 
-    // ------------------------------------------------------------------------
+    // ========================================================================
     // Outputs
-    // ------------------------------------------------------------------------
+    // ========================================================================
 
-    assign pd         = pd_q | ~awake;
-    assign fc         = fc_q & awake;
-    assign charge_all = charge_all_q & awake;
-    assign ready      = ready_q & awake;
-    assign code_q     = code_reg & {4{awake}};
+    assign pd         = ~awake | (state == ST_SLEEP);
+    assign fc         = awake & (state == ST_CHARGE);
+    assign charge_all = awake & wake_all;
+    assign ready      = awake & (state == ST_READY);
+    assign code_q     = code_reg;
 
 endmodule
