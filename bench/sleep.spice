@@ -48,7 +48,14 @@ xlogic   en clk rst_n code0 code1 code2 code3 pd fc all cq0 cq1 cq2 cq3 ready
 vseq     vddd     vddd_seq 0
 xamp     rf_in rf_out rf_mix iref pd fc all cq0 cq1 cq2 cq3 vdda 0 edelna_amp
 
-.options method=gear reltol=1e-4
+* Time-step guide, tied to nothing else. Its corners put a time point every
+* 250 ps while awake. Without it the steps between clock edges grow to 5 ns,
+* far past the tank's 1.1 ns period, and the next edge stopped the run with a
+* time step too small in the mixer pair.
+vguide   guide    0 pulse(0 1 0 0.25n 0.25n 0 0.5n 3060)
+rguide   guide    0 1k
+
+.options method=gear reltol=1e-3
 .save v(en) v(clk) v(pd) v(ready) i(vsupply) i(vsupplyd) i(vseq)
 
 .control

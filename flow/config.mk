@@ -17,7 +17,6 @@ export SDC_FILE      = $(EDELNA_ROOT)/flow/constraint.sdc
 # and add two flip-flops that leak in sleep.
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS         = -nofsm
-export ABC_AREA           = 1
 export LIB_FILES          = $(PLATFORM_DIR)/lib/sg13g2_stdcell_typ_1p50V_25C.lib
 
 # ============================================================================
@@ -36,9 +35,18 @@ export CORE_UTILIZATION  = 30
 export PLACE_DENSITY     = 0.60
 export MAKE_TRACKS       = $(EDELNA_ROOT)/flow/make_tracks.tcl
 
-# Every cell leaks in sleep, so the ports stay unbuffered. The benches drive
-# the analog from each output through a buffer of their own on vddd.
+# Every cell leaks in sleep, so the ports stay unbuffered and only the
+# smallest drive of each cell is used. The benches drive the analog from each
+# output through a buffer of their own on vddd.
 export DONT_BUFFER_PORTS = 1
+export DONT_USE_CELLS    = sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_and2_2 sg13g2_and3_2 \
+                           sg13g2_and4_2 sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8 \
+                           sg13g2_buf_16 sg13g2_dfrbpq_2 sg13g2_ebufn_2 sg13g2_ebufn_4 \
+                           sg13g2_ebufn_8 sg13g2_einvn_2 sg13g2_einvn_4 sg13g2_einvn_8 \
+                           sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16 \
+                           sg13g2_mux2_2 sg13g2_nand2_2 sg13g2_nand2b_2 sg13g2_nor2_2 \
+                           sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_2 sg13g2_or2_2 \
+                           sg13g2_or3_2 sg13g2_or4_2 sg13g2_sdfrbp_2 sg13g2_sdfrbpq_2
 
 # ============================================================================
 # Clock tree and repair
@@ -48,7 +56,7 @@ export DONT_BUFFER_PORTS = 1
 # in sleep, so the hold margin and the clock uncertainty stay small.
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
-export CTS_BUF_LIST      = sg13g2_buf_2
+export CTS_BUF_LIST      = sg13g2_buf_1
 export HOLD_SLACK_MARGIN = 0.02
 export TNS_END_PERCENT   = 100
 
