@@ -362,3 +362,108 @@ fast_low_supply_hot is the one of entry 21, made again after the fix.
 
 Ic law is the worst of codes 0, 5 and 15, and Q2's Vce the worse of codes 5
 and 15. No crossing gave a case that needs a row of its own.
+
+60. Sleep bench time on the gate netlist
+----------------------------------------
+
+The first sleep deck on the flow's gates ran the wake-up twice, once for each
+clock level, over 8 us each with gear, reltol 1e-4 and a 2 ns step limit. At
+fast_hot it had not finished its first run after 25 min and was stopped. A
+dev run of its first 0.3 us took 345 s for 10,425 time points, about 330 at
+every clock edge. The 1 nH vddd feed rang with the gates' capacitance at
+about 4 GHz and up to 4 mA for 2 ns after each edge, and each time point
+costs about 35 ms with some 1,800 MOS devices in the gates. The gate wrapper
+(bench/edelna_gates.spice) now decouples vddd with two 58 um cap_cmim through
+a 10 ohm rppd, which carries no leakage and damps the ring, and the deck
+wakes the macro once and holds the clock high and then low in one run. The
+step limit is 50 ns, so the sleep tail costs few points. The tt run of
+``signoff sim signoff/edelna.toml sleep`` then took 4 min 38 s (entry 61
+gives the settings that followed).
+
+61. Time step too small at a clock edge
+---------------------------------------
+
+At fast_hot the deck of entry 60 stopped with "Timestep too small" in the
+mixer pair's npn13G2 (xmix.xqp) at a rising clock edge between 0.66 and 1.44
+us, with gear at reltol 1e-4 and 1e-3, with trap at reltol 1e-3 and 3e-3,
+and with itl4 raised to 100. Before each stop the step between edges had
+grown to about 5 ns, several periods of the 915 MHz tank. The top bench,
+which limits its step to 100 ps throughout, does not stop there.
+The guide source in bench/sleep.spice now puts a time point every 100 ps
+while awake, as the top bench's step limit does, with trap at reltol 3e-3.
+A dev run with these settings and gear stopped at 1.44 us. With trap the
+fast_hot run of ``signoff sim signoff/edelna.toml sleep`` finished in 2 min
+48 s, but the tt run of the same call stopped at 1.47 us in the same device.
+A 2 ns step limit let tt finish and stopped fast_hot at 0.66 us, and chgtol
+raised to 1e-12 stopped both. The bench keeps the settings that finish at
+fast_hot, the corner of the sleep_current row, and stops at other corners
+until the cause is found.
+
+62. Sleep current of the first-cut sequencer, stock flow
+--------------------------------------------------------
+
+The stock flow settings mapped the first-cut sequencer to 118 cells with 17
+flip-flops: 15 port buffers, a clock tree of five buf_4 and three dummy-load
+inverters, and no hold buffers. The sleep transient at fast_hot stopped as
+entry 61 says. Its operating point (rst_n low, every register cleared, clock
+low) drew 1.52 uA from vddd for the gates and the eight output buffers, twice
+the logic budget. The ports are now left unbuffered, the clock tree is built
+from buf_2 and ABC maps for area.
+
+63. Area mapping of the first-cut sequencer
+-------------------------------------------
+
+With those settings the first-cut sequencer gave 116 cells with 17
+flip-flops, since the area script of ABC traded the port buffers for more
+small gates. A dev run of the two-run deck of entry 60 (gear, reltol 1e-3)
+at fast_hot gave the figures below. The sequencer of branch logic with 14
+flip-flops was taken next.
+
+64. Sequencer with 14 flip-flops, area mapping
+----------------------------------------------
+
+The same flow mapped the sequencer with 14 flip-flops to 95 cells. A dev run
+of the single-wake deck (gear, reltol 1e-3, a time point every 250 ps while
+awake) at fast_hot gave the figures below, still 0.3 uA over the logic
+budget. The flow then used only the smallest drive of each cell and a buf_1
+clock tree, which gave 90 cells, and went back to ABC's default script,
+which gave 67 cells (14 flip-flops, 3 clock buffers, 2 fanout buffers on the
+clear and a tie cell). The area script had mapped the same logic to 87 cells
+before placement.
+
+The table below gives the mean currents of the sleep bench windows at
+fast_hot (macro on both supplies, logic share on vddd with the eight output
+buffers, and the gates alone), each with the clock stopped low and high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequencer and flow
+     - Cells
+     - Flip-flops
+     - Macro (low, high)
+     - Logic share (low, high)
+     - Gates (low, high)
+   * - first cut, area mapping (entry 63)
+     - 116
+     - 17
+     - 1.395, 1.364 uA
+     - 1.249, 1.218 uA
+     - 1.125, 1.094 uA
+   * - 14 flip-flops, area mapping (entry 64)
+     - 95
+     - 14
+     - 1.180, 1.153 uA
+     - 1.038, 1.006 uA
+     - 0.914, 0.882 uA
+   * - 14 flip-flops, smallest drives, default mapping
+     - 67
+     - 14
+     - 0.973, 0.960 uA
+     - 0.830, 0.812 uA
+     - 0.707, 0.688 uA
+
+The last row comes from ``signoff sim signoff/edelna.toml sleep --corner
+fast_hot``, the others from dev runs. The macro meets the 1 uA stretch limit
+at fast_hot by 27 nA, but the logic share misses its 0.7 uA budget by
+0.13 uA, and 14 flip-flops account for about half of the gates' current.
