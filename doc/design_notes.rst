@@ -414,8 +414,8 @@ from buf_2 and ABC maps for area.
 -------------------------------------------
 
 With those settings the first-cut sequencer gave 116 cells with 17
-flip-flops, since the area script of ABC traded the port buffers for more
-small gates. A dev run of the two-run deck of entry 60 (gear, reltol 1e-3)
+flip-flops. The port buffers were gone, but the area script of ABC mapped the
+logic to more and smaller gates (18 logic inverters and 20 nand2_1). A dev run of the two-run deck of entry 60 (gear, reltol 1e-3)
 at fast_hot gave the figures below. The sequencer of branch logic with 14
 flip-flops was taken next.
 
