@@ -415,8 +415,9 @@ from buf_2 and ABC maps for area.
 
 With those settings the first-cut sequencer gave 116 cells with 17
 flip-flops. The port buffers were gone, but the area script of ABC mapped the
-logic to more and smaller gates (18 logic inverters and 20 nand2_1). A dev run of the two-run deck of entry 60 (gear, reltol 1e-3)
-at fast_hot gave the figures below. The sequencer of branch logic with 14
+logic to more and smaller gates (18 logic inverters and 20 nand2_1). A dev
+run of the two-run deck of entry 60 (gear, reltol 1e-3) at fast_hot gave the
+figures in the table of entry 64. The sequencer of branch logic with 14
 flip-flops was taken next.
 
 64. Sequencer with 14 flip-flops, area mapping
@@ -424,8 +425,8 @@ flip-flops was taken next.
 
 The same flow mapped the sequencer with 14 flip-flops to 95 cells. A dev run
 of the single-wake deck (gear, reltol 1e-3, a time point every 250 ps while
-awake) at fast_hot gave the figures below, still 0.3 uA over the logic
-budget. The flow then used only the smallest drive of each cell and a buf_1
+awake) at fast_hot gave the figures in the table below, still 0.3 uA over
+the logic budget. The flow then used only the smallest drive of each cell and a buf_1
 clock tree, which gave 90 cells, and went back to ABC's default script,
 which gave 67 cells (14 flip-flops, 3 clock buffers, 2 fanout buffers on the
 clear and a tie cell). The area script had mapped the same logic to 87 cells
