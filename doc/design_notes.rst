@@ -426,8 +426,8 @@ flip-flops was taken next.
 The same flow mapped the sequencer with 14 flip-flops to 95 cells. A dev run
 of the single-wake deck (gear, reltol 1e-3, a time point every 250 ps while
 awake) at fast_hot gave the figures in the table below, still 0.3 uA over
-the logic budget. The flow then used only the smallest drive of each cell and a buf_1
-clock tree, which gave 90 cells, and went back to ABC's default script,
+the logic budget. The flow then used only the smallest drive of each cell
+and a buf_1 clock tree, which gave 90 cells, and went back to ABC's default script,
 which gave 67 cells (14 flip-flops, 3 clock buffers, 2 fanout buffers on the
 clear and a tie cell). The area script had mapped the same logic to 87 cells
 before placement.
