@@ -22,6 +22,7 @@ all: netlists rtl layout
 include mk/rtl.mk
 include mk/model.mk
 include mk/logic.mk
+include mk/flow.mk
 
 # ============================================================================
 # Netlists from the schematics
