@@ -1,6 +1,6 @@
-* ============================================================================
-* edelna_gates.spice  --  sequencer as routed kit cells, output buffers
-* ============================================================================
+* ----------------------------------------------------------------------------
+* edelna_gates.spice : sequencer as routed kit cells, output buffers
+* ----------------------------------------------------------------------------
 
 .include $ROOT/build/netlist/edelna_seq_gates.spice
 
@@ -12,9 +12,9 @@
 xseq en clk rst_n code0 code1 code2 code3 pd_g fc_g charge_all_g
 +    cq0_g cq1_g cq2_g cq3_g ready_g vddd_seq vss edelna_seq_gates
 
-* ----------------------------------------------------------------------------
+* ============================================================================
 * Output drive
-* ----------------------------------------------------------------------------
+* ============================================================================
 
 xbuf_pd         pd         pd_g         vddd vss sg13g2_buf_2
 xbuf_fc         fc         fc_g         vddd vss sg13g2_buf_2
@@ -25,9 +25,9 @@ xbuf_cq1        cq1        cq1_g        vddd vss sg13g2_buf_2
 xbuf_cq0        cq0        cq0_g        vddd vss sg13g2_buf_2
 xbuf_ready      ready      ready_g      vddd vss sg13g2_buf_2
 
-* ----------------------------------------------------------------------------
+* ============================================================================
 * Supply decoupling
-* ----------------------------------------------------------------------------
+* ============================================================================
 
 * Without it the 1 nH supply feed and the gates ring at about 4 GHz for 2 ns
 * after every clock edge. MIM plates are used because MOS decap cells leak in

@@ -1,15 +1,15 @@
 Edelna sequencer logic smoke test
-* ============================================================================
-* logic_smoke.spice  --  wake, code change and sleep of edelna_logic
-* ============================================================================
+* ----------------------------------------------------------------------------
+* logic_smoke.spice : wake, code change and sleep of edelna_logic
+* ----------------------------------------------------------------------------
 
 .lib cornerMOSlv.lib mos_tt
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/bench/edelna_logic.spice
 
-* ----------------------------------------------------------------------------
+* ============================================================================
 * Supply and timing
-* ----------------------------------------------------------------------------
+* ============================================================================
 
 * fast_charge, charge_tail and settle must match the parameters that
 * build/rtl/edelna_seq.vvp was compiled with.
@@ -29,9 +29,9 @@ Edelna sequencer logic smoke test
 
 vvddd vddd 0 {vddd}
 
-* ----------------------------------------------------------------------------
+* ============================================================================
 * Stimulus
-* ----------------------------------------------------------------------------
+* ============================================================================
 
 * 96 clock pulses from 20 ns. The last rising edge is at 2988.75 ns and the
 * clock then stops low at 3004.5 ns, so no rising edge follows the en fall
@@ -49,9 +49,9 @@ vcode1 code1 0 PWL(0 0)
 vcode2 code2 0 PWL(0 {vddd} 1600n {vddd} 1600.1n 0)
 vcode3 code3 0 PWL(0 0 1600n 0 1600.1n {vddd})
 
-* ----------------------------------------------------------------------------
+* ============================================================================
 * Device under test
-* ----------------------------------------------------------------------------
+* ============================================================================
 
 xlogic en clk rst_n code0 code1 code2 code3
 + pd fc charge_all cq0 cq1 cq2 cq3 ready vddd 0 edelna_logic
@@ -67,9 +67,9 @@ cready      ready      0 20f
 
 .tran 10p 3.6u 0 1n
 
-* ----------------------------------------------------------------------------
+* ============================================================================
 * Measurements and checks
-* ----------------------------------------------------------------------------
+* ============================================================================
 
 * Every window below follows from the stimulus. The sequence starts on the
 * third rising edge after en rises (two synchronizer stages), ready rises

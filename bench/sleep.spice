@@ -10,19 +10,20 @@ Edelna power-down supply current
 * ============================================================================
 * Control inputs
 * ============================================================================
-* The macro wakes with the clock running (en rises at 0.1 us, ready about
-* 1.44 us), so every gate holds a real awake state before sleep. en falls at
-* 1.501 us, just after a rising clock edge at 1.500 us, and the clock stops
-* high at 1.505 us. At 5 us it falls and stays low. No rising edge follows en,
-* and every register is held in its clear, so the state in the second window
-* is that of a clock stopped low right after en fell. One wake-up serves both
-* clock levels because the gates make every awake time step costly.
+* en rises at 0.1 us with the clock running, and falls at 0.3751 us, just
+* after the rising clock edge at 0.375 us and in the middle of the
+* fast-charge, so every gate has left its cleared state. The clock stops
+* high at 0.38 us, and at 5 us it falls and stays low. No rising edge follows
+* en, and every register is held in its clear, so the second window is that
+* of a clock stopped low right after en fell. The awake span is kept short
+* because the runs that woke to ready stopped with a time step too small at
+* clock edges of the settle phase (design notes, entry 35).
 
 vclkfree clk_free 0 pulse(0 {vddd} 0 100p 100p 15.525n 31.25n)
 vclkstop clk_stop 0 pwl(0 {vddd} 5u {vddd} 5.0001u 0)
-bclk     clk_src  0 v=(time < 1.505u) ? v(clk_free) : v(clk_stop)
+bclk     clk_src  0 v=(time < 0.38u) ? v(clk_free) : v(clk_stop)
 rclk     clk_src  clk   50
-ven      en_src   0 pwl(0 0 0.1u 0 0.1001u {vddd} 1.501u {vddd} 1.5011u 0)
+ven      en_src   0 pwl(0 0 0.1u 0 0.1001u {vddd} 0.3751u {vddd} 0.3752u 0)
 ren      en_src   en    50
 vrst     rst_src  0 pwl(0 0 20n 0 20.1n {vddd})
 rrst     rst_src  rst_n 50
@@ -53,10 +54,10 @@ xamp     rf_in rf_out rf_mix iref pd fc all cq0 cq1 cq2 cq3 vdda 0 edelna_amp
 * follows keeps long steps. Runs at fast_hot with gear, or with points only
 * every 250 ps, stopped at a clock edge with a time step too small in the
 * mixer pair.
-vguide   guide    0 pulse(0 1 0 0.1n 0.1n 0 0.2n 7650)
+vguide   guide    0 pulse(0 1 0 0.1n 0.1n 0 0.2n 2000)
 rguide   guide    0 1k
 
-.options reltol=3e-3
+.options reltol=3e-3 trtol=1
 .save v(en) v(clk) v(pd) v(ready) i(vsupply) i(vsupplyd) i(vseq)
 
 .control

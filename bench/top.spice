@@ -1,6 +1,6 @@
 Edelna whole circuit with the sequencer
 * ----------------------------------------------------------------------------
-* top.spice : wake-up at codes 0, 5 and 15, tone gain and power
+* top.spice : wake-up, code change, tone gain and power
 * ----------------------------------------------------------------------------
 
 .include $ROOT/netlist/edelna_amp.spice

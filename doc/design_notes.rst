@@ -589,3 +589,22 @@ The last row comes from ``signoff sim signoff/edelna.toml sleep --corner
 fast_hot``, the others from dev runs. The macro meets the 1 uA stretch limit
 at fast_hot by 27 nA, but the logic share misses its 0.7 uA budget by
 0.13 uA, and 14 flip-flops account for about half of the gates' current.
+
+35. Sleep bench stopped at clock edges of the settle phase
+----------------------------------------------------------
+
+With the settings of entry 31, ``signoff sim signoff/edelna.toml sleep`` on
+the merged tree stopped with a time step too small at every corner, in the
+mixer pair's xqp or in a Q1 instance of the extracted core (xamp.xcore.x72),
+at clock edges between 0.1 and 1.47 us. A truncation tolerance of 1
+(trtol=1) let tt and fast_hot finish and still stopped slow_cold, slow_hot
+and fast_cold at edges between 1.06 and 1.13 us, after fc had fallen. Runs
+of the first 1.6 us at those three corners with 500 ps clock edges, with
+gear at reltol 1e-3, with trap at reltol 1e-3 and with a time point every
+50 ps each stopped at one corner or more, at edges of the settle phase. The
+registers are cleared by en whatever state they held, so the sleep state
+does not depend on how long the macro was awake. en now falls at 0.3751 us,
+in the middle of the fast-charge and just after a rising edge, with trtol=1.
+All five corners then finished in 2 min 51 s on five cores, with 0.972 uA at
+fast_hot against 0.973 uA from the run that woke to ready, and post_sleep
+requires pd to have fallen before en fell in place of ready to have risen.

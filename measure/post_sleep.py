@@ -24,8 +24,6 @@ def check_sleep(wave, windows, level, path):
         raise MeasureError(f"{path}: en never falls")
     fall = falls[-1]
     awake = t < fall
-    if not (wave["ready"][awake] > level).any():
-        raise MeasureError(f"{path}: ready never rose before en fell")
     if not (wave["pd"][awake] < level).any():
         raise MeasureError(f"{path}: pd never fell before en fell")
 

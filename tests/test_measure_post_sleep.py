@@ -17,7 +17,7 @@ WINDOW = ("--clk-high-us", "4", "5", "--clk-low-us", "7", "8")
 
 
 def sleep_record(folder, high=HIGH, low=LOW, stop=STOP, ready_rise=1.44e-6,
-                 pd_again=None, en_again=None, columns=None):
+                 pd_again=None, en_again=None, columns=None, wakes=True):
     """Awake at 1.1 mA, then asleep with a 2 nA ripple on every current."""
     period = 31.25e-9
     t = np.union1d(np.linspace(0, 8e-6, 8001),
@@ -28,7 +28,7 @@ def sleep_record(folder, high=HIGH, low=LOW, stop=STOP, ready_rise=1.44e-6,
         en = np.where((t > en_again) & (t < en_again + 0.1e-6), VDD, en)
     running = np.where(np.floor(t / (period / 2)) % 2 == 0, VDD, 0.0)
     clk = np.where(t < stop, running, np.where(t <= DROP, VDD, 0.0))
-    pd = np.where((t > 0.2e-6) & (t <= EN[1] + 2e-9), 0.0, VDD)
+    pd = np.where((t > 0.2e-6) & (t <= EN[1] + 2e-9) & wakes, 0.0, VDD)
     if pd_again is not None:
         pd = np.where((t > pd_again) & (t < pd_again + 0.1e-6), 0.0, pd)
     ready = np.where((t > ready_rise) & (t <= EN[1] + 2e-9), VDD, 0.0)
@@ -96,8 +96,14 @@ def test_sleep_bad_window(tmp_path, window, message):
 
 
 def test_sleep_without_a_wake_up(tmp_path):
-    failed(post("post_sleep", sleep_record(tmp_path, ready_rise=3e-6), *WINDOW),
-           "ready never rose")
+    failed(post("post_sleep", sleep_record(tmp_path, wakes=False), *WINDOW),
+           "pd never fell")
+
+
+def test_sleep_before_ready(tmp_path):
+    result = figures(post("post_sleep", sleep_record(tmp_path, ready_rise=3e-6),
+                          *WINDOW))
+    assert dict(result)["i_pd_ua"] == pytest.approx(0.9, abs=1e-4)
 
 
 def test_sleep_with_pd_low_asleep(tmp_path):
