@@ -16,14 +16,14 @@ xseq en clk rst_n code0 code1 code2 code3 pd_g fc_g charge_all_g
 * Output drive
 * ============================================================================
 
-xbuf_pd         pd         pd_g         vddd vss sg13g2_buf_2
-xbuf_fc         fc         fc_g         vddd vss sg13g2_buf_2
-xbuf_charge_all charge_all charge_all_g vddd vss sg13g2_buf_2
-xbuf_cq3        cq3        cq3_g        vddd vss sg13g2_buf_2
-xbuf_cq2        cq2        cq2_g        vddd vss sg13g2_buf_2
-xbuf_cq1        cq1        cq1_g        vddd vss sg13g2_buf_2
-xbuf_cq0        cq0        cq0_g        vddd vss sg13g2_buf_2
-xbuf_ready      ready      ready_g      vddd vss sg13g2_buf_2
+xbuf_pd         pd         pd_g         vddd vss sg13g2_buf_1
+xbuf_fc         fc         fc_g         vddd vss sg13g2_buf_1
+xbuf_charge_all charge_all charge_all_g vddd vss sg13g2_buf_1
+xbuf_cq3        cq3        cq3_g        vddd vss sg13g2_buf_1
+xbuf_cq2        cq2        cq2_g        vddd vss sg13g2_buf_1
+xbuf_cq1        cq1        cq1_g        vddd vss sg13g2_buf_1
+xbuf_cq0        cq0        cq0_g        vddd vss sg13g2_buf_1
+xbuf_ready      ready      ready_g      vddd vss sg13g2_buf_1
 
 * ============================================================================
 * Supply decoupling

@@ -55,13 +55,13 @@ aout [pd_d fc_d charge_all_d cq3_d cq2_d cq1_d cq0_d ready_d]
 +     %vd(cq3_a vss) %vd(cq2_a vss) %vd(cq1_a vss) %vd(cq0_a vss)
 +     %vd(ready_a vss)] edelna_out
 
-xbuf_pd         pd         pd_a         vddd vss sg13g2_buf_2
-xbuf_fc         fc         fc_a         vddd vss sg13g2_buf_2
-xbuf_charge_all charge_all charge_all_a vddd vss sg13g2_buf_2
-xbuf_cq3        cq3        cq3_a        vddd vss sg13g2_buf_2
-xbuf_cq2        cq2        cq2_a        vddd vss sg13g2_buf_2
-xbuf_cq1        cq1        cq1_a        vddd vss sg13g2_buf_2
-xbuf_cq0        cq0        cq0_a        vddd vss sg13g2_buf_2
-xbuf_ready      ready      ready_a      vddd vss sg13g2_buf_2
+xbuf_pd         pd         pd_a         vddd vss sg13g2_buf_1
+xbuf_fc         fc         fc_a         vddd vss sg13g2_buf_1
+xbuf_charge_all charge_all charge_all_a vddd vss sg13g2_buf_1
+xbuf_cq3        cq3        cq3_a        vddd vss sg13g2_buf_1
+xbuf_cq2        cq2        cq2_a        vddd vss sg13g2_buf_1
+xbuf_cq1        cq1        cq1_a        vddd vss sg13g2_buf_1
+xbuf_cq0        cq0        cq0_a        vddd vss sg13g2_buf_1
+xbuf_ready      ready      ready_a      vddd vss sg13g2_buf_1
 
 .ends edelna_logic

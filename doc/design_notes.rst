@@ -608,3 +608,15 @@ in the middle of the fast-charge and just after a rising edge, with trtol=1.
 All five corners then finished in 2 min 51 s on five cores, with 0.972 uA at
 fast_hot against 0.973 uA from the run that woke to ready, and post_sleep
 requires pd to have fallen before en fell in place of ready to have risen.
+
+36. Output buffers against the logic's sleep budget
+---------------------------------------------------
+
+The eight sg13g2_buf_2 between the sequencer and the analog cells leaked
+about 0.12 uA of the logic's share at fast_hot. They drive only the long-L
+input inverters of bias_dac, bias_mirror and lna_core, so they are now
+sg13g2_buf_1. ``signoff sim signoff/edelna.toml sleep --corner fast_hot``
+then gave 0.919 uA for the macro (from 0.972 uA) and 0.777 uA for the logic
+share (from 0.831 uA), against the 0.7 uA logic budget. The gates alone draw
+0.707 uA, about half of it in the 14 flip-flops, so the budget stays unmet
+after the attempts of entries 28, 33, 34 and this one.
