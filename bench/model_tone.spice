@@ -29,7 +29,16 @@ foreach index 5 15
     let emf = sqrt(8*50*1e-3*10^($dbm/10))
     alterparam amplitude = $&emf
     reset
-    tran 20p 100n 0 20p
+
+    * The top levels overdrive the mixer pair's input, whose time step then
+    * collapses at the default tolerance, so they run with tighter steps.
+    if $dbm > -20
+      option reltol=1e-4
+      tran 5p 100n 0 5p
+    else
+      option reltol=1e-3
+      tran 20p 100n 0 20p
+    end
     let vout = v(rf_out)
     wrdata amp_tone_code{$index}_{$dbm}.txt vout
     destroy all

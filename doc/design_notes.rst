@@ -620,3 +620,15 @@ then gave 0.919 uA for the macro (from 0.972 uA) and 0.777 uA for the logic
 share (from 0.831 uA), against the 0.7 uA logic budget. The gates alone draw
 0.707 uA, about half of it in the 14 flip-flops, so the budget stays unmet
 after the attempts of entries 28, 33, 34 and this one.
+
+37. Model bench stopped at fast_hot
+-----------------------------------
+
+The first CI run of the model bench stopped at fast_hot: the transistor tone
+at -14 dBm and code 5 ended at 6.4 ns with a time step too small in the
+mixer pair's xqp, and the bench failed on the short record, so model_s21 had
+no value there. The same overdrive of the mixer pair's input had stopped the
+swing bench (entry 21). The tone levels above -20 dBm now run with reltol
+1e-4 and 5 ps steps, and the bench also fails on a "Timestep too small" line
+of any ngspice log. ``signoff sim signoff/edelna.toml model --corner
+fast_hot`` then finished in 6 min 0 s with an S21 error of 0.067 dB.

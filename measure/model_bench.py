@@ -77,7 +77,7 @@ def simulate(folder, deck):
     except OSError as error:
         raise MeasureError(f"cannot run ngspice ({error.strerror})") from None
     errors = [line for line in log.read_text().splitlines()
-              if re.match(r"\s*error", line, re.IGNORECASE)]
+              if re.match(r"\s*error|.*timestep too small", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
         detail = errors[0].strip() if errors else f"exit code {result.returncode}"
         raise MeasureError(f"ngspice failed ({detail}), see {log}")
