@@ -483,3 +483,152 @@ bench changes the code of the whole circuit while awake, and the bench keeps
 its 20 minute time-out. In that run Ic came within 2% of its new steady state 0.175 us
 after the change and the gain stayed within 1 dB throughout (0.004 us), and
 charge_all stayed low.
+
+30. Sleep bench time on the gate netlist
+----------------------------------------
+
+The first sleep deck on the flow's gates ran the wake-up twice, once for each
+clock level, over 8 us each with gear, reltol 1e-4 and a 2 ns step limit. At
+fast_hot it had not finished its first run after 25 min and was stopped. A
+dev run of its first 0.3 us took 345 s for 10,425 time points, about 330 at
+every clock edge. The 1 nH vddd feed rang with the gates' capacitance at
+about 4 GHz and up to 4 mA for 2 ns after each edge, and each time point
+costs about 35 ms with some 1,800 MOS devices in the gates. The gate wrapper
+(bench/edelna_gates.spice) now decouples vddd with two 58 um cap_cmim through
+a 10 ohm rppd, which carries no leakage and damps the ring, and the deck
+wakes the macro once and holds the clock high and then low in one run. The
+step limit is 50 ns, so the sleep tail costs few points. The tt run of
+``signoff sim signoff/edelna.toml sleep`` then took 4 min 38 s (entry 31
+gives the settings that followed).
+
+31. Time step too small at a clock edge
+---------------------------------------
+
+At fast_hot the deck of entry 30 stopped with "Timestep too small" in the
+mixer pair's npn13G2 (xmix.xqp) at a rising clock edge between 0.66 and 1.44
+us, with gear at reltol 1e-4 and 1e-3, with trap at reltol 1e-3 and 3e-3,
+and with itl4 raised to 100. Before each stop the step between edges had
+grown to about 5 ns, several periods of the 915 MHz tank. The top bench,
+which limits its step to 100 ps throughout, does not stop there.
+The guide source in bench/sleep.spice now puts a time point every 100 ps
+while awake, as the top bench's step limit does, with trap at reltol 3e-3.
+A dev run with these settings and gear stopped at 1.44 us. With trap the
+fast_hot run of ``signoff sim signoff/edelna.toml sleep`` finished in 2 min
+48 s, but the tt run of the same call stopped at 1.47 us in the same device.
+A 2 ns step limit let tt finish and stopped fast_hot at 0.66 us, and chgtol
+raised to 1e-12 stopped both. The bench keeps the settings that finish at
+fast_hot, the corner of the sleep_current row, and stops at other corners
+until the cause is found.
+
+32. Sleep current of the first-cut sequencer, stock flow
+--------------------------------------------------------
+
+The stock flow settings mapped the first-cut sequencer to 118 cells with 17
+flip-flops: 15 port buffers, a clock tree of five buf_4 and three dummy-load
+inverters, and no hold buffers. The sleep transient at fast_hot stopped as
+entry 31 says. Its operating point (rst_n low, every register cleared, clock
+low) drew 1.52 uA from vddd for the gates and the eight output buffers, twice
+the logic budget. The ports are now left unbuffered, the clock tree is built
+from buf_2 and ABC maps for area.
+
+33. Area mapping of the first-cut sequencer
+-------------------------------------------
+
+With those settings the first-cut sequencer gave 116 cells with 17
+flip-flops. The port buffers were gone, but the area script of ABC mapped the
+logic to more and smaller gates (18 logic inverters and 20 nand2_1). A dev
+run of the two-run deck of entry 30 (gear, reltol 1e-3) at fast_hot gave the
+figures in the table of entry 34. The sequencer with 14 flip-flops was taken
+next.
+
+34. Sequencer with 14 flip-flops, area mapping
+----------------------------------------------
+
+The same flow mapped the sequencer with 14 flip-flops to 95 cells. A dev run
+of the single-wake deck (gear, reltol 1e-3, a time point every 250 ps while
+awake) at fast_hot gave the figures in the table below, still 0.3 uA over
+the logic budget. The flow then used only the smallest drive of each cell
+and a buf_1 clock tree, which gave 90 cells, and went back to ABC's default script,
+which gave 67 cells (14 flip-flops, 3 clock buffers, 2 fanout buffers on the
+clear and a tie cell). The area script had mapped the same logic to 87 cells
+before placement.
+
+The table below gives the mean currents of the sleep bench windows at
+fast_hot (macro on both supplies, logic share on vddd with the eight output
+buffers, and the gates alone), each with the clock stopped low and high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequencer and flow
+     - Cells
+     - Flip-flops
+     - Macro (low, high)
+     - Logic share (low, high)
+     - Gates (low, high)
+   * - first cut, area mapping (entry 33)
+     - 116
+     - 17
+     - 1.395, 1.364 uA
+     - 1.249, 1.218 uA
+     - 1.125, 1.094 uA
+   * - 14 flip-flops, area mapping (entry 34)
+     - 95
+     - 14
+     - 1.180, 1.153 uA
+     - 1.038, 1.006 uA
+     - 0.914, 0.882 uA
+   * - 14 flip-flops, smallest drives, default mapping
+     - 67
+     - 14
+     - 0.973, 0.960 uA
+     - 0.830, 0.812 uA
+     - 0.707, 0.688 uA
+
+The last row comes from ``signoff sim signoff/edelna.toml sleep --corner
+fast_hot``, the others from dev runs. The macro meets the 1 uA stretch limit
+at fast_hot by 27 nA, but the logic share misses its 0.7 uA budget by
+0.13 uA, and 14 flip-flops account for about half of the gates' current.
+
+35. Sleep bench stopped at clock edges of the settle phase
+----------------------------------------------------------
+
+With the settings of entry 31, ``signoff sim signoff/edelna.toml sleep`` on
+the merged tree stopped with a time step too small at every corner, in the
+mixer pair's xqp or in a Q1 instance of the extracted core (xamp.xcore.x72),
+at clock edges between 0.1 and 1.47 us. A truncation tolerance of 1
+(trtol=1) let tt and fast_hot finish and still stopped slow_cold, slow_hot
+and fast_cold at edges between 1.06 and 1.13 us, after fc had fallen. Runs
+of the first 1.6 us at those three corners with 500 ps clock edges, with
+gear at reltol 1e-3, with trap at reltol 1e-3 and with a time point every
+50 ps each stopped at one corner or more, at edges of the settle phase. The
+registers are cleared by en whatever state they held, so the sleep state
+does not depend on how long the macro was awake. en now falls at 0.3751 us,
+in the middle of the fast-charge and just after a rising edge, with trtol=1.
+All five corners then finished in 2 min 51 s on five cores, with 0.972 uA at
+fast_hot against 0.973 uA from the run that woke to ready, and post_sleep
+requires pd to have fallen before en fell in place of ready to have risen.
+
+36. Output buffers against the logic's sleep budget
+---------------------------------------------------
+
+The eight sg13g2_buf_2 between the sequencer and the analog cells leaked
+about 0.12 uA of the logic's share at fast_hot. They drive only the long-L
+input inverters of bias_dac, bias_mirror and lna_core, so they are now
+sg13g2_buf_1. ``signoff sim signoff/edelna.toml sleep --corner fast_hot``
+then gave 0.919 uA for the macro (from 0.972 uA) and 0.777 uA for the logic
+share (from 0.831 uA), against the 0.7 uA logic budget. The gates alone draw
+0.707 uA, about half of it in the 14 flip-flops, so the budget stays unmet
+after the attempts of entries 28, 33, 34 and this one.
+
+37. Model bench stopped at fast_hot
+-----------------------------------
+
+The first CI run of the model bench stopped at fast_hot: the transistor tone
+at -14 dBm and code 5 ended at 6.4 ns with a time step too small in the
+mixer pair's xqp, and the bench failed on the short record, so model_s21 had
+no value there. The same overdrive of the mixer pair's input had stopped the
+swing bench (entry 21). The tone levels above -20 dBm now run with reltol
+1e-4 and 5 ps steps, and the bench also fails on a "Timestep too small" line
+of any ngspice log. ``signoff sim signoff/edelna.toml model --corner
+fast_hot`` then finished in 6 min 0 s with an S21 error of 0.067 dB.
