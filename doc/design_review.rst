@@ -118,7 +118,8 @@ cover marked pending is listed in ``signoff/pending``.
      - serious
      - The sleep bench runs the flow's gate netlist at transistor level, with
        fewer flip-flops and cells.
-     - pending (sequencer and its flow)
+     - sleep bench on the gates, 14 flip-flops and 67 cells: 0.919 uA at
+       fast_hot (design notes, entries 35 and 36)
    * - RV-2
      - Q2's peak Vce reaches 1.97 V at fast_cold, code 15 and -20 dBm, beyond
        the 1.4 V BVceo of the kit's process specification.
@@ -188,7 +189,8 @@ cover marked pending is listed in ``signoff/pending``.
      - Fewer flip-flops alone leave the logic near 0.85 uA at fast_hot.
      - moderate
      - The logic's budget is 0.7 uA, with fewer and smaller cells.
-     - pending (sequencer)
+     - sleep bench: 0.777 uA at fast_hot after four attempts, listed in
+       signoff/pending (entries 28, 33, 34 and 36)
    * - CR-3
      - RE left in bias_mirror puts the route between the cells (about 7.7
        ohm) on the Qref side only, 5 % at code 15.
