@@ -632,3 +632,76 @@ swing bench (entry 21). The tone levels above -20 dBm now run with reltol
 1e-4 and 5 ps steps, and the bench also fails on a "Timestep too small" line
 of any ngspice log. ``signoff sim signoff/edelna.toml model --corner
 fast_hot`` then finished in 6 min 0 s with an S21 error of 0.067 dB.
+
+39. Two-tone products of the mixer pair
+---------------------------------------
+
+The two-tone intercept of entry 22 rose with level, and its third-order
+products grew by 1.3 to 2.3 dB for each dB of input. The two-tone deck of the
+model bench was run again at tt on the extracted cells, code 5 and tones of
+-40 dBm. With reltol 1e-4 and 10 ps steps, and with reltol 1e-5, vntol 1e-8
+and 5 ps steps, the intercept stayed at -17.6 dBm, so the simulator is not
+the cause. With the mixer pair taken off rf_mix, the products grew by 3 dB
+for each dB from -46 to -40 dBm, and the intercept was -11.6 to -12.1 dBm
+with S21 0.25 dB higher. With the pair in place it was -23.8, -21.8, -17.6,
+-12.9 and -10.9 dBm from tones of -52, -46, -40, -34 and -28 dBm. The tank
+swings about 60 mV a tone at -40 dBm, which drives the pair's input far past
+its linear range, and the pair's nonlinear input loads the tank.
+
+The amplifier's own intercept is therefore read with the pair replaced by
+its input admittance at 915 MHz (bench/mixer_linear.spice, 107 uS and 34 fF
+at tt), and the pair's products are kept as a separate figure at tt. The
+pair belongs to the mixer, which is outside this macro.
+
+40. Model cubic from the amplifier's own intercept
+--------------------------------------------------
+
+The cubic term of entry 26 was fitted to one-tone compression, which the
+tank limit dominates, and gave the model -5.6 dBm where the amplifier alone
+gives -12.2 dBm. vsat at code 5 is now set from the amplifier's two-tone
+intercept with the linear mixer load (bench/model_two_tone_core.spice, run
+at every corner), as the gate amplitude 2 vsat. The compression fit holds
+vsat and fits the swing limit and the slope of vsat against code.
+``signoff sim signoff/edelna.toml model --corner tt`` then gave the model
+-12.15 dBm against -12.16 dBm for the amplifier, and the S21 error stayed
+at 0.056 dB. The transistors compress less than their intercept implies, so
+the model's one-tone gain falls 0.2 to 0.5 dB more than theirs from -26 to
+-22 dBm and agrees within 0.15 dB at -18 and -14 dBm. The model is the
+pessimistic one there.
+
+41. Intercept against the -10 dBm stretch row
+---------------------------------------------
+
+The amplifier's own intercept at code 5 and tt is -12.2 dBm, 2 dB short of
+the stretch row. For an inductively degenerated stage the intercept at a
+given current rises about as much as the gain falls, because a lower input
+Q or more degeneration lowers the base swing for each volt of source. S21
+at slow_hot is 15.54 dB against the 15 dB that it must keep, so the gain has
+about 0.5 dB to give. The current at code 5 is held to 1 mA by the bias
+code law. Two attempts were run at tt on the extracted cells, with the
+linear mixer load, beside the R_iso attempt of entry 22:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Intercept at tt
+     - S21 at tt
+     - S21 at slow_hot
+   * - Unchanged
+     - -12.2 dBm
+     - 16.40 dB
+     - 15.54 dB
+   * - Le 3.4 nH, Lb 25.6 nH
+     - -11.5 dBm
+     - 15.83 dB
+     - 15.12 dB
+   * - About 0.34 pF base to emitter, Lb 21 nH
+     - -10.7 dBm
+     - 15.13 dB
+     - 14.24 dB
+
+Neither was kept. The first leaves 0.1 dB of S21 at slow_hot for 0.7 dB of
+intercept, and the second misses the S21 row. Reaching -10 dBm at 1 mA would
+cost about 2 dB of gain, so the stretch row stays open with the model's
+figure.

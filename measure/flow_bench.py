@@ -5,12 +5,12 @@
 import hashlib
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from .errors import MeasureError
 from .post import parser, run
+from .tools import run_tool
 
 ROOT      = Path(__file__).resolve().parents[1]
 WORK      = ROOT / "build" / "flow"
@@ -190,19 +190,10 @@ def time_design(folder, results, library_dir, openroad="openroad"):
     script = folder / "flow_sta.tcl"
     script.write_text(sta_script(results, library_dir))
     log = folder / "flow_sta.log"
-    try:
-        with log.open("w") as output:
-            result = subprocess.run([openroad, "-exit", "-no_init", "-threads", "1",
-                                     str(script)], cwd=folder, stdout=output,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"openroad ran past {TIMEOUT} s, see {log}") from None
-    except OSError as error:
-        raise MeasureError(f"cannot run openroad ({error.strerror})") from None
-    text = log.read_text()
-    if result.returncode != 0:
-        raise MeasureError(f"openroad failed (exit code {result.returncode}), "
-                           f"see {log}")
+    code, text = run_tool([openroad, "-exit", "-no_init", "-threads", "1",
+                           script], folder, log, TIMEOUT, name="openroad")
+    if code != 0:
+        raise MeasureError(f"openroad failed (exit code {code}), see {log}")
     return corner_slacks(text)
 
 

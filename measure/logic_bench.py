@@ -3,12 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from .errors import MeasureError
 from .post import parser, run
+from .tools import run_tool
 
 ROOT    = Path(__file__).resolve().parents[1]
 RTL     = ("rtl/edelna_seq.sv",)
@@ -40,19 +40,10 @@ def figure(text, name):
 
 def step(command, folder, log):
     """Run one tool in folder with its output in log; its text on success."""
-    try:
-        with log.open("w") as output:
-            result = subprocess.run([str(part) for part in command], cwd=folder,
-                                    stdout=output, stderr=subprocess.STDOUT,
-                                    timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{command[0]} ran past {TIMEOUT} s, see {log}") from None
-    except OSError as error:
-        raise MeasureError(f"cannot run {command[0]} ({error.strerror})") from None
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
+    code, text = run_tool(command, folder, log, TIMEOUT)
+    if code != 0:
         last = [line for line in text.splitlines() if line.strip()][-3:]
-        raise MeasureError(f"{command[0]} exited with {result.returncode}"
+        raise MeasureError(f"{command[0]} exited with {code}"
                            + (f": {' / '.join(last)}" if last else "")
                            + f", see {log}")
     return text

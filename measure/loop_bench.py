@@ -4,7 +4,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,16 +12,15 @@ import numpy as np
 from .errors import MeasureError
 from .loop_gain import loop_gain, phase_margin
 from .post import parser, run
+from .tools import ROOT, simulate
 from .wrdata import read_wrdata
 
-ROOT     = Path(__file__).resolve().parents[1]
 DECK     = ROOT / "bench" / "loop.spice"
 CELL     = "bias_dac"
 NODE     = "bx"                   # Qc's collector
 SPLIT    = "bx_gate"
 MOVED    = {"xmnb": 2, "xmnk": 2} # gates that move to SPLIT, by field
 CODES    = (0, 15)
-TIMEOUT  = 900                    # s
 PROBE    = ["* Tian probe, added by measure/loop_bench.py",
             f"vloop_probe {SPLIT} {NODE} dc 0 ac 0",
             f"iloop_probe 0 {SPLIT} dc 0 ac 0"]
@@ -84,26 +82,6 @@ def write_deck(folder, header, cells_text, template=DECK):
     return deck
 
 
-def simulate(folder, deck):
-    environment = dict(os.environ, ROOT=str(ROOT))
-    log = folder / "loop.log"
-    try:
-        with log.open("w") as output:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                                    env=environment, stdout=output,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice ran past {TIMEOUT} s, see {log}") from None
-    except OSError as error:
-        raise MeasureError(f"cannot run ngspice ({error.strerror})") from None
-    text = log.read_text()
-    errors = [line for line in text.splitlines()
-              if re.match(r"\s*error", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        detail = errors[0].strip() if errors else f"exit code {result.returncode}"
-        raise MeasureError(f"ngspice failed ({detail}), see {log}")
-
-
 def code_margin(folder, code):
     """Margin of one code from the voltage and current injection tables."""
     runs = {}
@@ -156,7 +134,7 @@ def measure(argv=None):
         raise MeasureError(f"{header}: no such file")
 
     deck = write_deck(folder, header, probed_cells(cells_text))
-    simulate(folder, deck)
+    simulate(folder, deck, folder / "loop.log")
     return figures({code: code_margin(folder, code) for code in CODES})
 
 

@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,13 +15,12 @@ from .post import parser, run
 from .post_linearity import two_tone_iip3
 from .stability import read_two_port
 from .tone import tone_amplitude
+from .tools import ROOT, simulate
 from .wrdata import read_wrdata
 
-ROOT        = Path(__file__).resolve().parents[1]
 OSDI        = ROOT / "build" / "model" / "edelna.osdi"
 CARD        = "edelna_card"
 TYPICAL     = "tt"
-TIMEOUT     = 900                     # s, each ngspice run
 
 # ============================================================================
 # What the decks run
@@ -39,10 +36,11 @@ IIP3_CODE    = 5
 
 FREQ_HZ      = 915e6
 TONE_WINDOW  = (70e-9, 100e-9)
-AMP_WINDOW   = (800e-9, 1300e-9)
+AMP_WINDOW   = (300e-9, 800e-9)
+CORE_WINDOW  = (150e-9, 650e-9)
 MODEL_WINDOW = (100e-9, 600e-9)
 
-AMP_DECKS    = ("model_sp", "model_noise", "model_tone")
+AMP_DECKS    = ("model_sp", "model_noise", "model_tone", "model_two_tone_core")
 TYPICAL_DECK = "model_two_tone"
 MODEL_DECKS  = ("model_card_sp", "model_card_noise", "model_card_tones")
 
@@ -61,26 +59,6 @@ def write_deck(folder, name, lines):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([title, *lines, rest]))
     return deck
-
-
-def simulate(folder, deck):
-    """Run ngspice on deck in folder; any error line or exit code fails."""
-    environment = dict(os.environ, ROOT=str(ROOT))
-    log = deck.with_suffix(".log")
-    try:
-        with log.open("w") as output:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                                    env=environment, stdout=output,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice ran past {TIMEOUT} s, see {log}") from None
-    except OSError as error:
-        raise MeasureError(f"cannot run ngspice ({error.strerror})") from None
-    errors = [line for line in log.read_text().splitlines()
-              if re.match(r"\s*error|.*timestep too small", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        detail = errors[0].strip() if errors else f"exit code {result.returncode}"
-        raise MeasureError(f"ngspice failed ({detail}), see {log}")
 
 
 # ============================================================================
@@ -108,19 +86,21 @@ def s21_db(networks):
             for code, network in networks.items()}
 
 
+def noise_figure_at(path, freq=FREQ_HZ):
+    """Noise figure of one table at one of its frequencies."""
+    table = read_wrdata(path)
+    if "frequency" not in table or "nf_db" not in table:
+        raise MeasureError(f"{path}: no column frequency or nf_db")
+    index = int(np.argmin(np.abs(table["frequency"] - freq)))
+    if abs(table["frequency"][index] - freq) > 1.0:
+        raise MeasureError(f"{path}: no point at {freq:g} Hz")
+    return float(table["nf_db"][index])
+
+
 def read_noise(folder, prefix, codes):
     """Noise figure at 915 MHz of each code's table."""
-    result = {}
-    for code in codes:
-        path = folder / f"{prefix}_code{code}.txt"
-        table = read_wrdata(path)
-        if "frequency" not in table or "nf_db" not in table:
-            raise MeasureError(f"{path}: no column frequency or nf_db")
-        index = int(np.argmin(np.abs(table["frequency"] - FREQ_HZ)))
-        if abs(table["frequency"][index] - FREQ_HZ) > 1.0:
-            raise MeasureError(f"{path}: no point at {FREQ_HZ:g} Hz")
-        result[code] = float(table["nf_db"][index])
-    return result
+    return {code: noise_figure_at(folder / f"{prefix}_code{code}.txt")
+            for code in codes}
 
 
 def _wave(path):
@@ -182,12 +162,16 @@ def fit(folder, transistor_networks, temp_c):
     noise = read_noise(folder, "amp_noise", FIT_CODES)
     model_fit.fit_noise(card, noise, temp_c + 273.15)
 
+    core_iip3 = intercept_dbm(folder / "amp_two_tone_core.txt", TWO_TONE_DBM,
+                              CORE_WINDOW)
+    card["vsat"] = model_fit.cubic_from_intercept(card, IIP3_CODE, core_iip3)
+
     small = s21_db({code: transistor_networks[code] for code in TONE_CODES})
     runs = [(code, dbm, tone_gain_db(folder / f"amp_tone_code{code}_{dbm}.txt",
                                      dbm) - small[code])
             for code in TONE_CODES for dbm in TONE_DBM]
     card, residual = model_fit.fit_limits(card, runs)
-    return card, noise, runs, residual
+    return card, noise, runs, residual, core_iip3
 
 
 def measure(argv=None):
@@ -208,13 +192,14 @@ def measure(argv=None):
     transistors = read_networks(folder, "amp_sp")
 
     # fitted card
-    card, noise, runs, residual = fit(folder, transistors, temp_c)
+    card, noise, runs, residual, core_iip3 = fit(folder, transistors, temp_c)
     card_path = folder / f"{CARD}.spice"
     card_path.write_text(model_fit.card_text(card, CARD, notes=(
         f"{CARD}.spice, written by measure/model_bench.py at corner {corner}",
         f"from transistor runs at codes {' '.join(map(str, FIT_CODES))} "
         f"(S-parameters, noise) and {' '.join(map(str, TONE_CODES))} "
-        "(one tone)")))
+        "(one tone), and the two-tone intercept at code 5 with a linear mixer "
+        "load")))
 
     # model runs
     for name in MODEL_DECKS:
@@ -235,6 +220,7 @@ def measure(argv=None):
                 max(abs(errors[code]) for code in FIT_CODES)),
                ("s21_error_other_codes_db", max(others)),
                ("iip3_dbm", model_iip3),
+               ("iip3_core_dbm", core_iip3),
                ("iip3_tone_dbm", TWO_TONE_DBM)]
     if corner == TYPICAL:
         figures.append(("iip3_transistor_dbm",

@@ -278,12 +278,27 @@ def one_tone_gain_db(card, code, pin_dbm, freq=FREQ_HZ):
     return float(20 * np.log10(2 * v_out / emf))
 
 
-def fit_limits(card, runs):
-    """vsat law, vlim and glim from one-tone compression.
+def cubic_from_intercept(card, code, iip3_dbm, freq=FREQ_HZ):
+    """vsat that gives the model a two-tone intercept of iip3_dbm at code.
 
-    runs holds (code, pin_dbm, compression_db) with compression_db the tone
-    gain less the small-signal S21 at that code, negative when compressed.
-    The fit starts from a few vsat and vlim pairs and keeps the best.
+    Two gate tones of amplitude A through g_m v_sat tanh(v / v_sat) give
+    third-order products of g_m A^3 / (4 v_sat^2), so the intercept lies at
+    a gate amplitude of 2 v_sat.
+    """
+    if not np.isfinite(iip3_dbm):
+        raise MeasureError(f"code {code}: intercept {iip3_dbm} dBm is not finite")
+    net = _network(card, code, freq)
+    emf = np.sqrt(8 * Z0 * 1e-3 * 10 ** (iip3_dbm / 10))
+    return float(abs(net["vc_source"]) * emf / 2)
+
+
+def fit_limits(card, runs):
+    """vsat slope, vlim and glim from one-tone compression, vsat held.
+
+    card holds vsat at the nominal code, from cubic_from_intercept. runs
+    holds (code, pin_dbm, compression_db) with compression_db the tone gain
+    less the small-signal S21 at that code, negative when compressed. The
+    fit starts from a few vlim values and keeps the best.
     """
     runs = [(int(code), float(dbm), float(drop)) for code, dbm, drop in runs]
     codes = sorted({code for code, _, _ in runs})
@@ -291,9 +306,11 @@ def fit_limits(card, runs):
         raise MeasureError("the limit fit needs four or more one-tone runs")
     if not any(drop < -0.2 for _, _, drop in runs):
         raise MeasureError("no one-tone run compresses by 0.2 dB or more")
+    if not card.get("vsat", 0) > 0:
+        raise MeasureError("the limit fit needs a positive vsat")
     card = dict(card, softness=LIMIT_SOFTNESS, vsat_slope=0.0, vsat_curve=0.0)
-    names = ["vsat", "vlim", "glim"] + (["vsat_slope"] if len(codes) > 1 else [])
-    scale = np.array([0.1, 1.0, 1e-2, 0.01][:len(names)])
+    names = ["vlim", "glim"] + (["vsat_slope"] if len(codes) > 1 else [])
+    scale = np.array([1.0, 1e-2, 0.01][:len(names)])
     small = {code: one_tone_gain_db(dict(card, vsat=1e3, vlim=1e3, glim=1e-3),
                                     code, -60) for code in codes}
 
@@ -304,11 +321,11 @@ def fit_limits(card, runs):
         return np.array([one_tone_gain_db(trial, code, dbm) - small[code] - drop
                          for code, dbm, drop in runs]) / 0.05
 
-    lower = np.array([1e-3, 1e-2, 1e-4, -np.inf][:len(names)]) / scale
-    upper = np.array([10.0, 10.0, 1.0, np.inf][:len(names)]) / scale
+    lower = np.array([1e-2, 1e-4, -np.inf][:len(names)]) / scale
+    upper = np.array([10.0, 1.0, np.inf][:len(names)]) / scale
     best = None
-    for vsat, vlim in ((0.1, 1.0), (0.3, 0.8), (1.0, 0.6), (3.0, 1.2)):
-        start = np.array([vsat, vlim, LIMIT_CONDUCTANCE, 0.0][:len(names)]) / scale
+    for vlim in (0.4, 0.6, 0.8, 1.2):
+        start = np.array([vlim, LIMIT_CONDUCTANCE, 0.0][:len(names)]) / scale
         solution = least_squares(residual, start, bounds=(lower, upper))
         if best is None or solution.cost < best.cost:
             best = solution

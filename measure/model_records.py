@@ -10,10 +10,10 @@ import numpy as np
 
 from .errors import MeasureError
 from .linearity import dbm_of_amplitude, input_compression_dbm
-from .model_bench import (ROOT, intercept_dbm, read_networks, read_noise,
-                          s21_db, simulate, tone_gain_db, write_deck, _wave)
+from .model_bench import (intercept_dbm, noise_figure_at, read_networks,
+                          read_noise, s21_db, tone_gain_db, write_deck, _wave)
+from .tools import ROOT, simulate
 from .tone import tone_amplitudes
-from .wrdata import read_wrdata
 
 # These lists must match the foreach lines of the decks in bench/.
 CODES          = tuple(range(16))
@@ -135,17 +135,7 @@ def blocked_noise(folder, card, cases):
     deck.write_text(NOISE_DECK.format(name=deck.name, card=card,
                                       runs="\n".join(runs)))
     simulate(folder, deck)
-    return {key: _noise_table(path) for key, path in tables.items()}
-
-
-def _noise_table(path):
-    table = read_wrdata(path)
-    if "frequency" not in table or "nf_db" not in table:
-        raise MeasureError(f"{path}: no column frequency or nf_db")
-    index = int(np.argmin(np.abs(table["frequency"] - FREQ_HZ)))
-    if abs(table["frequency"][index] - FREQ_HZ) > 1.0:
-        raise MeasureError(f"{path}: no point at {FREQ_HZ:g} Hz")
-    return float(table["nf_db"][index])
+    return {key: noise_figure_at(path) for key, path in tables.items()}
 
 
 # ============================================================================

@@ -136,6 +136,14 @@ def test_swing_limit_compresses_and_is_silent_below():
         model_fit.one_tone_gain_db(loose, 5, -10) - 3
 
 
+def test_cubic_from_intercept_inverts_the_tanh():
+    # gate intercept at 2 vsat, so 0.2 V of vsat is a 0.4 V gate amplitude
+    net = model_fit._network(CARD, 5, 915e6)
+    emf = 0.4 / abs(net["vc_source"])
+    iip3 = 10 * np.log10(emf ** 2 / (8 * 50) / 1e-3)
+    assert model_fit.cubic_from_intercept(CARD, 5, iip3) == pytest.approx(0.2)
+
+
 def test_limit_fit_recovers_compression():
     runs = []
     small = {code: model_fit.one_tone_gain_db(CARD, code, -70) for code in (5, 15)}
@@ -145,7 +153,8 @@ def test_limit_fit_recovers_compression():
                          model_fit.one_tone_gain_db(CARD, code, dbm) - small[code]))
     card, residual = model_fit.fit_limits(CARD, runs)
     assert residual < 0.02
-    assert card["vsat"] == pytest.approx(0.2, rel=0.1)
+    assert card["vsat"] == CARD["vsat"]
+    assert card["vlim"] == pytest.approx(CARD["vlim"], rel=0.1)
 
 
 def test_limit_fit_refuses_flat_gain():
