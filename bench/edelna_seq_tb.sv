@@ -224,6 +224,16 @@ module edelna_seq_tb;
         repeat (20) @(posedge clk);
     endtask
 
+    task automatic into_settle(input logic [3:0] wake_code, input logic [3:0] new_code,
+                               input int extra);
+        sleep_now();
+        wake(wake_code);
+        code = new_code;
+        repeat (2 + FAST_CHARGE + extra) next_sample();
+        check(fc === 1'b0 && ready === 1'b0 && code_q === new_code, "not in the settle phase");
+        after_edge(LATE);
+    endtask
+
     task automatic change_code(input logic [3:0] new_code, input logic [3:0] old_code);
         after_edge(LATE);
         code = new_code;
@@ -325,12 +335,7 @@ module edelna_seq_tb;
         expect_run(3, 4'b1000, 4'b1111, 4'd0, 1'b1, 1'b1, 4'd5, $realtime, 1'b1);
 
         case_name = "rst_n pulse between edges during settle";
-        sleep_now();
-        wake(4'd5);
-        code = 4'd9;
-        repeat (2 + FAST_CHARGE + 3) next_sample();
-        check(fc === 1'b0 && ready === 1'b0 && code_q === 4'd9, "not in the settle phase");
-        after_edge(LATE);
+        into_settle(4'd5, 4'd9, 3);
         rst_n = 1'b0;
         #5;
         rst_n = 1'b1;
@@ -363,12 +368,7 @@ module edelna_seq_tb;
         join
 
         case_name = "code 4 to 3 over two edges in settle";
-        sleep_now();
-        wake(4'd12);
-        code = 4'd4;
-        repeat (2 + FAST_CHARGE + 5) next_sample();
-        check(fc === 1'b0 && ready === 1'b0 && code_q === 4'd4, "not in the settle phase");
-        after_edge(LATE);
+        into_settle(4'd12, 4'd4, 5);
         code[1:0] = 2'b11;
         after_edge(SAMPLE);
         check(fc === 1'b1 && charge_all === 1'b0 && code_q === 4'd7,

@@ -633,6 +633,67 @@ swing bench (entry 21). The tone levels above -20 dBm now run with reltol
 of any ngspice log. ``signoff sim signoff/edelna.toml model --corner
 fast_hot`` then finished in 6 min 0 s with an S21 error of 0.067 dB.
 
+38. Q1 sizing at the fast corners
+---------------------------------
+
+The q1_sizing stretch row missed at fast_cold and fast_hot on the extracted
+core (64.2 and 65.3 ohm against 60 ohm). On the schematic netlists
+``signoff sim signoff/edelna.toml nparams --schematic --samples 0`` gave
+68.1 ohm at tt, 76.9 and 78.4 ohm at fast_cold and fast_hot, and 60.6 to
+61.8 ohm at the slow corners. The sp bench on the same netlists gave S11 of
+-9.36 dB at fast_hot, because Lb was tuned with the extracted base
+capacitance. At 33 uA an instance the junction capacitances set Q1's fT,
+so Re(Zopt) follows fT over the corners. fT rose 16% from tt to the fast
+corners and Re(Zopt) 15%.
+
+Three attempts were run on the schematic at all five corners (nparams, sp,
+noise, noise_low, stab and bias), each with Lb re-centred on the sp bench.
+Nx = 12 lies outside the kit's model and PCell (Nx 1 to 10), so the first
+attempt added instances. The table gives Re(Zopt) at tt, fast_cold and
+fast_hot, S21 at slow_hot and the worst S11 over the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Re(Zopt)
+     - S21 slow_hot
+     - S11
+   * - None
+     - 68.1, 76.9, 78.4 ohm
+     - 16.12 dB
+     - -9.36 dB
+   * - Q1 40 x Nx=10, Qref 4 x Nx=10, Lb 24.0 nH
+     - 51.7, 58.1, 59.2 ohm
+     - 14.60 dB
+     - -12.82 dB
+   * - 0.35 pF cmim base to emitter, Lb 25.5 nH
+     - 50.6, 56.7, 57.6 ohm
+     - 15.16 dB
+     - -13.04 dB
+   * - Le 1.8 nH, 0.30 pF cmim, Lb 25.3 nH, RE 19.3 um
+     - 48.8, 55.0, 56.0 ohm
+     - 16.22 dB
+     - -11.07 dB
+
+More emitters also add base-collector and collector-substrate capacitance on
+the cascode node, which cost 1.5 dB of S21 and raised NF at tt from 1.59 to
+1.75 dB. A cmim across base and emitter lowers fT alone, and as a fixed
+capacitance it takes a larger share at the fast corners. Le at 1.8 nH alone
+moved Re(Zopt) only 5% but added 1 dB of S21, which pays for the cmim in
+the last row. The last row gave NF of 1.58 dB at tt and 2.08 dB at
+slow_hot, K above 30, Ic within 1.31% of the code law, a loop margin of
+81.5 deg, wake-up in 1.344 us at slow_cold and Q2's peak Vce of 1.396 V at
+fast_cold against 1.4 V. The top bench ran at slow_cold only, and the
+model, sleep and mismatch rows were not run.
+
+The last row was not drawn, so the schematic and the layout are unchanged.
+From the ratio of the extracted to the schematic Re(Zopt), the extraction
+adds the equivalent of about 0.17 pF on the base, so a drawn cmim near
+0.15 pF is estimated to hold 44 to 55 ohm over the corners. That estimate
+needs an extracted run, and the change needs a new cmim and a wider RE in
+lna_core with its DRC, LVS and every row again.
+
 39. Two-tone products of the mixer pair
 ---------------------------------------
 

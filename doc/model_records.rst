@@ -11,7 +11,7 @@ Edelna model records
 The figures below come from the Verilog-A model (model/edelna.va) with
 the card model/edelna_card_tt.spice, which the model bench fitted from transistor
 runs at tt with lna_core and bias_mirror extracted. The card was
-copied from the run ``signoff sim signoff/edelna.toml model --corner tt on commit 452295e, with local changes to doc/ only``.
+copied from the run ``signoff sim signoff/edelna.toml model --corner tt on commit 6509cdc, with local changes to bench/edelna_seq_tb.sv and signoff/pending only``.
 They are model figures, not transistor or layout figures. Every run
 is a 50 ohm bench with the 0.1 pF pads at 27 C.
 
@@ -26,31 +26,32 @@ the -40 dBm gain, read from 60 to 100 ns).
 ==== ======= ========= ======= ========== ==========
 Code Ic (mA) Gain (dB) NF (dB) IIP3 (dBm) P1dB (dBm)
 ==== ======= ========= ======= ========== ==========
-0    0.5     11.73     2.31    -5.2       -16.0
-1    0.6     13.04     2.15    -5.2       -17.2
-2    0.7     14.10     2.01    -5.3       -18.0
-3    0.8     14.98     1.89    -5.3       -18.8
-4    0.9     15.72     1.79    -5.4       -19.4
-5    1.0     16.36     1.69    -5.6       -20.0
-6    1.1     16.92     1.61    -5.7       -20.6
-7    1.2     17.40     1.54    -5.8       -21.0
-8    1.3     14.96     1.52    -6.0       -18.6
-9    1.4     15.34     1.47    -6.2       -18.9
-10   1.5     15.67     1.43    -6.4       -19.2
-11   1.6     15.97     1.40    -6.6       -19.5
-12   1.7     16.24     1.38    -6.9       -19.8
-13   1.8     16.48     1.38    -7.2       -20.0
-14   1.9     16.69     1.39    -7.5       -20.2
-15   2.0     16.88     1.41    -7.9       -20.5
+0    0.5     11.73     2.31    -12.5      -21.4
+1    0.6     13.04     2.15    -12.4      -21.4
+2    0.7     14.10     2.01    -12.3      -21.3
+3    0.8     14.98     1.89    -12.2      -21.2
+4    0.9     15.72     1.79    -12.2      -21.2
+5    1.0     16.36     1.69    -12.1      -21.1
+6    1.1     16.92     1.61    -12.1      -21.1
+7    1.2     17.40     1.54    -12.1      -21.1
+8    1.3     14.96     1.52    -12.0      -21.1
+9    1.4     15.34     1.47    -12.0      -21.0
+10   1.5     15.67     1.43    -12.0      -21.0
+11   1.6     15.97     1.40    -12.0      -21.0
+12   1.7     16.24     1.38    -12.0      -21.0
+13   1.8     16.48     1.38    -12.0      -21.0
+14   1.9     16.69     1.39    -12.0      -21.1
+15   2.0     16.88     1.41    -12.1      -21.1
 ==== ======= ========= ======= ========== ==========
 
 .. image:: img/model_code.png
 
-The model's intercept follows from its cubic term, which the model
-bench fits to one-tone compression. The transistor two-tone intercept
-at code 5 and tt from the same tones is -17.6 dBm in the model bench,
-and it depends on the tone level (design notes, entries 22 and 26),
-so the intercepts above are not figures of the macro.
+The model's cubic term is set at code 5 from the amplifier's own
+two-tone intercept, read on the transistors with a linear stand-in for
+the mixer pair. At the other codes the intercept follows the slope
+that the compression fit gives the cubic term, so it shows the trend
+against code and not a transistor figure (design notes, entries 39
+and 40).
 
 2. Compression
 --------------
@@ -82,22 +83,22 @@ The table gives the gain drop in dB for each blocker level.
 ==== ======= ======= ======= ======= ======= =======
 Code -40 dBm -35 dBm -30 dBm -25 dBm -20 dBm -15 dBm
 ==== ======= ======= ======= ======= ======= =======
-0    -0.01   -0.02   -0.05   -0.16   -0.52   -3.67
-1    -0.01   -0.02   -0.05   -0.17   -0.61   -4.35
-2    -0.01   -0.02   -0.05   -0.17   -1.04   -4.80
-3    -0.01   -0.02   -0.06   -0.18   -1.84   -5.13
-4    -0.01   -0.02   -0.06   -0.18   -2.48   -5.41
-5    -0.01   -0.02   -0.06   -0.19   -2.91   -5.64
-6    -0.01   -0.02   -0.06   -0.21   -3.22   -5.85
-7    -0.01   -0.02   -0.06   -0.24   -3.47   -6.03
-8    -0.01   -0.02   -0.07   -0.21   -1.60   -4.69
-9    -0.01   -0.02   -0.07   -0.22   -1.91   -4.86
-10   -0.01   -0.02   -0.07   -0.23   -2.16   -5.02
-11   -0.01   -0.02   -0.08   -0.24   -2.37   -5.18
-12   -0.01   -0.03   -0.08   -0.26   -2.55   -5.34
-13   -0.01   -0.03   -0.09   -0.28   -2.71   -5.51
-14   -0.01   -0.03   -0.09   -0.30   -2.85   -5.68
-15   -0.01   -0.03   -0.10   -0.33   -2.99   -5.87
+0    -0.03   -0.09   -0.29   -0.88   -2.50   -6.11
+1    -0.03   -0.09   -0.28   -0.86   -2.47   -6.04
+2    -0.03   -0.09   -0.28   -0.85   -2.43   -5.98
+3    -0.03   -0.09   -0.27   -0.84   -2.41   -5.94
+4    -0.03   -0.09   -0.27   -0.83   -2.38   -5.94
+5    -0.03   -0.09   -0.27   -0.82   -2.37   -6.04
+6    -0.03   -0.09   -0.27   -0.82   -2.35   -6.29
+7    -0.03   -0.08   -0.26   -0.81   -2.35   -6.69
+8    -0.03   -0.08   -0.26   -0.81   -2.33   -5.79
+9    -0.03   -0.08   -0.26   -0.81   -2.32   -5.79
+10   -0.03   -0.08   -0.26   -0.81   -2.32   -5.81
+11   -0.03   -0.08   -0.26   -0.81   -2.32   -5.84
+12   -0.03   -0.08   -0.26   -0.81   -2.33   -5.89
+13   -0.03   -0.08   -0.26   -0.81   -2.34   -5.97
+14   -0.03   -0.08   -0.27   -0.81   -2.35   -6.06
+15   -0.03   -0.09   -0.27   -0.82   -2.36   -6.17
 ==== ======= ======= ======= ======= ======= =======
 
 The table gives the estimated noise figure in dB for each
@@ -106,22 +107,22 @@ blocker level.
 ==== ======= ======= ======= ======= ======= =======
 Code -40 dBm -35 dBm -30 dBm -25 dBm -20 dBm -15 dBm
 ==== ======= ======= ======= ======= ======= =======
-0    2.31    2.31    2.31    2.32    2.33    2.53
-1    2.15    2.15    2.15    2.16    2.17    2.37
-2    2.01    2.01    2.02    2.02    2.04    2.22
-3    1.89    1.89    1.90    1.90    1.94    2.09
-4    1.79    1.79    1.79    1.79    1.85    1.97
-5    1.69    1.69    1.69    1.70    1.76    1.87
-6    1.61    1.61    1.61    1.61    1.68    1.78
-7    1.54    1.54    1.54    1.54    1.60    1.70
-8    1.52    1.52    1.52    1.52    1.56    1.70
-9    1.47    1.47    1.47    1.47    1.51    1.64
-10   1.43    1.43    1.43    1.43    1.48    1.60
-11   1.40    1.40    1.40    1.40    1.45    1.57
-12   1.38    1.38    1.38    1.39    1.44    1.55
-13   1.38    1.38    1.38    1.38    1.44    1.55
-14   1.39    1.39    1.39    1.39    1.45    1.56
-15   1.41    1.41    1.41    1.41    1.47    1.58
+0    2.31    2.31    2.32    2.35    2.44    2.81
+1    2.15    2.15    2.16    2.18    2.25    2.53
+2    2.02    2.02    2.02    2.04    2.09    2.32
+3    1.89    1.90    1.90    1.91    1.96    2.15
+4    1.79    1.79    1.79    1.80    1.84    2.01
+5    1.69    1.69    1.70    1.71    1.74    1.89
+6    1.61    1.61    1.61    1.62    1.65    1.80
+7    1.54    1.54    1.54    1.55    1.58    1.74
+8    1.52    1.52    1.53    1.54    1.58    1.77
+9    1.47    1.47    1.47    1.48    1.53    1.70
+10   1.43    1.43    1.43    1.44    1.48    1.65
+11   1.40    1.40    1.40    1.41    1.45    1.61
+12   1.38    1.38    1.39    1.40    1.43    1.59
+13   1.38    1.38    1.38    1.39    1.43    1.58
+14   1.39    1.39    1.39    1.40    1.43    1.58
+15   1.41    1.41    1.41    1.42    1.45    1.60
 ==== ======= ======= ======= ======= ======= =======
 
 3.2 Blocker 100 MHz above the wanted tone
@@ -132,22 +133,22 @@ The table gives the gain drop in dB for each blocker level.
 ==== ======= ======= ======= ======= ======= =======
 Code -40 dBm -35 dBm -30 dBm -25 dBm -20 dBm -15 dBm
 ==== ======= ======= ======= ======= ======= =======
-0    -0.01   -0.01   -0.04   -0.13   -0.39   -1.35
-1    -0.01   -0.01   -0.04   -0.13   -0.40   -2.40
-2    -0.01   -0.01   -0.04   -0.13   -0.41   -3.54
-3    -0.01   -0.01   -0.04   -0.14   -0.44   -4.17
-4    -0.01   -0.01   -0.04   -0.14   -0.52   -4.59
-5    -0.01   -0.01   -0.05   -0.15   -0.72   -4.91
-6    -0.01   -0.02   -0.05   -0.15   -1.14   -5.17
-7    -0.01   -0.02   -0.05   -0.16   -1.70   -5.39
-8    -0.01   -0.02   -0.05   -0.17   -0.58   -4.03
-9    -0.01   -0.02   -0.06   -0.18   -0.67   -4.23
-10   -0.01   -0.02   -0.06   -0.19   -0.81   -4.42
-11   -0.01   -0.02   -0.06   -0.20   -1.00   -4.60
-12   -0.01   -0.02   -0.07   -0.21   -1.22   -4.78
-13   -0.01   -0.02   -0.07   -0.23   -1.47   -4.96
-14   -0.01   -0.03   -0.08   -0.25   -1.71   -5.14
-15   -0.01   -0.03   -0.09   -0.27   -1.94   -5.34
+0    -0.02   -0.07   -0.22   -0.67   -1.95   -5.01
+1    -0.02   -0.07   -0.21   -0.66   -1.94   -4.97
+2    -0.02   -0.07   -0.21   -0.66   -1.92   -4.95
+3    -0.02   -0.07   -0.21   -0.65   -1.92   -4.93
+4    -0.02   -0.07   -0.21   -0.65   -1.91   -4.92
+5    -0.02   -0.07   -0.21   -0.65   -1.91   -4.92
+6    -0.02   -0.07   -0.21   -0.65   -1.91   -4.93
+7    -0.02   -0.07   -0.21   -0.65   -1.91   -4.95
+8    -0.02   -0.07   -0.21   -0.65   -1.92   -4.93
+9    -0.02   -0.07   -0.21   -0.66   -1.93   -4.95
+10   -0.02   -0.07   -0.22   -0.66   -1.94   -4.98
+11   -0.02   -0.07   -0.22   -0.67   -1.95   -5.01
+12   -0.02   -0.07   -0.22   -0.67   -1.97   -5.05
+13   -0.02   -0.07   -0.22   -0.68   -1.98   -5.09
+14   -0.02   -0.07   -0.22   -0.69   -2.00   -5.14
+15   -0.02   -0.07   -0.23   -0.70   -2.03   -5.20
 ==== ======= ======= ======= ======= ======= =======
 
 The table gives the estimated noise figure in dB for each
@@ -156,22 +157,22 @@ blocker level.
 ==== ======= ======= ======= ======= ======= =======
 Code -40 dBm -35 dBm -30 dBm -25 dBm -20 dBm -15 dBm
 ==== ======= ======= ======= ======= ======= =======
-0    2.31    2.31    2.31    2.31    2.33    2.37
-1    2.15    2.15    2.15    2.15    2.16    2.25
-2    2.01    2.01    2.02    2.02    2.03    2.15
-3    1.89    1.89    1.90    1.90    1.90    2.04
-4    1.79    1.79    1.79    1.79    1.80    1.93
-5    1.69    1.69    1.69    1.69    1.70    1.83
-6    1.61    1.61    1.61    1.61    1.63    1.75
-7    1.54    1.54    1.54    1.54    1.56    1.67
-8    1.52    1.52    1.52    1.52    1.53    1.66
-9    1.47    1.47    1.47    1.47    1.48    1.61
-10   1.43    1.43    1.43    1.43    1.44    1.57
-11   1.40    1.40    1.40    1.40    1.42    1.54
-12   1.38    1.38    1.38    1.39    1.41    1.52
-13   1.38    1.38    1.38    1.38    1.41    1.52
-14   1.39    1.39    1.39    1.39    1.42    1.53
-15   1.41    1.41    1.41    1.41    1.44    1.55
+0    2.31    2.31    2.32    2.34    2.41    2.67
+1    2.15    2.15    2.16    2.17    2.22    2.42
+2    2.02    2.02    2.02    2.03    2.07    2.24
+3    1.89    1.90    1.90    1.91    1.94    2.08
+4    1.79    1.79    1.79    1.80    1.83    1.95
+5    1.69    1.69    1.70    1.70    1.73    1.83
+6    1.61    1.61    1.61    1.62    1.64    1.74
+7    1.54    1.54    1.54    1.55    1.57    1.65
+8    1.52    1.52    1.52    1.53    1.57    1.71
+9    1.47    1.47    1.47    1.48    1.51    1.65
+10   1.43    1.43    1.43    1.44    1.47    1.60
+11   1.40    1.40    1.40    1.41    1.44    1.56
+12   1.38    1.38    1.39    1.40    1.42    1.54
+13   1.38    1.38    1.38    1.39    1.42    1.53
+14   1.39    1.39    1.39    1.40    1.43    1.53
+15   1.41    1.41    1.41    1.42    1.45    1.55
 ==== ======= ======= ======= ======= ======= =======
 
 .. image:: img/model_blocker.png
