@@ -124,14 +124,15 @@ mixer input pair and both RF pins with 0.1 pF of pad, feed vdda through
 
 The table below gives each figure at code 5 unless stated, as the least,
 the tt and the greatest value over the five corners. The figures come from
-the CI run of ``bash .ci/run`` on a clean clone of commit e3befd9
+the CI run of ``bash .ci/run`` on a clean clone of commit 6b97075
 (2026-12-24). In that run lna_core and bias_mirror were simulated from
 their extraction (capacitance only), and bias_dac, the coils and the
 sequencer's output buffers from their netlists, which the Source column
 calls "extracted". Rows marked "model" come from the Verilog-A model fitted
-in the same run. Row 16 is the transistors' intercept, which the model bench
-prints at tt only, and it misses the -10 dBm stretch limit that row 15
-meets (design notes, entries 22 and 26).
+in the same run. Row 16 is the amplifier's own intercept, read with the
+mixer pair replaced by its input admittance, to which the model's cubic
+term is fitted. Row 17 keeps the pair's own products and is printed at tt
+only (design notes, entries 39 to 41).
 
 ==  ====================================================  ========  ========  ========  ======  =========
 #   Parameter                                             Minimum   Typical   Maximum   Unit    Source
@@ -150,8 +151,9 @@ meets (design notes, entries 22 and 26).
 12  Phase margin of the DAC's base-current loop           80.9      81.5      82.4      deg     extracted
 13  Q2 peak Vce at -25 dBm, codes 5 and 15                1.10      1.26      1.30      V       extracted
 14  Model S21 against the transistors, all 16 codes       0.048     0.056     0.067     dB      model
-15  Input IP3, two tones of -40 dBm, 914 and 916 MHz      -8.75     -5.52     -0.10     dBm     model
-16  Input IP3, same tones, tt                                       -17.58              dBm     extracted
+15  Input IP3, two tones of -40 dBm, 914 and 916 MHz      -13.46    -12.15    -10.72    dBm     model
+16  Input IP3, same tones, linear mixer load              -13.50    -12.16    -10.66    dBm     extracted
+17  Input IP3, same tones, with the mixer pair                      -17.60              dBm     extracted
 ==  ====================================================  ========  ========  ========  ======  =========
 
 The specification's limits on these figures are S21 at least 13 dB, S11 at
@@ -184,31 +186,30 @@ S21 at 915 MHz of the extracted transistors, and the model's S21, noise
 figure, two-tone input IP3 (tones of -40 dBm at 914 and 916 MHz) and input
 1 dB compression point. All were simulated at tt, the transistor figures in
 the model bench and the model figures in ``make model-records``. The model's
-intercept comes from a cubic term fitted to one-tone compression and lies
-about 12 dB above the transistors' (section 5), so the IIP3 column gives the
-trend against code only.
+cubic term is set at code 5 from the amplifier's own two-tone intercept,
+and at the other codes the IIP3 column gives the trend against code only.
 
 ====  ========  ========  =====  ===========  ==========  ========  ===========  ===========
 Code  Ic        DAC       Shunt  S21          S21         NF        IIP3         P1dB
       (mA)      (uA)             extracted    model       model     model        model
                                  (dB)         (dB)        (dB)      (dBm)        (dBm)
 ====  ========  ========  =====  ===========  ==========  ========  ===========  ===========
-0     0.5       50        off    11.71        11.73       2.31      -5.2         -16.0
-1     0.6       60        off    13.07        13.04       2.15      -5.2         -17.2
-2     0.7       70        off    14.15        14.10       2.01      -5.3         -18.0
-3     0.8       80        off    15.04        14.98       1.89      -5.3         -18.8
-4     0.9       90        off    15.77        15.72       1.79      -5.4         -19.4
-5     1.0       100       off    16.40        16.36       1.69      -5.6         -20.0
-6     1.1       110       off    16.94        16.92       1.61      -5.7         -20.6
-7     1.2       120       off    17.41        17.40       1.54      -5.8         -21.0
-8     1.3       130       on     14.93        14.96       1.52      -6.0         -18.6
-9     1.4       140       on     15.30        15.34       1.47      -6.2         -18.9
-10    1.5       150       on     15.63        15.67       1.43      -6.4         -19.2
-11    1.6       160       on     15.93        15.97       1.40      -6.6         -19.5
-12    1.7       170       on     16.20        16.24       1.38      -6.9         -19.8
-13    1.8       180       on     16.45        16.48       1.38      -7.2         -20.0
-14    1.9       190       on     16.68        16.69       1.39      -7.5         -20.2
-15    2.0       200       on     16.88        16.88       1.41      -7.9         -20.5
+0     0.5       50        off    11.71        11.73       2.31      -12.5        -21.4
+1     0.6       60        off    13.07        13.04       2.15      -12.4        -21.4
+2     0.7       70        off    14.15        14.10       2.01      -12.3        -21.3
+3     0.8       80        off    15.04        14.98       1.89      -12.2        -21.2
+4     0.9       90        off    15.77        15.72       1.79      -12.2        -21.2
+5     1.0       100       off    16.40        16.36       1.69      -12.1        -21.1
+6     1.1       110       off    16.94        16.92       1.61      -12.1        -21.1
+7     1.2       120       off    17.41        17.40       1.54      -12.1        -21.1
+8     1.3       130       on     14.93        14.96       1.52      -12.0        -21.1
+9     1.4       140       on     15.30        15.34       1.47      -12.0        -21.0
+10    1.5       150       on     15.63        15.67       1.43      -12.0        -21.0
+11    1.6       160       on     15.93        15.97       1.40      -12.0        -21.0
+12    1.7       170       on     16.20        16.24       1.38      -12.0        -21.0
+13    1.8       180       on     16.45        16.48       1.38      -12.0        -21.0
+14    1.9       190       on     16.68        16.69       1.39      -12.0        -21.1
+15    2.0       200       on     16.88        16.88       1.41      -12.1        -21.1
 ====  ========  ========  =====  ===========  ==========  ========  ===========  ===========
 
 7. Wake-up and sleep

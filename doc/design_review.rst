@@ -149,10 +149,14 @@ cover marked pending is listed in ``signoff/pending``.
      - Two tones give IIP3 of -11 to -17 dBm at tt and code 5, under the
        -10 dBm stretch limit.
      - moderate
-     - The tank shunt of RV-2 lowers the surplus gain at high codes. One
-       attempt is recorded in the design notes.
+     - The products below -10 dBm come mostly from the mixer pair's input,
+       so the model's cubic term is set from the amplifier's own intercept
+       with a linear stand-in for the pair. Three attempts at more
+       intercept are recorded (design notes, entries 22, 39 to 41), and the
+       stretch row stays open at -12.2 dBm.
      - ``make linearity`` (outside CI), and the model bench, which prints
-       the transistor intercept at tt beside the model's (doc/model.rst)
+       the amplifier's intercept at every corner and the transistor
+       intercept with the pair at tt beside the model's (doc/model.rst)
    * - RV-6
      - The DAC's beta-compensation loop has no shown loop gain or margin.
      - moderate

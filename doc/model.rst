@@ -60,15 +60,23 @@ model_sp            S-parameters, 815 to 1015 MHz, 16     Rin, Lin, Cin and gm a
                     codes                                 8 and 15; the shared tank and tap
 model_noise         noise figure, 902 to 928 MHz, codes   rn at 915 MHz
                     0, 5, 8 and 15
-model_tone          one tone at 915 MHz, -26 to -14 dBm,  vsat, vlim and glim
+model_two_tone_core two tones of -40 dBm, code 5, mixer   vsat at code 5
+                    pair replaced by its input
+                    admittance, 150 to 650 ns
+model_tone          one tone at 915 MHz, -26 to -14 dBm,  vsat slope, vlim and glim
                     codes 5 and 15, 70 to 100 ns
 model_two_tone      two tones of -40 dBm, code 5, tt      nothing, printed beside the model
-                    only, 0.8 to 1.3 us
+                    only, 0.3 to 0.8 us
 =================== ===================================== ====================================
 
 The input impedance is fitted from S11 with the pad taken off, the tank and
 tap from S22 at all four codes together, and gm from S21 over 902 to
-928 MHz. The compression of each tone is its gain less S21 at the same code.
+928 MHz. vsat at code 5 is set so that the model's intercept equals the
+amplifier's own, read with the mixer pair replaced by its input admittance
+at 915 MHz (bench/mixer_linear.spice), because the pair's nonlinear input
+adds products of its own (design notes, entry 39). The compression of each
+tone is its gain less S21 at the same code, and the compression fit holds
+vsat at code 5.
 The bench then simulates the model in ngspice at all sixteen codes and
 compares S21 at 915 MHz with the transistors' at all sixteen codes, so twelve
 of the codes are not in the fit. The intercepts of the model and of the
@@ -78,36 +86,30 @@ prints that level as ``iip3_tone_dbm``.
 3. Results
 ----------
 
-The table gives the figures of ``signoff sim signoff/edelna.toml model
---corner CORNER --samples 0 -j 1`` on the tree of commit e3979bd, with
-lna_core and bias_mirror extracted. ``make model-card`` on commit 452295e
-gave the same tt figures. signoff marks them "on the schematic"
-because bias_dac is not drawn. The other three corners were not run.
+The table gives the tt figures of ``make model-card`` on commit 6509cdc
+(``signoff sim signoff/edelna.toml model --corner tt --samples 0 -j 1``),
+with lna_core and bias_mirror extracted. signoff marks them "on the
+schematic" because bias_dac is not drawn. The other corners are in the CI
+run that the datasheet names.
 
-================================== ============== ===========
-Figure                             tt             slow_hot
-================================== ============== ===========
-S21 error, worst of 16 codes       0.056 dB       0.048 dB
-Code of the worst error            3              3
-S21 error, fit codes               0.035 dB       0.030 dB
-Transistor S21, code 5             16.40 dB       15.54 dB
-Model S21, code 5                  16.36 dB       15.51 dB
-Model NF, code 5                   1.69 dB        2.20 dB
-Model IIP3, code 5, -40 dBm tones  -5.6 dBm       -8.7 dBm
-Transistor IIP3, same tones        -17.6 dBm      not run
-Compression fit residual           0.14 dB        0.13 dB
-Run time, one core                 5.6 to 6.5 min 3.0 min
-================================== ============== ===========
+================================== ==============
+Figure                             tt
+================================== ==============
+S21 error, worst of 16 codes       0.056 dB
+Code of the worst error            3
+S21 error, fit codes               0.035 dB
+Model IIP3, code 5, -40 dBm tones  -12.15 dBm
+Amplifier IIP3, linear mixer load  -12.16 dBm
+Transistor IIP3 with the mixer     -17.60 dBm
+Compression fit residual           0.47 dB
+Run time, one core                 9 min 45 s
+================================== ==============
 
-The run times were taken with other simulations sharing the machine. At tt
-the runs took 5 min 36 s and 6 min 29 s (the second on commit 2afa13a, with
-the same figures). In dev runs of the same decks the transistor two-tone run
-and the eight one-tone runs took about 2.4 min each.
-
-The model's intercept is not the macro's. The cubic term follows one-tone
-compression, which the tank limit dominates, while the transistors'
-third-order products at -40 dBm come from a slower mechanism (design notes,
-entries 22 and 26). The stretch row on IIP3 judges the model's figure.
+The compression fit residual is the largest at -26 and -22 dBm, where the
+transistors compress less than their intercept implies and the model's
+gain falls 0.2 to 0.5 dB further (design notes, entry 40). The stretch row
+on IIP3 judges the model's figure, and it is missed by about 2 dB (entry
+41).
 
 4. Records
 ----------
@@ -116,7 +118,7 @@ entries 22 and 26). The stretch row on IIP3 judges the model's figure.
 model/edelna_card_tt.spice with the commit it ran on. ``make model-records``
 runs the model with that card through compression, blocker, noise and
 two-tone decks at every code, outside CI, and writes doc/model_records.rst
-and its plots in doc/img. The model's input P1dB at code 5 is -20.0 dBm
+and its plots in doc/img. The model's input P1dB at code 5 is -21.1 dBm
 there, against -20.3 dBm for the transistors on the schematic netlists in
 ``make linearity`` (design notes, entry 22). The noise figure under a
 blocker in those records is an estimate, as they state.

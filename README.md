@@ -15,7 +15,7 @@ SystemVerilog sequencer puts the bias to sleep and wakes it with a counted
 fast-charge.
 
 Table 1 gives the main results of `bash .ci/run` on a clean clone of commit
-e3befd9 (2026-12-24). Every figure comes from the netlist with lna_core and
+6b97075 (2026-12-24). Every figure comes from the netlist with lna_core and
 bias_mirror extracted from their layouts (capacitance only), and bias_dac,
 the coils and the sequencer's output buffers on their schematics, unless
 the Source column names the Verilog-A model or the sequencer's own runs.
@@ -37,12 +37,13 @@ Table 1. Results at code 5 (1 mA) unless stated.
 | 8 | Tone gain after ready, whole circuit | 15.01 | 16.51 | 16.57 | dB | >= 13 | extracted, sequencer in d_cosim | met |
 | 9 | Power-down supply current, clock stopped | 0.003 | 0.031 | 0.919 | uA | <= 1 at fast_hot (stretch) | extracted, sequencer as gates | met |
 | 10 | Model S21 against the transistors, all 16 codes | 0.048 | 0.056 | 0.067 | dB | <= 0.5 | model | met |
-| 11 | Input IP3, two tones of -40 dBm | -8.75 | -5.52 | -0.10 | dBm | >= -10 (stretch) | model | met by the model only |
-| 12 | Input IP3, two tones of -40 dBm, tt | | -17.58 | | dBm | | extracted | for information, listed |
-| 13 | S21, S11 and NF over 20 mismatch samples, tt, worst | | | 16.16, -20.13, 1.73 | dB | as rows 1 to 3 | extracted | met |
-| 14 | Testbench failures, unknown outputs after reset | | 0, 0 | | | 0 | RTL in Icarus | met |
-| 15 | Setup and hold slack, slow and fast Liberty, 5% derate | | 24.13, 0.047 | | ns | >= 0 | routed sequencer | met |
-| 16 | Route violations | | 0 | | | 0 | routed sequencer | met |
+| 11 | Input IP3, two tones of -40 dBm | -13.46 | -12.15 | -10.72 | dBm | >= -10 (stretch) | model | unmet, listed |
+| 12 | Input IP3, same tones, mixer pair as its input admittance | -13.50 | -12.16 | -10.66 | dBm | | extracted | for information |
+| 13 | Input IP3, same tones, with the mixer pair, tt | | -17.60 | | dBm | | extracted | for information |
+| 14 | S21, S11 and NF over 20 mismatch samples, tt, worst | | | 16.16, -20.13, 1.73 | dB | as rows 1 to 3 | extracted | met |
+| 15 | Testbench failures, unknown outputs after reset | | 0, 0 | | | 0 | RTL in Icarus | met |
+| 16 | Setup and hold slack, slow and fast Liberty, 5% derate | | 24.13, 0.047 | | ns | >= 0 | routed sequencer | met |
+| 17 | Route violations | | 0 | | | 0 | routed sequencer | met |
 
 The datasheet (doc/datasheet.rst) gives the block diagram, the ports, the
 operating conditions, every electrical characteristic over the corners, the
@@ -61,14 +62,13 @@ machines and is not part of this repository. Only a last line of
 failed stands in `signoff/pending`, which also lists every item of the
 specification that is not met, with its reason.
 
-In the CI run of Table 1, which took 21 min 43 s, all three configurations
-ended in `SIGNOFF PASS`, with every row met, 311 tests passed and the four
-planted faults caught. `signoff/pending` holds four items that gate no row:
-the 1% mismatch budget of mirror and DAC (sigma 2.51% at code 5), the
+In the CI run of Table 1, which took 19 min 36 s, all three configurations
+ended in `SIGNOFF PASS`, with every gating row met, 317 tests passed and the
+four planted faults caught. `signoff/pending` holds four items that gate no
+row: the 1% mismatch budget of mirror and DAC (sigma 2.51% at code 5), the
 Re(Zopt) stretch row of Q1 at the fast corners (65.3 ohm against 60 ohm),
 the logic's 0.7 uA share of the sleep current (0.777 uA at fast_hot), and
-the model's intercept, which meets the stretch limit where the transistors
-do not (row 12).
+the IIP3 stretch row (row 11, -13.46 dBm at worst against -10 dBm).
 
 The configurations are listed below.
 
