@@ -728,7 +728,10 @@ vsat and fits the swing limit and the slope of vsat against code.
 at 0.056 dB. The transistors compress less than their intercept implies, so
 the model's one-tone gain falls 0.2 to 0.5 dB more than theirs from -26 to
 -22 dBm and agrees within 0.15 dB at -18 and -14 dBm. The model is the
-pessimistic one there.
+pessimistic one there. In the CI run on 6b97075 the largest compression fit
+residual was 1.97 dB at fast_cold and 1.46 dB at slow_cold, against 0.30 to
+0.47 dB at the other corners, so the model's compression at the cold
+corners is a rough figure.
 
 41. Intercept against the -10 dBm stretch row
 ---------------------------------------------
