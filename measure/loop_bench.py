@@ -134,7 +134,7 @@ def measure(argv=None):
         raise MeasureError(f"{header}: no such file")
 
     deck = write_deck(folder, header, probed_cells(cells_text))
-    simulate(folder, deck, folder / "loop.log")
+    simulate(folder, deck)
     return figures({code: code_margin(folder, code) for code in CODES})
 
 

@@ -30,10 +30,10 @@ def run_tool(command, folder, log, timeout, environment=None, name=None):
     return result.returncode, log.read_text(errors="replace")
 
 
-def simulate(folder, deck, log=None, timeout=NGSPICE_TIMEOUT):
-    """Run ngspice on deck in folder; an error line, a time-step collapse or
-    an exit code other than 0 fails."""
-    log = deck.with_suffix(".log") if log is None else log
+def simulate(folder, deck, timeout=NGSPICE_TIMEOUT):
+    """Run ngspice on deck in folder with its output in the deck's .log; an
+    error line, a time-step collapse or an exit code other than 0 fails."""
+    log = deck.with_suffix(".log")
     environment = dict(os.environ, ROOT=str(ROOT))
     code, text = run_tool(["ngspice", "-b", deck], folder, log, timeout,
                           environment)
