@@ -11,8 +11,8 @@ module edelna_seq_tb;
     // ========================================================================
 
     localparam int  FAST_CHARGE = 16;
-    localparam int  CHARGE_TAIL = 4;
-    localparam int  SETTLE      = 24;
+    localparam int  CHARGE_TAIL = 9;
+    localparam int  SETTLE      = 12;
     localparam int  HOLD        = 8;         // cycles checked after ready
     localparam real PERIOD      = 31.25;     // ns, 32 MHz
     localparam real SAMPLE      = 2.0;       // ns after a rising edge
@@ -368,7 +368,7 @@ module edelna_seq_tb;
         join
 
         case_name = "code 4 to 3 over two edges in settle";
-        into_settle(4'd12, 4'd4, 5);
+        into_settle(4'd12, 4'd4, SETTLE / 2);
         code[1:0] = 2'b11;
         after_edge(SAMPLE);
         check(fc === 1'b1 && charge_all === 1'b0 && code_q === 4'd7,

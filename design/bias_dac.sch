@@ -28,7 +28,7 @@ N 80 -560 120 -560 {lab=vdda}
 N 120 -560 540 -560 {lab=vdda}
 N 120 -560 120 -530 {lab=vdda}
 N 540 -560 540 -530 {lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -500 0 0 {name=Mref l=4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -500 0 0 {name=Mref l=3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 120 -500 120 -530 {lab=vdda}
 N 80 -500 60 -500 {lab=gl}
 N 60 -500 60 -450 {lab=gl}
@@ -41,10 +41,10 @@ N 540 -450 660 -450 {lab=gl}
 N 660 -450 760 -450 {lab=gl}
 N 760 -450 820 -450 {lab=gl}
 C {lab_pin.sym} 820 -450 0 1 {name=l2 sig_type=std_logic lab=gl}
-T {Mref, Mu  w=12u l=4u
-long L: 10 uA at ~0.3 V overdrive,
-low mismatch and a high output
-resistance} -120 -620 0 0 0.22 0.22 {}
+T {Mref, Mu  w=6u l=3u
+W/L 2: 10 uA at ~0.7 V Vsg,
+18 um2 of gate each, so the gate
+line settles within the fast-charge} -120 -620 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -400 0 0 {name=MNpin l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -400 0 0 {name=MPpin l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 280 -450 280 -430 {lab=gl}
@@ -85,11 +85,11 @@ N 320 -260 320 -230 {lab=vdda}
 N 520 -260 520 -230 {lab=vdda}
 N 720 -260 720 -230 {lab=vdda}
 N 920 -260 920 -230 {lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=Mu[4:0] l=4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=Mu5 l=4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=Mu[7:6] l=4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=Mu[11:8] l=4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=Mu[19:12] l=4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=Mu[4:0] l=3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=Mu5 l=3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=Mu[7:6] l=3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=Mu[11:8] l=3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=Mu[19:12] l=3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 120 -200 120 -230 {lab=vdda}
 N 320 -200 320 -230 {lab=vdda}
 N 520 -200 520 -230 {lab=vdda}
@@ -181,7 +181,7 @@ N 1320 -560 1460 -560 {lab=vdda}
 N 1140 -560 1140 -530 {lab=vdda}
 N 1320 -560 1320 -530 {lab=vdda}
 N 1460 -560 1460 -530 {lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -500 0 0 {name=MPx l=4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -500 0 0 {name=MPx l=3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1140 -500 1140 -530 {lab=vdda}
 C {lab_pin.sym} 1100 -500 0 0 {name=l38 sig_type=std_logic lab=gl}
 N 1140 -470 1140 -420 {lab=bx}

@@ -309,9 +309,12 @@ The recorded attempt at more headroom lowered the base bias impedance at the
 tones' spacing, R_iso from 20 to 5 kohm and its replica with it, on the
 schematic. The intercept from -40 dBm tones moved from -17.6 to -17.2 dBm at
 code 5 and tt, with the noise figure 0.05 dB higher at tt, so the change was
-not kept. An attempt at less surplus gain has no room: S21 at slow_hot is
-15.54 dB on the extracted cells, against the 15 dB that it must keep. The
-stretch limit of -10 dBm stays open for the model's figure.
+not kept. S21 at slow_hot is 15.54 dB on the extracted cells, 2.54 dB over
+the specification's 13 dB limit. The design keeps 1 dB over that limit at
+its worst corner and mismatch sample, so about 1.5 dB of gain is left to
+trade for linearity. An earlier version of this entry took the plan's
+15.5 dB estimate for a limit and saw no room. The stretch limit of -10 dBm
+stays open for the model's figure.
 
 23. Crossings
 -------------
@@ -740,8 +743,9 @@ The amplifier's own intercept at code 5 and tt is -12.2 dBm, 2 dB short of
 the stretch row. For an inductively degenerated stage the intercept at a
 given current rises about as much as the gain falls, because a lower input
 Q or more degeneration lowers the base swing for each volt of source. S21
-at slow_hot is 15.54 dB against the 15 dB that it must keep, so the gain has
-about 0.5 dB to give. The current at code 5 is held to 1 mA by the bias
+at slow_hot is 15.54 dB against the specification's 13 dB, and the design
+keeps 1 dB over it, so the gain has about 1.5 dB to give. The current at
+code 5 is held to 1 mA by the bias
 code law. Two attempts were run at tt on the extracted cells, with the
 linear mixer load, beside the R_iso attempt of entry 22:
 
@@ -765,7 +769,84 @@ linear mixer load, beside the R_iso attempt of entry 22:
      - 15.13 dB
      - 14.24 dB
 
-Neither was kept. The first leaves 0.1 dB of S21 at slow_hot for 0.7 dB of
-intercept, and the second misses the S21 row. Reaching -10 dBm at 1 mA would
-cost about 2 dB of gain, so the stretch row stays open with the model's
-figure.
+Neither was kept, because this entry first took 15 dB at slow_hot for a
+limit, where 15.5 dB was only the plan's estimate. Against the
+specification's 13 dB with 1 dB to spare, the second attempt (14.24 dB at
+slow_hot) stays inside the margin, so it is a candidate for the linearity
+work rather than a miss. Reaching -10 dBm at 1 mA costs about 2 dB of gain,
+so the stretch row stays open with the model's figure.
+
+42. Fast-charge short of its budget, and wake-up at the ready count
+-------------------------------------------------------------------
+
+The top bench gave a wake-up of 1.344 us at every corner, which is the
+ready count (43 cycles at 32 MHz), with Ic settling 0.9 to 1.15 us after
+en. The plan budgets the fast-charge as (C_f + Cs + Cin) Vbe / 200 uA, about
+0.15 us. Dev runs of the wake-up alone (the extracted cells of a bias bench
+run, bias_dac on its schematic, pd, fc and charge_all as PWL sources with
+the sequencer's timing, no tone, 2% band on the instantaneous Ic) gave Ic at
+the fall of fc from 0.73 to 1.38 of its final value over the five corners
+and codes 0, 5 and 15, and 2% settling up to 1.31 us after en (slow_cold,
+code 15). The slowest node was bias_dac's gate line. Its 22 devices of
+12 x 4 um carry about 15 pF of gate, which the reference diode alone drives
+back after the kick and the all-units phase, with a time constant of 0.15
+to 0.3 us. The budget left that node out.
+
+Each attempt below was run in the same dev deck at the five corners and
+codes 0, 5 and 15, as the worst 2% settling time after en:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst settling
+     - Kept
+   * - R_iso 10 kohm with its replica (base time constant halved)
+     - 1.15 us
+     - no
+   * - Cm 3 x 3 um, or MNb and MNk 2 um long (faster compensation loop)
+     - 1.13 us (slow_hot, code 15 only)
+     - no
+   * - A fc bypass six times wider
+     - 1.16 us (slow_hot, code 15 only)
+     - no
+   * - Ckick 42 or 48 um with charge_all 6 to 10 cycles and fc 10 to 16
+     - 1.20 to 1.41 us
+     - no
+   * - Units 8 x 4 um, fc 20 to 24 cycles
+     - 1.06 us
+     - no
+   * - Units 4 x 4 um, fc 20 to 24 cycles
+     - 0.75 to 0.84 us
+     - no, Ic 4.3% low at slow_hot, code 15
+   * - Units 6 x 3 um, charge_all 7 cycles, fc 16 cycles
+     - 0.77 us
+     - yes
+
+The units, Mref and MPx are now 6 x 3 um (W/L 2, 18 um2 of gate). The bias
+bench (``signoff sim signoff/edelna.toml bias``) then gave Ic within -1.35%
+of the code law and a mirror error of -1.32 to +0.13% at slow_hot, the
+worst corner, where the 4 x 4 um units had left the code-15 units near
+triode. The loop bench gave a margin of 81.5 deg or more at tt, slow_cold
+and fast_hot. The current mismatch of a unit scales as the gate area's
+Vth spread over the overdrive, so it rises by about 1.3 times, to about
+0.4% of the DAC's share.
+
+The sequencer now holds fc for 16 cycles, charge_all for the first 7 of
+them, and raises ready 12 cycles after fc falls, 30 cycles (0.9375 us)
+after en at 32 MHz. In the dev deck Ic at the fall of fc lay from 0.97 to
+1.06 of its final value. The same deck at other clock rates gave these
+margins of the ready time over the worst settling: 38% at 24 MHz, 18% at
+32 MHz, 13% at 34 MHz, 9% at 36 MHz and -9% at 40 MHz. The counts fit a
+4-bit counter, so the sequencer has 13 flip-flops.
+
+43. Sequencer leakage with 13 flip-flops
+----------------------------------------
+
+With the counts of entry 42 the flow mapped the sequencer to 65 cells with
+13 flip-flops. ``signoff sim signoff/edelna.toml sleep --corner fast_hot``
+gave 0.882 uA for the macro (from 0.919 uA), 0.753 uA for the logic share
+with the output buffers (from 0.777 uA) and 0.683 uA for the gates alone.
+The logic share still misses its 0.7 uA budget, now by 0.053 uA. An
+intermediate count (fc 20 cycles, 5-bit counter, 14 flip-flops) gave
+0.808 uA and was not kept.

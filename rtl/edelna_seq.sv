@@ -6,8 +6,8 @@
 
 module edelna_seq #(
     parameter int FAST_CHARGE = 16,
-    parameter int CHARGE_TAIL = 4,
-    parameter int SETTLE      = 24
+    parameter int CHARGE_TAIL = 9,
+    parameter int SETTLE      = 12
 ) (
     input  logic       clk,
     input  logic       rst_n,
