@@ -10,6 +10,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG   := signoff/edelna.toml
 CONFIGS  := $(CONFIG) signoff/bias_mirror.toml signoff/lna_core.toml
 RECORDS  := bench/records.toml
+TOP_BENCHES := top top_code0 top_code15 top_change
 CROSSINGS := slow_high_supply_cold,fast_low_supply_hot,mos_fast_passives_slow,mos_slow_passives_fast
 CELLS    := lna_core bias_mirror bias_dac
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -76,7 +77,7 @@ layout-png: $(LAYOUTS:%=doc/img/%_layout.png)
 # ============================================================================
 
 sim: all
-	signoff sim $(CONFIG) top --corner tt --samples 0
+	signoff sim $(CONFIG) $(TOP_BENCHES) --corner tt --samples 0
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -769,3 +769,163 @@ Neither was kept. The first leaves 0.1 dB of S21 at slow_hot for 0.7 dB of
 intercept, and the second misses the S21 row. Reaching -10 dBm at 1 mA would
 cost about 2 dB of gain, so the stretch row stays open with the model's
 figure.
+
+42. Whole-circuit transient near its time-out on a shared machine
+-----------------------------------------------------------------
+
+The top bench ran the wake-ups at codes 0, 5 and 15 (the last held 6 us) and
+the code change from 15 to 12 in one 12.9 us transient, with the 915 MHz tone
+on throughout and a 100 ps step limit. In CI it took 14 to 18.5 minutes of
+CPU time at each corner against its 20 minute time-out. A clean-clone run on
+an idle 8-core machine passed with the fast_cold run 1.5 minutes inside the
+limit, and a second run with two other simulations on the cores timed out at
+all five corners.
+
+The transient is now four decks with their own rows, which share the
+circuit, sources, options and record of bench/top_body.spice and set only
+their schedule. The tone is gated, and the step limit is 1 ns, so a span
+without the tone costs few points. The table below lists the decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Schedule
+     - Length
+   * - top
+     - 0.5 us asleep, wake-up at code 5 held 1.8 us, tone from 0.4 us
+     - 2.3 us
+   * - top_code0
+     - as top, at code 0
+     - 2.3 us
+   * - top_code15
+     - 0.5 us asleep, wake-up at code 15 held 6 us, tone from 0.4 to 2.35 us
+       and from 6 us to the end
+     - 6.5 us
+   * - top_change
+     - wake-up at code 15 at 0.1 us without the tone, code 12 at 2 us held
+       1.8 us, tone from 1.9 us
+     - 3.8 us
+
+Each deck was run by ``signoff sim signoff/edelna.toml BENCH --corner CORNER
+--samples 0 -j 1`` on the extracted cells, three runs at a time on a machine
+shared with other work. The table below gives the CPU time of each call in
+seconds, extraction and post_top included, and every row was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - top
+     - 82
+     - 81
+     - 88
+     - 88
+     - 73
+   * - top_code0
+     - 86
+     - 77
+     - 74
+     - 82
+     - 78
+   * - top_code15
+     - 117
+     - 121
+     - 103
+     - 131
+     - 117
+   * - top_change
+     - 97
+     - 106
+     - 83
+     - 107
+     - 93
+
+Every bench has a 10 minute time-out, more than four times its slowest run.
+A dev run of the top_code15 deck with the tone on throughout took 310 s at tt
+and 336 s at slow_cold. A dev run at tt with a 100 ps step limit took 167 s
+against 107 s with 1 ns (both with a 0.3 us closing burst), and moved the Ic
+settling time by 2.4 ns, Ic at the fall of fc by 0.15% and the gain by
+0.003 dB. With the tone on, the truncation error held the steps near 88 ps
+and never above 151 ps.
+
+Two dev runs at tt with the sequencer built with other counts checked that
+the schedules hold for a ready time from 0.6 to 1.4 us after en. With
+FAST_CHARGE 8, CHARGE_TAIL 2 and SETTLE 9, ready rose 0.625 us after en, fc
+fell at 0.344 us before Ic had started to rise, and ready_early was 1 in each
+wake-up. With SETTLE 26, ready rose 1.406 us after en and 1.375 us after the
+code change. post_top read every deck in both runs.
+
+43. Steady-state final value with a gated tone
+----------------------------------------------
+
+The tone itself raises Ic. In dev runs of the top_code15 deck at tt, Ic at
+code 15 from 3.5 us awake on was 1.98311 mA with the tone on and 1.98066 mA
+with it off (means over 91 tone periods), 0.12% apart. A steady state read
+in the span without the tone would have moved ic_final_gap_pct by that much,
+so the closing burst gives the final values, read over its second half. When
+the tone returns, Ic overshoots and comes back slowly. After a 0.3 us burst
+it was still 0.013% above the value with the tone on throughout, so the
+burst is 0.5 us.
+
+The means of Ic and power are now taken over whole tone periods. The
+coil current carries the tank's RF current (0.87 mA at code 15), and the
+0.36 us short-span window holds 329.4 periods, which moved
+ic_final_gap_pct of the dev run at tt from -0.187% to -0.224%.
+
+The table below compares the top_code15 bench with dev runs of the same
+deck with the tone on throughout, as the single top bench ran it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Gated, tt
+     - Tone throughout, tt
+     - Gated, slow_cold
+     - Tone throughout, slow_cold
+   * - ic_final_gap_pct
+     - -0.195
+     - -0.188
+     - -0.407
+     - -0.398
+   * - gain_final_gap_db
+     - -0.0074
+     - -0.0072
+     - -0.0192
+     - -0.0185
+   * - t_ic_us
+     - 1.097
+     - 1.096
+     - 1.229
+     - 1.228
+   * - ic_at_fc_ratio
+     - 0.886
+     - 0.886
+     - 0.570
+     - 0.570
+   * - gain_code15_db
+     - 16.976
+     - 16.976
+     - 16.467
+     - 16.466
+
+The earlier post_top, with its windows not in whole periods, read
+ic_final_gap_pct of the runs with the tone throughout as -0.226% at tt and
+-0.441% at slow_cold.
+
+44. Time-step guide with a zero pulse width
+-------------------------------------------
+
+A pulse source with zero width (pulse(0 1 0 0.1n 0.1n 0 0.2n 50) into
+1 kohm, dev deck) placed a time point at 0.1 ns and none at its later
+corners in ngspice 45, with the same result for a 5 ns delay. The guide of
+bench/sleep.spice has that form, so it does not put a point every 100 ps
+while awake, and the step there is set by the step limit and the truncation
+error. With a 10 ps width the corners were placed, but each was followed by
+four to five steps of 1 to 40 ps, so the top decks use no guide.

@@ -5,7 +5,7 @@
 """Usage: python3 doc/make_plots.py SPEC_DIR OUT_DIR LABEL
 
 SPEC_DIR is the spec folder of a sign-off run, with the tt runs of the
-stab, noise, top and swing benches."""
+stab, noise, top, top_code0, top_code15 and swing benches."""
 
 import sys
 from pathlib import Path
@@ -17,7 +17,7 @@ import skrf
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.post_top import WINDOW_CYCLES  # noqa: E402
-from measure.waveform import sliding_mean  # noqa: E402
+from measure.waveform import crossings, sliding_mean  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
 TONE = 915e6
@@ -56,20 +56,27 @@ def noise_figure(noise_dir, out, label):
            f"Noise figure, code 5, {label}", out)
 
 
-def wakeup(top_dir, out, label):
-    wave = read_wrdata(Path(top_dir) / "top_wave.txt")
-    time = wave["time"] * 1e6
-
-    # the coil current carries the tank's RF current, so average it as post_top does
-    centres, ic = sliding_mean(wave["time"], wave["ic"], WINDOW_CYCLES / TONE, 1 / TONE)
+def wakeup(spec_dir, out, label):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4), dpi=110, sharex=True)
-    upper.plot(centres * 1e6, ic * 1e3)
+    for bench, code in (("top_code0", 0), ("top", 5), ("top_code15", 15)):
+        wave = read_wrdata(Path(spec_dir) / bench / "tt" / "top_wave.txt")
+        t_en = crossings(wave["time"], wave["en"], wave["en"].max() / 2)[0]
+        t_stop = min(wave["time"][-1], t_en + 1.8e-6)
+
+        # the coil current carries the tank's RF current, so average it as post_top does
+        centres, ic = sliding_mean(wave["time"], wave["ic"], WINDOW_CYCLES / TONE,
+                                   1 / TONE, wave["time"][0], t_stop)
+        upper.plot((centres - t_en) * 1e6, ic * 1e3, label=f"code {code}")
+        if code == 5:
+            shown = wave["time"] <= t_stop
+            for name in ("en", "fc", "ready"):
+                lower.plot((wave["time"][shown] - t_en) * 1e6, wave[name][shown],
+                           label=name)
     upper.set_ylabel("Ic, 8-cycle mean (mA)")
-    upper.set_title(f"Wake-up at codes 0, 5 and 15, then code 15 to 12, {label}", fontsize=9)
-    lower.plot(time, wave["en"], label="en")
-    lower.plot(time, wave["ready"], label="ready")
-    lower.set_ylabel("V")
-    lower.set_xlabel("time (us)")
+    upper.set_title(f"Wake-up at codes 0, 5 and 15, {label}", fontsize=9)
+    upper.legend(fontsize=8)
+    lower.set_ylabel("V, code 5")
+    lower.set_xlabel("time after en (us)")
     lower.legend(fontsize=8)
     for axis in (upper, lower):
         axis.grid(True, alpha=0.3)
@@ -98,5 +105,5 @@ if __name__ == "__main__":
     spec_dir, out_dir, label = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
     sparameters(spec_dir / "stab" / "tt", out_dir / "sparams_tt.png", label)
     noise_figure(spec_dir / "noise" / "tt", out_dir / "nf_tt.png", label)
-    wakeup(spec_dir / "top" / "tt", out_dir / "wakeup_tt.png", label)
+    wakeup(spec_dir, out_dir / "wakeup_tt.png", label)
     swing(spec_dir / "swing" / "tt", out_dir / "swing_tt.png", label)
