@@ -49,14 +49,6 @@ xlogic   en clk rst_n code0 code1 code2 code3 pd fc all cq0 cq1 cq2 cq3 ready
 vseq     vddd     vddd_seq 0
 xamp     rf_in rf_out rf_mix iref pd fc all cq0 cq1 cq2 cq3 vdda 0 edelna_amp
 
-* Time-step guide, tied to nothing else. Its corners put a time point every
-* 100 ps while awake, as the top bench's step limit does, and the sleep that
-* follows keeps long steps. Runs at fast_hot with gear, or with points only
-* every 250 ps, stopped at a clock edge with a time step too small in the
-* mixer pair.
-vguide   guide    0 pulse(0 1 0 0.1n 0.1n 0 0.2n 2000)
-rguide   guide    0 1k
-
 .options reltol=3e-3 trtol=1
 .save v(en) v(clk) v(pd) v(ready) i(vsupply) i(vsupplyd) i(vseq)
 

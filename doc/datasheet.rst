@@ -21,8 +21,9 @@ A 1:10 npn13G2 mirror biases Q1 through an rppd isolation resistor and an
 R_f C_f filter. A binary-weighted sg13_lv PMOS DAC fed by a PTAT reference
 sets the collector current from 0.5 to 2.0 mA with a 4-bit code. A tank
 shunt switched by the top code bit holds the gain of codes 8 to 15 near that
-of the nominal code 5, so the high codes buy current and linearity rather
-than gain, and the cascode stays within its rating. A SystemVerilog
+of the nominal code 5, so the cascode stays within its rating. The high
+codes raise the current but, as measured so far, neither the intercept nor
+the compression point (section 6). A SystemVerilog
 sequencer puts the bias to sleep and wakes it with a counted fast-charge of
 the filter before it asserts ready.
 
@@ -61,7 +62,7 @@ coils as drawn below.
 ========
 
 The macro has the ports listed below. Each sequencer output reaches the
-analog cells through a kit sg13g2_buf_2 on vddd.
+analog cells through a kit sg13g2_buf_1 on vddd.
 
 =========  =========  =====================================================================
 Port       Direction  Description
@@ -72,7 +73,7 @@ rf_mix     output     tank node, to the mixer input pair
 iref       input      PTAT reference, 10 uA at 27 C, sunk from the pin
 code[3:0]  input      bias code, Ic = 0.5 mA + 0.1 mA x code at 27 C, nominal code 5
 en         input      1 awake, 0 asleep
-clk        input      32 MHz, may stop while en is low, runs 3 cycles before en rises
+clk        input      32 MHz (16 to 34 MHz), may stop while en is low, runs 3 cycles before en rises
 rst_n      input      asynchronous reset, active low
 ready      output     1 once gain and bias have settled
 vdda       supply     amplifier and bias
@@ -223,6 +224,14 @@ clock cycles. For all but the last CHARGE_TAIL of them charge_all turns on
 all twenty DAC units, so the filter, Cs and Q1's input capacitance charge at
 200 uA whatever the code. ready rises SETTLE cycles after fc falls.
 
+With these defaults ready rises 30 cycles after en, 0.9375 us at 32 MHz.
+The counts were sized from wake-up runs of the extracted cells with the
+sequencer's timing as ideal sources (design notes, entry 42), in which Ic
+came within 2% of its final value at most 0.77 us after en over the five
+corners and codes 0, 5 and 15. The clock may run from 16 to 34 MHz. Above
+34 MHz the count leaves less than 10% of the ready time to spare over the
+settling, and below 16 MHz ready comes later than the 2 us wake-up limit.
+
 A code change while the macro is awake drops ready and re-runs the fc
 phase and the settle count with charge_all low. The code pins are
 registered, so the four DAC switches change on one clock edge.
@@ -234,8 +243,8 @@ below.
 Parameter    Default  Meaning
 ===========  =======  ======================================================
 FAST_CHARGE  16       cycles with fc high after wake-up or a code change
-CHARGE_TAIL  4        last cycles of the fast-charge with charge_all low
-SETTLE       24       cycles from the fall of fc to the rise of ready
+CHARGE_TAIL  9        last cycles of the fast-charge with charge_all low
+SETTLE       12       cycles from the fall of fc to the rise of ready
 ===========  =======  ======================================================
 
 The top bench wakes the whole circuit three times from power-down, at codes

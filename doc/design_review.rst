@@ -11,8 +11,8 @@ Edelna design review
 The findings below come from working concrete cases through the plan against
 the specification and the locked limits (DR-1 to DR-7), from a second
 reading of the plan (SR-1 to SR-3), from a review of the first cut on
-transistors (RV-1 to RV-9) and from a reading of the plan as changed after
-it (CR-1 to CR-4). The table lists each finding that held,
+transistors (RV-1 to RV-9), from a reading of the plan as changed after
+it (CR-1 to CR-4) and from a review of the drawn core (RV-10 to RV-14). The table lists each finding that held,
 its failing case, its severity, the fix and the test or run that covers it. A
 cover marked pending is listed in ``signoff/pending``.
 
@@ -179,22 +179,22 @@ cover marked pending is listed in ``signoff/pending``.
      - The wake-up final value is taken from a 1.8 us awake span, 0.25 %
        under the steady state at the slow corners.
      - minor
-     - The last wake-up stays awake 6 us and the bench prints the gap.
-     - top bench (ic_final_gap_pct)
+     - The code-15 wake-up stays awake 6 us and the bench prints the gap.
+     - top_code15 bench (ic_final_gap_pct, design notes, entry 45)
    * - CR-1
      - Power-gated registers released by awake are never cleared while
        powered, so ready can rise at once with fc never asserted.
      - serious
      - Fewer flip-flops first; if gated, the synchronizer stays powered and
        releases the gated registers' clear.
-     - no power gating: the 14 flip-flops stay on vddd and are cleared by en
+     - no power gating: the 13 flip-flops stay on vddd and are cleared by en
        and rst_n (logic bench, reset test)
    * - CR-2
      - Fewer flip-flops alone leave the logic near 0.85 uA at fast_hot.
      - moderate
      - The logic's budget is 0.7 uA, with fewer and smaller cells.
-     - sleep bench: 0.777 uA at fast_hot after four attempts, listed in
-       signoff/pending (entries 28, 33, 34 and 36)
+     - sleep bench: 0.753 uA at fast_hot after five attempts, listed in
+       signoff/pending (entries 28, 33, 34, 36 and 43)
    * - CR-3
      - RE left in bias_mirror puts the route between the cells (about 7.7
        ohm) on the Qref side only, 5 % at code 15.
@@ -208,3 +208,42 @@ cover marked pending is listed in ``signoff/pending``.
      - An own row holds Q2's peak Vce at -25 dBm at codes 5 and 15, and the
        code-switched shunt keeps the high codes' gain near code 5.
      - swing bench, q2_rating row
+   * - RV-10
+     - MPsh, held off by its gate at vdda, conducts in reverse and
+       forward-biases its drain junction once the tank swings 0.3 to 0.6 V
+       above vdda, from about -25 dBm at codes 0 to 7.
+     - serious
+     - RV10_FIX
+     - RV10_COVER
+   * - RV-11
+     - The high codes are said to buy linearity, but code 15 gives the same
+       intercept and compression point as code 5.
+     - serious
+     - Open. The claim is withdrawn from the README and the datasheet until a
+       run shows it.
+     - pending (iip3 in signoff/pending)
+   * - RV-12
+     - The wake-up figure is the ready count (1.344 us), while Ic settles 0.9
+       to 1.15 us after en and is about half its final value when fc falls.
+     - moderate
+     - bias_dac's units are 6 x 3 um, so its gate line settles within the
+       fast-charge, and ready rises 30 cycles after en (design notes, entry
+       42). The datasheet states the clock range.
+     - top, top_code0 and top_code15 benches (t_ic_us, t_gain_us, t_ready_us,
+       ic_at_fc_ratio), the wakeup rows and the ready_settled rows
+   * - RV-13
+     - The tank peaks at 888 MHz at slow_hot and 972 MHz at fast_cold, so S21
+       tilts up to 0.92 dB across the band and S22 is -5.3 dB at fast_cold.
+     - moderate
+     - None. S21 at 915 MHz keeps 2 dB or more over its limit at every
+       corner. A tank trim is the cure if flatness or selectivity becomes a
+       row.
+     - sp bench (s21 and s11 rows at every corner)
+   * - RV-14
+     - The one whole-circuit transient took 14 to 18.5 minutes of CPU a
+       corner against a 20 minute time-out, and timed out at every corner
+       with two other simulations on the machine.
+     - serious
+     - Four decks on one shared body, each under 2.5 minutes of CPU, with
+       10 minute time-outs (design notes, entry 44).
+     - top, top_code0, top_code15 and top_change benches in CI
