@@ -91,9 +91,11 @@ check: test signoff
 # ============================================================================
 
 # Shortest bench of each block at the supply, temperature and process
-# crossings; the figures go into doc/design_notes.rst.
+# crossings; the figures go into doc/design_notes.rst. The swing deck runs
+# one code, which --at sets here because records.toml has no rows that do.
 crossings: all
-	signoff sim $(RECORDS) sp noise bias loop swing --corner $(CROSSINGS) --samples 0
+	signoff sim $(RECORDS) sp noise bias loop --corner $(CROSSINGS) --samples 0
+	signoff sim $(RECORDS) swing --corner $(CROSSINGS) --samples 0 --at code=5,7,15
 
 linearity: all
 	signoff sim $(RECORDS) linearity --corner tt --samples 0

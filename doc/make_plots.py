@@ -77,10 +77,11 @@ def wakeup(top_dir, out, label):
     figure.savefig(out)
 
 
-def swing(swing_dir, out, label):
-    table = read_wrdata(Path(swing_dir) / "swing_points.txt")
+# The swing bench runs one code a run, in folders such as tt_code_5.
+def swing(spec_dir, corner, out, label):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
     for code in (5, 15):
+        table = read_wrdata(Path(spec_dir) / f"{corner}_code_{code}" / "swing_points.txt")
         rows = table["code"] == code
         axis.plot(table["dbm"][rows], table["vce_peak_v"][rows], marker="o",
                   label=f"peak Vce, code {code}")
@@ -99,4 +100,4 @@ if __name__ == "__main__":
     sparameters(spec_dir / "stab" / "tt", out_dir / "sparams_tt.png", label)
     noise_figure(spec_dir / "noise" / "tt", out_dir / "nf_tt.png", label)
     wakeup(spec_dir / "top" / "tt", out_dir / "wakeup_tt.png", label)
-    swing(spec_dir / "swing" / "tt", out_dir / "swing_tt.png", label)
+    swing(spec_dir / "swing", "tt", out_dir / "swing_tt.png", label)

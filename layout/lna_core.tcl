@@ -6,8 +6,8 @@ set out build/layout/lna_core.gds
 
 # Kit PCells
 gds readonly true
-foreach pcell {npn10 rppd_rcb rppd_riso rppd_re rppd_rsh
-               cmim_ccb cmim_cs cmim_c1 cmim_c2 cmim_ctrim} {
+foreach pcell {npn10 rppd_rcb rppd_riso rppd_re rppd_rsh rhigh_rb
+               cmim_ccb cmim_cs cmim_c1 cmim_c2 cmim_ctrim cmim_csh} {
     gds read build/layout/pcells/$pcell.gds
 }
 load lna_core -silent
@@ -48,11 +48,11 @@ proc ring {x1 y1 x2 y2} {
     }
 }
 
-proc place {cell name x y} {
+proc place {cell name x y {orient 0}} {
     set x [grid $x]
     set y [grid $y]
     box values $x $y $x $y
-    getcell $cell child 0 0 parent $x $y
+    getcell $cell $orient child 0 0 parent $x $y
     identify $name
 }
 
@@ -272,54 +272,87 @@ rect via1 137.6 159.6 138.4 160.4
 # ============================================================================
 # Tank shunt
 # ============================================================================
-# Inverter, MPsh and Rsh above Q2
+# Csh fills the space between Cs and the c1 bus, with its bottom plate on the
+# tank by a Metal5 strip from the Q2 collector lead. A vss shield on Metal5
+# and TopMetal1 stands between Csh and Cs. MNsh, Rsh, the two inverters and
+# a substrate tie sit in a row above Csh, with Rb across the top. vdda
+# reaches them from the bar above Q2.
 
-set nx 146.0
-set ny 151.0
-set py 153.0
-set mx 150.0
-mos MNinvc3 sg13_lv_nmos $nx $ny w 0.3 l 0.5 nf 1 topc 1 botc 0
-mos MPinvc3 sg13_lv_pmos [expr {$nx - 0.31}] $py w 0.5 l 0.5 nf 1 topc 0 botc 1
-mos MPsh sg13_lv_pmos $mx $py w 2.5 l 0.13 nf 4 topc 1 botc 0 conn_gates 1
-rect nwell 145.3 $py 155.0 156.12
-rect ntap  153.6 153.4 154.6 155.7
-rect ntapc 153.67 153.47 154.53 155.63
-rect metal1 153.6 152.4 154.6 155.7
+place cmim_csh Csh 93.8 125.0
+rect metal5 130.5 156.8 157.52 158.5
 
-# inverter: gates, drains, sources
-rect metal1 [expr {$nx + 0.45}] [expr {$ny + 0.62}] [expr {$nx + 0.73}] [expr {$py + 0.23}]
-rect metal1 141.5 [expr {$ny + 1.1}] [expr {$nx + 0.73}] [expr {$ny + 1.38}]
-rect metal1 [expr {$nx + 0.9}] [expr {$ny + 0.25}] [expr {$nx + 1.8}] [expr {$ny + 0.41}]
-rect metal1 [expr {$nx + 0.9}] [expr {$py + 0.44}] [expr {$nx + 1.8}] [expr {$py + 0.72}]
-rect metal1 [expr {$nx + 1.5}] [expr {$ny + 0.25}] [expr {$nx + 1.8}] [expr {$py + 3.7}]
-rect metal1 145.0 [expr {$ny + 0.25}] [expr {$nx + 0.28}] [expr {$ny + 0.41}]
-rect metal1 145.0 147.5 145.3 [expr {$ny + 0.41}]
-rect metal1 144.6 [expr {$py + 0.44}] [expr {$nx + 0.28}] [expr {$py + 0.72}]
-rect metal1 144.6 [expr {$py + 0.44}] 144.9 160.5
-rect via1 144.5 159.6 145.0 160.4
+# tie row, joined to the Q2 ring, and the shield
+tie 90.5 163.0 141.3 164.0
+rect metal1 140.3 147.13 141.3 164.0
+rect metal5 90.5 124.4 92.0 164.0
+rect metal6 90.45 125.0 92.1 164.0
+stack {via1 via2 via3 via4} 90.6 163.1 91.9 163.9
+stack via5 90.6 161.0 91.9 163.7
 
-# MPsh: c3b to the gate bar, even strips to vdda, odd strips to Rsh
-rect metal1 [expr {$nx + 1.5}] [expr {$py + 3.4}] [expr {$mx + 1.7}] [expr {$py + 3.7}]
-rect metal1 [expr {$mx + 1.31}] [expr {$py + 2.95}] [expr {$mx + 1.59}] [expr {$py + 3.7}]
-foreach k {0 2 4} {
-    set x [expr {$mx + 0.33 + 0.51 * $k}]
-    rect metal1 $x [expr {$py - 0.6}] [expr {$x + 0.26}] [expr {$py + 0.38}]
+# inverters: c3 to c3b, then c3b to shg
+set ny  165.0
+set py  167.7
+set ix1 96.0
+set ix2 99.5
+mos MNinvc3 sg13_lv_nmos $ix1 $ny w 0.3 l 0.5 nf 1 topc 1 botc 0
+mos MPinvc3 sg13_lv_pmos [expr {$ix1 - 0.31}] $py w 0.5 l 0.5 nf 1 topc 0 botc 1
+mos MNinvsh sg13_lv_nmos $ix2 $ny w 1 l 0.13 nf 1 topc 1 botc 0
+mos MPinvsh sg13_lv_pmos [expr {$ix2 - 0.37}] $py w 0.5 l 0.5 nf 1 topc 0 botc 1
+rect nwell 95.3 [expr {$py - 0.1}] 101.2 170.5
+rect ntap  95.7 169.5 99.8 170.1
+rect ntapc 95.77 169.57 99.73 170.03
+rect metal1 95.0 169.6 100.0 170.1
+
+rect metal1 94.5 166.6 [expr {$ix1 + 0.73}] 166.88
+rect metal1 [expr {$ix1 + 0.45}] [expr {$ny + 0.62}] [expr {$ix1 + 0.73}] [expr {$py + 0.23}]
+rect metal1 [expr {$ix1 + 0.02}] 163.9 [expr {$ix1 + 0.28}] [expr {$ny + 0.41}]
+rect metal1 [expr {$ix1 + 0.02}] [expr {$py + 0.44}] [expr {$ix1 + 0.28}] 169.6
+rect metal1 [expr {$ix1 + 0.9}] [expr {$ny + 0.25}] [expr {$ix1 + 1.8}] [expr {$ny + 0.41}]
+rect metal1 [expr {$ix1 + 0.9}] [expr {$py + 0.44}] [expr {$ix1 + 1.8}] [expr {$py + 0.72}]
+rect metal1 [expr {$ix1 + 1.5}] [expr {$ny + 0.25}] [expr {$ix1 + 1.8}] [expr {$py + 0.72}]
+
+rect metal1 [expr {$ix1 + 1.5}] 166.6 [expr {$ix2 + 0.535}] 166.88
+rect metal1 [expr {$ix2 + 0.275}] [expr {$ny + 1.32}] [expr {$ix2 + 0.535}] [expr {$py + 0.23}]
+rect metal1 [expr {$ix2 + 0.02}] 163.9 [expr {$ix2 + 0.28}] [expr {$ny + 1.11}]
+rect metal1 [expr {$ix2 - 0.04}] [expr {$py + 0.44}] [expr {$ix2 + 0.22}] 169.6
+rect metal1 [expr {$ix2 + 0.53}] [expr {$ny + 0.25}] [expr {$ix2 + 1.58}] [expr {$ny + 0.53}]
+rect metal1 [expr {$ix2 + 0.84}] [expr {$py + 0.44}] [expr {$ix2 + 1.58}] [expr {$py + 0.72}]
+rect metal1 [expr {$ix2 + 1.3}] [expr {$ny + 0.25}] [expr {$ix2 + 1.58}] 170.6
+
+# MNsh: even strips to the tie, odd strips to the shx bar, gate bar to shg
+set mx 103.5
+mos MNsh sg13_hv_nmos $mx $ny w 5 l 0.45 nf 8 topc 1 botc 0 conn_gates 1
+foreach k {0 2 4 6 8} {
+    set x [expr {$mx + 0.02 + 0.83 * $k}]
+    rect metal1 $x 163.9 [expr {$x + 0.26}] [expr {$ny + 0.3}]
 }
-rect metal1 [expr {$mx + 0.33}] [expr {$py - 0.6}] 154.6 [expr {$py - 0.3}]
-foreach k {1 3} {
-    set x [expr {$mx + 0.33 + 0.51 * $k + 0.13}]
-    rect via1 [expr {$x - 0.15}] [expr {$py + 1.4}] [expr {$x + 0.15}] [expr {$py + 1.7}]
+foreach k {1 3 5 7} {
+    set x [expr {$mx + 0.15 + 0.83 * $k}]
+    rect via1 [expr {$x - 0.15}] 167.4 [expr {$x + 0.15}] 167.7
 }
-rect metal2 [expr {$mx + 0.82}] [expr {$py + 1.4}] 158.48 [expr {$py + 1.7}]
-rect via1 153.7 155.0 154.5 155.6
-rect metal2 153.7 155.0 154.5 160.5
+rect metal2 [expr {$mx + 0.8}] 167.4 113.4 167.7
+rect metal1 [expr {$mx + 0.15}] [expr {$ny + 5.32}] [expr {$mx + 6.79}] [expr {$ny + 5.6}]
+rect metal1 [expr {$ix2 + 1.3}] [expr {$ny + 5.32}] [expr {$mx + 0.4}] [expr {$ny + 5.6}]
 
-place rppd_rsh Rsh 157.5 154.0
-rect metal2 157.52 153.57 158.48 [expr {$py + 1.7}]
-rect via1 157.6 153.57 158.4 153.87
-stack {via1 via2 via3 via4} 157.6 157.13 158.4 157.43
+# Rsh between the drain bar (shx) and the Csh top plate (shc), which also
+# takes Rb
+place rppd_rsh Rsh 112.5 165.3
+rect via1 112.6 164.87 113.4 165.17
+rect metal2 112.6 164.87 113.4 167.7
+stack {via1 via2 via3 via4} 112.6 168.93 113.4 169.23
+rect metal6 111.5 160.0 114.5 174.5
+rect metal5 111.5 168.5 114.5 174.4
+stack via5 111.7 169.8 114.3 172.8
+stack {via1 via2 via3 via4} 111.52 173.8 111.92 174.2
 
-rect metal2 137.0 159.5 155.0 160.5
+# Rb, and vdda from the bar above Q2
+place rhigh_rb Rb 112.0 174.25 90
+rect via1 158.08 173.8 158.48 174.2
+rect metal2 137.0 159.5 158.7 160.5
+rect metal2 157.9 159.5 158.7 176.6
+rect metal2 95.0 176.0 158.7 176.6
+rect metal1 95.0 170.1 95.5 176.6
+rect via1 95.05 176.1 95.45 176.5
 
 # ============================================================================
 # Tank and tap capacitors
@@ -333,7 +366,7 @@ rect metal5 203.9 140.0 207.0 146.0
 stack via5 205.4 141.0 206.6 145.0
 rect metal6 205.0 140.0 211.0 146.0
 rect metal5 215.0 123.0 250.0 128.0
-rect metal5 188.5 166.0 210.0 172.0
+rect metal5 187.5 166.0 210.0 172.0
 
 # ============================================================================
 # Labels, ports in the order of the schematic
@@ -349,7 +382,7 @@ label_at tank   metal6 169.5 147.75 4
 label_at rf_out metal6 208.0 143.0 5
 label_at qc     metal4 1.5 [expr {[oy $qref_row] + 2.0}] 6
 label_at qb     metal4 1.5 [expr {[oy $qref_row] - 2.0}] 7
-label_at c3     metal1 142.0 [expr {$ny + 1.25}] 8
+label_at c3     metal1 94.8 166.74 8
 label_at vdda   metal2 139.5 160.0 9
 label_at vss    metal1 $centre 8.0 10
 
@@ -357,6 +390,10 @@ label_at c1     metal4 134.0 80.0
 label_at cbase  metal6 [expr {$qx - 2.1}] 125.0
 label_at base   metal3 45.0 121.0
 label_at qe     metal5 $centre 40.0
+label_at shx    metal2 106.0 167.55
+label_at shc    metal6 113.0 167.0
+label_at shg    metal1 [expr {$ix2 + 1.44}] 168.0
+label_at c3b    metal1 [expr {$ix1 + 1.65}] 167.0
 
 select top cell
 puts "lna_core: [box size] um"

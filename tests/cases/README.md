@@ -15,6 +15,10 @@ way that a reader must refuse.
 To write them again, run `ngspice -b DECK` in this folder. The s2p files
 then carry a new date in their comment lines.
 
+swing_points_code5.txt is the table of one swing bench run, written by
+`signoff sim signoff/edelna.toml swing --corner fast_cold` at code 5 with
+lna_core and bias_mirror extracted, and read by tests/test_measure_post_swing.py.
+
 source_temp.cir writes nothing here. tests/test_source_temp.py runs a copy
 of it with a .temp card added, at each temperature it tests.
 
