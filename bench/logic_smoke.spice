@@ -16,8 +16,8 @@ Edelna sequencer logic smoke test
 .param vddd        = 1.5
 .param period      = 31.25n
 .param fast_charge = 16
-.param charge_tail = 4
-.param settle      = 24
+.param charge_tail = 9
+.param settle      = 12
 .param path_max    = 2n
 
 .csparam vddd_level  = {vddd}

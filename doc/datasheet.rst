@@ -21,7 +21,9 @@ A 1:10 npn13G2 mirror biases Q1 through an rppd isolation resistor and an
 R_f C_f filter. A binary-weighted sg13_lv PMOS DAC fed by a PTAT reference
 sets the collector current from 0.5 to 2.0 mA with a 4-bit code. A tank
 shunt switched by the top code bit holds the gain of codes 8 to 15 near that
-of the nominal code 5, so the cascode stays within its rating. The high
+of the nominal code 5, so the cascode stays within its rating. Its switch is
+a thick-oxide NMOS behind a DC block, which the tank swing does not turn on
+while it is off, up to the 0 dBm absolute maximum input (section 8). The high
 codes raise the current but, as measured so far, neither the intercept nor
 the compression point (section 6). A SystemVerilog
 sequencer puts the bias to sleep and wakes it with a counted fast-charge of
@@ -46,7 +48,7 @@ coils as drawn below.
                |                         |
                +---- tank ------------ Q2 (2 x Nx=10) ------------> rf_mix
                |   |                     |
-               |  Rsh, MPsh (codes 8-15) Q1 (30 x Nx=10), Qref (3 x Nx=10), RE
+               |  Csh, Rsh, MNsh (8-15)  Q1 (30 x Nx=10), Qref (3 x Nx=10), RE
                C1                        |      \
                +---> rf_out              Le      base <- R_iso <- vbias
                C2                       2.8 nH     ^
@@ -247,10 +249,12 @@ CHARGE_TAIL  9        last cycles of the fast-charge with charge_all low
 SETTLE       12       cycles from the fall of fc to the rise of ready
 ===========  =======  ======================================================
 
-The top bench wakes the whole circuit three times from power-down, at codes
-0, 5 and 15, with the sequencer in d_cosim and a 915 MHz tone at -40 dBm,
-and then steps the code from 15 to 12 while the macro is awake. Its figures
-are listed below as the least, the tt and the greatest value over the five
+Four whole-circuit benches run the sequencer in d_cosim with a 915 MHz tone
+at -40 dBm: top, top_code0 and top_code15 each wake the macro from
+power-down at codes 5, 0 and 15, and top_change steps the code from 15 to
+12 while the macro is awake. Each prints the ready time, the Ic settling
+time (within 2%) and the gain settling time (within 1 dB) after en, and the
+wake-up is the latest of the three. Their figures are listed below as the least, the tt and the greatest value over the five
 corners of the CI run of ``bash .ci/run`` on a clean clone of commit e3befd9 (2026-12-24).
 
 ==================================================  ========  ========  ========  ======
@@ -317,8 +321,8 @@ rows. The switches and their inverters are placed above them.
 10. Sequencer
 =============
 
-The sequencer (rtl/edelna_seq.sv) holds 14 flip-flops: two for the wake
-synchronizer, two for the state, five for the count, four for the code and
+The sequencer (rtl/edelna_seq.sv) holds 13 flip-flops: two for the wake
+synchronizer, two for the state, four for the count, four for the code and
 one for the all-units flag. The state is Gray coded, so every clocked move
 flips one bit and no decoded output can glitch. The states and the outputs
 they drive are listed below.

@@ -1027,3 +1027,72 @@ four to five steps of 1 to 40 ps, so the top decks use no guide. The guide
 was then taken out of bench/sleep.spice, and ``signoff sim
 signoff/edelna.toml sleep --samples 0`` finished at all five corners
 without it, with 0.882 uA at fast_hot.
+
+47. Tank shunt switch turned on by the tank swing
+-------------------------------------------------
+
+The shunt's switch was an sg13_lv PMOS (MPsh) whose drain sat on the tank
+through Rsh, with its gate at vdda to hold it off at codes 0 to 7. The tank
+swings about vdda, so above about -25 dBm the drain rose 0.3 to 0.6 V over
+the gate and the n-well: the channel conducted in reverse and the drain to
+well junction was forward biased at the top of each cycle. The swing bench
+swept codes 5 and 15 only and printed nothing of the switch.
+
+The switch is now an sg13_hv_nmos (MNsh, 40 um / 0.45 um, 8 fingers, about
+80 ohm on) behind a 2 pF cmim (Csh, 87 ohm at 915 MHz) that blocks DC, with
+Rsh between Csh and the switch. Rb (rhigh, about 150 kohm) from vdda holds
+both ends of Rsh at the tank's mean, so the switch's drain swings about
+vdda while off and reaches vss only at the 0 dBm absolute maximum. The
+switch's gate is held at vss by an inverter from code bit 3 (MNinvsh
+1 um / 0.13 um, so the gate stays within 0.1 V of vss against the drain's
+overlap charge). The substrate is its body, so its only junction is forward
+biased when the drain falls below vss, and its channel would conduct only
+if the drain fell below vss by more than its threshold. The thick oxide
+carries the drain's top: a dev print added to a copy of the swing deck
+(fast_cold, code 5, extracted core) gave shx from 1.18 to 2.16 V at
+-25 dBm, a top of 2.57 V at -20 dBm and 0.21 to 3.61 V at -10 dBm, with
+the switch's gate within 0.07 V of vss. Between -20 and -10 dBm the
+drain-to-gate voltage therefore passes the 3.3 V supply of the kit's thick-oxide devices; it is a stress
+at the input's absolute maximum, not a conducting path. Csh's bottom plate is on
+the tank side, where its substrate capacitance only retunes the tank, and
+Ctrim went from 15.5 to 14.8 um (0.33 pF) to recentre it. Rsh went
+from 3 to 3.5 um, sized with MNsh's on resistance for Q2's peak Vce at
+code 15.
+
+The swing bench now runs one code a run and prints the switch's peak
+forward junction bias (the depth of its drain below vss) and the peak
+channel current of a replica that follows the switch's drain and gate. A
+new row holds the forward bias at or below 0.3 V at -25 dBm at codes 5 and
+7. ``signoff sim signoff/edelna.toml swing --corner slow_hot --at
+code=5,7,15`` on the extracted core gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Forward bias at -25 dBm
+     - Forward bias, worst from -40 to 0 dBm
+     - Channel current, worst, switch off
+     - Q2 peak Vce at -25 dBm
+   * - 5
+     - -0.936 V
+     - +0.040 V (0 dBm)
+     - 56 pA
+     - 1.094 V
+   * - 7
+     - -0.883 V
+     - +0.040 V (0 dBm)
+     - 56 pA
+     -
+   * - 15 (switch on)
+     - on
+     - on
+     - 79 uA to 1.1 mA
+     - 1.176 V
+
+``signoff sim signoff/edelna.toml stab --corner tt`` gave a least K of
+19.31 against 17.50 with the PMOS switch, and S21 at the grid point
+nearest 915 MHz within 0.01 dB of the PMOS switch's at codes 0 to 7 and
+0.09 to 0.10 dB below it at codes 8 to 15, from the switch's on resistance.
+``signoff run signoff/lna_core.toml`` on the redrawn core ended in SIGNOFF
+PASS with its LU.b and wide-line rows met, at 46237 um2.

@@ -118,13 +118,14 @@ cover marked pending is listed in ``signoff/pending``.
      - serious
      - The sleep bench runs the flow's gate netlist at transistor level, with
        fewer flip-flops and cells.
-     - sleep bench on the gates, 14 flip-flops and 67 cells: 0.919 uA at
-       fast_hot (design notes, entries 35 and 36)
+     - sleep bench on the gates, 13 flip-flops and 65 cells: 0.882 uA at
+       fast_hot (design notes, entries 35, 36 and 43)
    * - RV-2
      - Q2's peak Vce reaches 1.97 V at fast_cold, code 15 and -20 dBm, beyond
        the 1.4 V BVceo of the kit's process specification.
      - serious
-     - Rsh and MPsh load the tank at codes 8 to 15 (design notes, entry 9).
+     - Rsh and a switch load the tank at codes 8 to 15 (design notes, entry
+       9; the switch is MNsh since entry 47).
        The absolute maximum input is stated from Q2's Vcb and base current.
      - swing bench, q2_rating row at every corner
    * - RV-3
@@ -213,8 +214,12 @@ cover marked pending is listed in ``signoff/pending``.
        forward-biases its drain junction once the tank swings 0.3 to 0.6 V
        above vdda, from about -25 dBm at codes 0 to 7.
      - serious
-     - RV10_FIX
-     - RV10_COVER
+     - The switch is a thick-oxide NMOS (MNsh) on the substrate behind a
+       2 pF DC block, with Rb holding its drain at the tank's mean, so the
+       drain swings about vdda while off (design notes, entry 47).
+     - swing bench at codes 5 and 7 from -40 to 0 dBm (shunt_fwd_v,
+       shunt_channel_ua), the shunt_junction row at every corner, and
+       lna_core's sign-off
    * - RV-11
      - The high codes are said to buy linearity, but code 15 gives the same
        intercept and compression point as code 5.

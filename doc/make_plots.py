@@ -84,20 +84,42 @@ def wakeup(spec_dir, out, label):
     figure.savefig(out)
 
 
-# The swing bench runs one code a run, in folders such as tt_code_5.
+# The swing bench runs one code a run, in folders such as tt_code_5 (or
+# tt_code_5.0 when the code comes from --at).
+def swing_points(spec_dir, corner, code):
+    for name in (f"{corner}_code_{code}", f"{corner}_code_{code}.0"):
+        path = Path(spec_dir) / name / "swing_points.txt"
+        if path.exists():
+            table = read_wrdata(path)
+            return table, table["code"] == code
+    raise FileNotFoundError(f"no swing run of code {code} at {corner} in {spec_dir}")
+
+
 def swing(spec_dir, corner, out, label):
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 5.2), dpi=110, sharex=True)
     for code in (5, 15):
-        table = read_wrdata(Path(spec_dir) / f"{corner}_code_{code}" / "swing_points.txt")
-        rows = table["code"] == code
-        axis.plot(table["dbm"][rows], table["vce_peak_v"][rows], marker="o",
-                  label=f"peak Vce, code {code}")
-        axis.plot(table["dbm"][rows], table["vcb_peak_v"][rows], marker="s",
-                  linestyle="--", label=f"peak Vcb, code {code}")
-    axis.axhline(1.4, color="0.4", linewidth=0.8)
-    axis.axvline(-25, color="0.6", linewidth=0.8)
-    finish(figure, axis, "input (dBm)", "V",
-           f"Cascode Q2 against input level, {label}", out, legend_size=7)
+        table, rows = swing_points(spec_dir, corner, code)
+        upper.plot(table["dbm"][rows], table["vce_peak_v"][rows], marker="o",
+                   label=f"peak Vce, code {code}")
+        upper.plot(table["dbm"][rows], table["vcb_peak_v"][rows], marker="s",
+                   linestyle="--", label=f"peak Vcb, code {code}")
+    upper.axhline(1.4, color="0.4", linewidth=0.8)
+    upper.set_ylabel("V")
+    upper.set_title(f"Cascode Q2 and shunt switch against input, {label}", fontsize=9)
+    upper.legend(fontsize=7)
+    for code in (5, 7):
+        table, rows = swing_points(spec_dir, corner, code)
+        lower.plot(table["dbm"][rows], table["fwd_peak_v"][rows], marker="o",
+                   label=f"switch junction forward bias, code {code}")
+    lower.axhline(0.3, color="0.4", linewidth=0.8)
+    lower.set_xlabel("input (dBm)")
+    lower.set_ylabel("V")
+    lower.legend(fontsize=7)
+    for axis in (upper, lower):
+        axis.axvline(-25, color="0.6", linewidth=0.8)
+        axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
 
 
 if __name__ == "__main__":
