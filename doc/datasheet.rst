@@ -127,37 +127,42 @@ mixer input pair and both RF pins with 0.1 pF of pad, feed vdda through
 
 The table below gives each figure at code 5 unless stated, as the least,
 the tt and the greatest value over the five corners. The figures come from
-the CI run of ``bash .ci/run`` on a clean clone of commit 6b97075
-(2026-12-24). In that run lna_core and bias_mirror were simulated from
+the CI run of ``bash .ci/run`` on a clean clone of commit 69f63e3
+(2026-12-25). In that run lna_core and bias_mirror were simulated from
 their extraction (capacitance only), and bias_dac, the coils and the
 sequencer's output buffers from their netlists, which the Source column
 calls "extracted". Rows marked "model" come from the Verilog-A model fitted
-in the same run. Row 16 is the amplifier's own intercept, read with the
-mixer pair replaced by its input admittance, to which the model's cubic
-term is fitted. Row 17 keeps the pair's own products and is printed at tt
-only (design notes, entries 39 to 41).
+in the same run. Rows 8 to 11 take the worst of codes 0, 5 and 15 at each
+corner, and the wake-up of row 8 is the latest of rows 9 to 11. Row 19 is
+the amplifier's own intercept, read with the mixer pair replaced by its
+input admittance, to which the model's cubic term is fitted. Row 20 keeps
+the pair's own products and is printed at tt only (design notes, entries
+39 to 41).
 
-==  ====================================================  ========  ========  ========  ======  =========
-#   Parameter                                             Minimum   Typical   Maximum   Unit    Source
-==  ====================================================  ========  ========  ========  ======  =========
-1   S21 at 915 MHz                                        15.54     16.40     16.40     dB      extracted
-2   S11, worst from 902 to 928 MHz                        -24.88    -24.88    -12.22    dB      extracted
-3   Noise figure, worst from 902 to 928 MHz               1.34      1.66      2.18      dB      extracted
-4   Noise figure at code 0, worst from 902 to 928 MHz     1.90      2.33      3.03      dB      extracted
-5   Least Rollett K, 10 MHz to 10 GHz, all 16 codes       15.66     17.50     19.19             extracted
-6   Tone gain after ready, whole circuit                  15.01     16.51     16.57     dB      extracted
-7   Supply power, awake                                   1.28      1.69      2.23      mW      extracted
-8   Wake-up, worst of codes 0, 5 and 15                   1.344     1.344     1.344     us      extracted
-9   Power-down supply current, clock stopped              0.003     0.031     0.919     uA      extracted
-10  Ic against the code law, codes 0, 5 and 15            -0.63     0.47      1.25      %       extracted
-11  Mirror error, codes 0, 5 and 15, both fc states       -0.62     0.48      1.25      %       extracted
-12  Phase margin of the DAC's base-current loop           80.9      81.5      82.4      deg     extracted
-13  Q2 peak Vce at -25 dBm, codes 5 and 15                1.10      1.26      1.30      V       extracted
-14  Model S21 against the transistors, all 16 codes       0.048     0.056     0.067     dB      model
-15  Input IP3, two tones of -40 dBm, 914 and 916 MHz      -13.46    -12.15    -10.72    dBm     model
-16  Input IP3, same tones, linear mixer load              -13.50    -12.16    -10.66    dBm     extracted
-17  Input IP3, same tones, with the mixer pair                      -17.60              dBm     extracted
-==  ====================================================  ========  ========  ========  ======  =========
+==  =====================================================  ========  ========  ========  ======  =========
+#   Parameter                                              Minimum   Typical   Maximum   Unit    Source
+==  =====================================================  ========  ========  ========  ======  =========
+1   S21 at 915 MHz                                         15.45     16.37     16.37     dB      extracted
+2   S11, worst from 902 to 928 MHz                         -25.26    -25.26    -12.31    dB      extracted
+3   Noise figure, worst from 902 to 928 MHz                1.34      1.66      2.18      dB      extracted
+4   Noise figure at code 0, worst from 902 to 928 MHz      1.90      2.34      3.04      dB      extracted
+5   Least Rollett K, 10 MHz to 10 GHz, all 16 codes        17.42     19.31     21.06             extracted
+6   Tone gain after ready, whole circuit                   14.94     16.46     16.63     dB      extracted
+7   Supply power, awake                                    1.28      1.69      2.23      mW      extracted
+8   Wake-up, latest of ready, Ic and gain settling         0.969     0.969     0.969     us      extracted
+9   Ready time, en to the rise of ready                    0.969     0.969     0.969     us      extracted
+10  Ic settling, en to Ic within 2%                        0.516     0.516     0.795     us      extracted
+11  Gain settling, en to gain within 1 dB                  0.412     0.417     0.610     us      extracted
+12  Power-down supply current, clock stopped               0.003     0.036     0.884     uA      extracted
+13  Ic against the code law, codes 0, 5 and 15             -1.35     0.36      1.18      %       extracted
+14  Mirror error, codes 0, 5 and 15, both fc states        -1.32     0.37      1.17      %       extracted
+15  Phase margin of the DAC's base-current loop            80.7      81.5      82.4      deg     extracted
+16  Q2 peak Vce at -25 dBm, codes 5 and 15                 1.18      1.25      1.30      V       extracted
+17  Model S21 against the transistors, all 16 codes        0.047     0.052     0.054     dB      model
+18  Input IP3, two tones of -40 dBm, 914 and 916 MHz       -13.51    -12.03    -10.50    dBm     model
+19  Input IP3, same tones, linear mixer load               -13.56    -12.04    -10.44    dBm     extracted
+20  Input IP3, same tones, with the mixer pair                       -17.58              dBm     extracted
+==  =====================================================  ========  ========  ========  ======  =========
 
 The specification's limits on these figures are S21 at least 13 dB, S11 at
 most -10 dB and NF at most 3.5 dB at every corner, NF at code 0 at most
@@ -172,10 +177,10 @@ figure is given below.
 =====================================================  ========  ========  ========  ======
 Parameter                                              Worst     Mean      Sigma     Unit
 =====================================================  ========  ========  ========  ======
-S21 at 915 MHz                                         16.16     16.41     0.15      dB
-S11, worst from 902 to 928 MHz                         -20.13    -24.40    2.12      dB
-Noise figure, worst from 902 to 928 MHz                1.73      1.66      0.024     dB
-Ic against the code law at code 5                      6.14      0.78      2.51      %
+S21 at 915 MHz                                         16.10     16.38     0.16      dB
+S11, worst from 902 to 928 MHz                         -22.08    -24.88    1.50      dB
+Noise figure, worst from 902 to 928 MHz                1.72      1.66      0.024     dB
+Ic against the code law at code 5                      5.83      0.64      1.78      %
 =====================================================  ========  ========  ========  ======
 
 6. Bias code
@@ -188,7 +193,8 @@ shunt in. The table below lists the collector current of each code at 27 C,
 S21 at 915 MHz of the extracted transistors, and the model's S21, noise
 figure, two-tone input IP3 (tones of -40 dBm at 914 and 916 MHz) and input
 1 dB compression point. All were simulated at tt, the transistor figures in
-the model bench and the model figures in ``make model-records``. The model's
+the model bench of the CI run on 69f63e3 and the model figures in
+``make model-records`` with the tt card fitted in that bench. The model's
 cubic term is set at code 5 from the amplifier's own two-tone intercept,
 and at the other codes the IIP3 column gives the trend against code only.
 
@@ -197,22 +203,22 @@ Code  Ic        DAC       Shunt  S21          S21         NF        IIP3        
       (mA)      (uA)             extracted    model       model     model        model
                                  (dB)         (dB)        (dB)      (dBm)        (dBm)
 ====  ========  ========  =====  ===========  ==========  ========  ===========  ===========
-0     0.5       50        off    11.71        11.73       2.31      -12.5        -21.4
-1     0.6       60        off    13.07        13.04       2.15      -12.4        -21.4
-2     0.7       70        off    14.15        14.10       2.01      -12.3        -21.3
-3     0.8       80        off    15.04        14.98       1.89      -12.2        -21.2
-4     0.9       90        off    15.77        15.72       1.79      -12.2        -21.2
-5     1.0       100       off    16.40        16.36       1.69      -12.1        -21.1
-6     1.1       110       off    16.94        16.92       1.61      -12.1        -21.1
-7     1.2       120       off    17.41        17.40       1.54      -12.1        -21.1
-8     1.3       130       on     14.93        14.96       1.52      -12.0        -21.1
-9     1.4       140       on     15.30        15.34       1.47      -12.0        -21.0
-10    1.5       150       on     15.63        15.67       1.43      -12.0        -21.0
-11    1.6       160       on     15.93        15.97       1.40      -12.0        -21.0
-12    1.7       170       on     16.20        16.24       1.38      -12.0        -21.0
-13    1.8       180       on     16.45        16.48       1.38      -12.0        -21.0
-14    1.9       190       on     16.68        16.69       1.39      -12.0        -21.1
-15    2.0       200       on     16.88        16.88       1.41      -12.1        -21.1
+0     0.5       50        off    11.68        11.69       2.31      -12.3        -21.3
+1     0.6       60        off    13.04        13.00       2.15      -12.2        -21.2
+2     0.7       70        off    14.12        14.07       2.02      -12.1        -21.1
+3     0.8       80        off    15.00        14.95       1.89      -12.1        -21.1
+4     0.9       90        off    15.74        15.70       1.79      -12.1        -21.1
+5     1.0       100       off    16.37        16.34       1.69      -12.0        -21.0
+6     1.1       110       off    16.91        16.89       1.61      -12.0        -21.0
+7     1.2       120       off    17.38        17.38       1.53      -12.0        -21.0
+8     1.3       130       on     14.80        14.82       1.52      -12.0        -21.0
+9     1.4       140       on     15.17        15.20       1.47      -12.0        -21.0
+10    1.5       150       on     15.50        15.54       1.43      -12.0        -21.0
+11    1.6       160       on     15.80        15.84       1.40      -12.0        -21.0
+12    1.7       170       on     16.07        16.11       1.38      -12.0        -21.1
+13    1.8       180       on     16.32        16.35       1.38      -12.1        -21.1
+14    1.9       190       on     16.55        16.56       1.39      -12.1        -21.1
+15    2.0       200       on     16.76        16.75       1.41      -12.2        -21.2
 ====  ========  ========  =====  ===========  ==========  ========  ===========  ===========
 
 7. Wake-up and sleep
@@ -226,13 +232,17 @@ clock cycles. For all but the last CHARGE_TAIL of them charge_all turns on
 all twenty DAC units, so the filter, Cs and Q1's input capacitance charge at
 200 uA whatever the code. ready rises SETTLE cycles after fc falls.
 
-With these defaults ready rises 30 cycles after en, 0.9375 us at 32 MHz.
+With these defaults ready rises 30 to 31 clock periods after en, as en
+rises early or late in a period: 0.9375 to 0.969 us at 32 MHz.
 The counts were sized from wake-up runs of the extracted cells with the
 sequencer's timing as ideal sources (design notes, entry 42), in which Ic
 came within 2% of its final value at most 0.77 us after en over the five
-corners and codes 0, 5 and 15. The clock may run from 16 to 34 MHz. Above
-34 MHz the count leaves less than 10% of the ready time to spare over the
-settling, and below 16 MHz ready comes later than the 2 us wake-up limit.
+corners and codes 0, 5 and 15. In the whole-circuit benches of the CI run
+on 69f63e3 ready rose 0.969 us after en (31 periods) at every corner and
+code, and Ic settled at most 0.795 us after en (code 0, slow_cold). The
+clock may run from 16 to 34 MHz. At 34 MHz the 31 periods take 0.912 us,
+13% more than that settling; above about 35 MHz less than 10% would be left
+to spare, and below 16 MHz ready comes later than the 2 us wake-up limit.
 
 A code change while the macro is awake drops ready and re-runs the fc
 phase and the settle count with charge_all low. The code pins are
@@ -254,17 +264,22 @@ at -40 dBm: top, top_code0 and top_code15 each wake the macro from
 power-down at codes 5, 0 and 15, and top_change steps the code from 15 to
 12 while the macro is awake. Each prints the ready time, the Ic settling
 time (within 2%) and the gain settling time (within 1 dB) after en, and the
-wake-up is the latest of the three. Their figures are listed below as the least, the tt and the greatest value over the five
-corners of the CI run of ``bash .ci/run`` on a clean clone of commit e3befd9 (2026-12-24).
+wake-up is the latest of the three. Their figures are listed below as the
+least, the tt and the greatest value over the five corners of the CI run
+of ``bash .ci/run`` on a clean clone of commit 69f63e3 (2026-12-25), each
+the worst of codes 0, 5 and 15 at its corner.
 
 ==================================================  ========  ========  ========  ======
 Parameter                                           Minimum   Typical   Maximum   Unit
 ==================================================  ========  ========  ========  ======
-Wake-up, en to Ic within 2%, gain within 1 dB       1.344     1.344     1.344     us
-and ready, worst of codes 0, 5 and 15
-Ic within 2% after the step from code 15 to 12      0.158     0.175     0.204     us
-ready again after the step from code 15 to 12       1.306     1.306     1.306     us
-Power-down supply current, clock stopped            0.003     0.031     0.919     uA
+Wake-up, latest of the three rows below             0.969     0.969     0.969     us
+Ready time, en to the rise of ready                 0.969     0.969     0.969     us
+Ic settling, en to Ic within 2%                     0.516     0.516     0.795     us
+Gain settling, en to gain within 1 dB               0.412     0.417     0.610     us
+Ic at the fall of fc, share of its final value      0.859     0.997     1.000
+Ic within 2% after the step from code 15 to 12      0.162     0.178     0.209     us
+ready again after the step from code 15 to 12       0.938     0.938     0.938     us
+Power-down supply current, clock stopped            0.003     0.036     0.884     uA
 ==================================================  ========  ========  ========  ======
 
 In every wake-up and at the code step, ready rose only after Ic and the
@@ -273,21 +288,53 @@ bench runs the sequencer as the flow's gate netlist at transistor level on
 vddd, with the kit's cell netlists and the eight sg13g2_buf_1 output
 buffers. It enters sleep from the fast-charge, just after a rising clock
 edge, and stops the clock high and then low. The worst of the two is given.
-At fast_hot the logic draws 0.777 uA of the 0.919 uA (0.707 uA in the
+At fast_hot the logic draws 0.753 uA of the 0.884 uA (0.683 uA in the
 gates and the rest in the output buffers), so it misses its own 0.7 uA
-budget while the macro meets the 1 uA stretch limit.
+budget while the macro meets the 1 uA stretch limit. Ic at the fall of fc
+falls short of the plan's 10% budget only at code 0 and slow_cold (0.859);
+design notes, entry 42, gives the cause and the corrected budget.
 
 8. Input rating
 ===============
 
 Q2's base and the tank both sit at vdda, so the tank swing adds directly to
 Q2's collector-emitter voltage. Its peak Vce stays at or below 1.4 V, the
-BVceo of the kit's process specification, up to -25 dBm at codes 5 and 15
-at every corner (1.30 V at fast_cold). Above that level the cascode leaves
-its BVceo rating. The absolute maximum input is 0 dBm, the top of the swing
-bench's sweep. Up to that level Q2's peak Vcb stays under BVcbo (3.8 V, at
-most 2.73 V at fast_cold) and its mean base current stays positive at every
-corner. Codes 6 and 7 carry no tank shunt and were not swept.
+BVceo of the kit's process specification, up to -25 dBm at codes 5, 7 and
+15 at every corner (1.30 V at codes 5 and 15 and 1.35 V at code 7, both at
+fast_cold). Above that level the cascode leaves its BVceo rating. The
+absolute maximum input is 0 dBm, the top of the swing bench's sweep. Up to
+that level Q2's peak Vcb stays under BVcbo (3.8 V, at most 2.85 V at
+fast_cold) and its mean base current stays positive at every corner. The
+figures come from the swing bench of the CI run on 69f63e3, with lna_core
+extracted.
+
+The tank shunt's switch is a thick-oxide NMOS on the substrate behind a
+2 pF DC block, with its gate held at vss at codes 0 to 7, so its drain
+swings about vdda while it is off. Its only junction is forward biased when
+the drain falls below vss, and its channel would conduct only if the drain
+fell further, below vss by a threshold. The same swing bench prints the
+junction's peak forward bias and the peak channel current of a replica
+that follows the switch's drain and gate, at codes 5 and 7 from -40 to
+0 dBm. The table below gives the worst of the two codes at each corner.
+
+===========  ===================  =======================  ====================
+Corner       Forward bias at      Forward bias, worst      Channel current,
+             -25 dBm (V)          from -40 to 0 dBm (V)    worst, off (pA)
+===========  ===================  =======================  ====================
+tt           -0.973               +0.018                   9.6
+slow_cold    -0.870               +0.043                   0.02
+slow_hot     -0.883               +0.040                   56
+fast_cold    -1.135               +0.010                   4.8
+fast_hot     -1.143               -0.047                   3050
+===========  ===================  =======================  ====================
+
+The worst forward bias, +0.043 V at 0 dBm, is far below a junction's turn-on,
+and the own row holds it at or below 0.3 V at -25 dBm. While the switch is
+off, its drain's top reaches about 2.6 V at -20 dBm and 3.6 V at -10 dBm
+(code 5, fast_cold; design notes, entry 47), so between -20 and
+-10 dBm the drain-to-gate voltage passes the 3.3 V supply of the kit's
+thick-oxide devices: a stress at inputs near the absolute maximum, with no
+conducting path.
 
 9. Layout
 =========
@@ -297,16 +344,18 @@ The two drawn cells have the areas and checks below, from the same CI run.
 ===========  ==========================  ======  =====  ==================  ==============  ==================
 Cell         Size                        DRC     LVS    Wiring capacitance  LU.b tie reach  Wide-line margin
 ===========  ==========================  ======  =====  ==================  ==============  ==================
-lna_core     259.1 x 179.1 um            0       match  704 fF              3.35 um         0.015 um
-bias_mirror  157 x 126 um                0       match  200 fF              2.50 um         0.45 um
+lna_core     259.1 x 178.4 um            0       match  755 fF              6.18 um         0.015 um
+bias_mirror  157.1 x 126.1 um            0       match  201 fF              2.50 um         0.45 um
 ===========  ==========================  ======  =====  ==================  ==============  ==================
 
 In lna_core the npn13G2 array has 11 rows of five devices. Q1 fills ten
 rows, Qref's three instances sit on the centre row, and every row ends in a
 dummy at each side. The emitter stripes run down to the emit port with RE
 below, tied at the vss pad beside Le's return. The four Ccb plates are at
-the bottom right, and Q2, the tank shunt and the tank and tap capacitors at
-the top right.
+the bottom right, and Q2 and the tank and tap capacitors at the top right.
+The tank shunt's DC block Csh fills the space between Cs and the c1 bus,
+behind a vss shield, with MNsh, Rsh, the two inverters and a substrate tie
+in a row above it and Rb across the top.
 
 .. image:: img/lna_core_layout.png
    :width: 60%
@@ -344,7 +393,7 @@ sleep values with no clock edge.
 
 The sequencer was checked by a self-checking testbench in Icarus around a
 first-order model of the bias, and by a reset test. The cases and the flow's
-figures are listed below, from FLOW_RUN.
+figures are listed below, from the CI run on 69f63e3.
 
 ==========================================  ==========================================
 Check                                       Result
@@ -359,9 +408,9 @@ Code change while ready                     ready falls, fc re-runs, charge_all 
 Code bits on two successive edges           the sequence restarts with the whole code
 Failures of the testbench                   0
 Unknown outputs after reset                 0
-Flip-flops, cells after the flow            14, 67
-Setup slack, slow and fast with 5% derate   24.13 ns
-Hold slack, slow and fast with 5% derate    0.047 ns
+Flip-flops, cells after the flow            13, 65
+Setup slack, slow and fast with 5% derate   24.08 ns
+Hold slack, slow and fast with 5% derate    0.046 ns
 Route violations                            0
 ==========================================  ==========================================
 
@@ -374,8 +423,9 @@ no hold buffer was needed, because every cell leaks in sleep.
 ==========
 
 The curves below were drawn by doc/make_plots.py from the tt runs of
-the CI run of ``bash .ci/run`` on a clean clone of commit e3befd9 (2026-12-24), with lna_core and bias_mirror extracted, and by
-measure/model_records.py from the model's tt card.
+the CI run of ``bash .ci/run`` on a clean clone of commit 69f63e3
+(2026-12-25), with lna_core and bias_mirror extracted, and by
+measure/model_records.py from the model's tt card fitted in that run.
 
 .. image:: img/sparams_tt.png
    :width: 60%
@@ -390,8 +440,9 @@ Noise figure at code 5 from 500 MHz to 1.5 GHz (noise bench, extracted).
 .. image:: img/wakeup_tt.png
    :width: 60%
 
-Wake-up at codes 0, 5 and 15 and the step from code 15 to 12, with Ic
-averaged over eight tone cycles (top bench, extracted).
+Wake-up at codes 0, 5 and 15, with Ic averaged over eight tone cycles,
+and en, fc and ready at code 5 (top, top_code0 and top_code15 benches,
+extracted).
 
 .. image:: img/model_code.png
    :width: 60%
@@ -412,5 +463,6 @@ noise figure an estimate).
 .. image:: img/swing_tt.png
    :width: 60%
 
-Q2's peak Vce and Vcb against input level at codes 5 and 15 (swing bench,
+Q2's peak Vce and Vcb against input level at codes 5 and 15, and the
+shunt switch's peak forward junction bias at codes 5 and 7 (swing bench,
 extracted).

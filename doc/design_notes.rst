@@ -1096,3 +1096,20 @@ nearest 915 MHz within 0.01 dB of the PMOS switch's at codes 0 to 7 and
 0.09 to 0.10 dB below it at codes 8 to 15, from the switch's on resistance.
 ``signoff run signoff/lna_core.toml`` on the redrawn core ended in SIGNOFF
 PASS with its LU.b and wide-line rows met, at 46237 um2.
+
+48. Fault patch behind the resized DAC units
+--------------------------------------------
+
+The CI run on a clean clone of 851ad78 ended in SIGNOFF FAIL for edelna:
+the spec group met all 33 rows, but the planted fault
+tests/faults/bias_dac_fixed_units.patch no longer applied, so the faults
+group caught three of four. Entry 42 resized bias_dac's units from
+12 x 4 um to 6 x 3 um, and the patch's context lines still named the old
+sizes. The patch was written again against the drawn sheet, with the same
+change (four fixed units in place of five) and its header kept.
+``signoff run signoff/edelna.toml --only faults`` then showed each of the
+four patches applied and caught (ic_law, s11, mirror_error and logic_bench
+rows failing on the patched copies; the run was stopped before its
+unpatched pass), and the CI run on 69f63e3 ended in
+SIGNOFF PASS on every configuration with the four faults caught, in
+24 min 52 s.

@@ -118,8 +118,9 @@ cover marked pending is listed in ``signoff/pending``.
      - serious
      - The sleep bench runs the flow's gate netlist at transistor level, with
        fewer flip-flops and cells.
-     - sleep bench on the gates, 13 flip-flops and 65 cells: 0.882 uA at
-       fast_hot (design notes, entries 35, 36 and 43)
+     - sleep bench on the gates, 13 flip-flops and 65 cells: 0.884 uA at
+       fast_hot in the CI run on 69f63e3 (design notes, entries 35, 36
+       and 43)
    * - RV-2
      - Q2's peak Vce reaches 1.97 V at fast_cold, code 15 and -20 dBm, beyond
        the 1.4 V BVceo of the kit's process specification.

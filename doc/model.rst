@@ -86,7 +86,7 @@ prints that level as ``iip3_tone_dbm``.
 3. Results
 ----------
 
-The table gives the tt figures of ``make model-card`` on commit 6509cdc
+The table gives the tt figures of ``make model-card`` on commit 69f63e3
 (``signoff sim signoff/edelna.toml model --corner tt --samples 0 -j 1``),
 with lna_core and bias_mirror extracted. signoff marks them "on the
 schematic" because bias_dac is not drawn. The other corners are in the CI
@@ -95,19 +95,19 @@ run that the datasheet names.
 ================================== ==============
 Figure                             tt
 ================================== ==============
-S21 error, worst of 16 codes       0.056 dB
+S21 error, worst of 16 codes       0.052 dB
 Code of the worst error            3
-S21 error, fit codes               0.035 dB
-Model IIP3, code 5, -40 dBm tones  -12.15 dBm
-Amplifier IIP3, linear mixer load  -12.16 dBm
-Transistor IIP3 with the mixer     -17.60 dBm
-Compression fit residual           0.47 dB
-Run time, one core                 9 min 45 s
+S21 error, fit codes               0.028 dB
+Model IIP3, code 5, -40 dBm tones  -12.03 dBm
+Amplifier IIP3, linear mixer load  -12.04 dBm
+Transistor IIP3 with the mixer     -17.58 dBm
+Compression fit residual           0.57 dB
+Run time, one core                 8 min 40 s
 ================================== ==============
 
-The compression fit residual is the largest at -26 and -22 dBm, where the
-transistors compress less than their intercept implies and the model's
-gain falls 0.2 to 0.5 dB further (design notes, entry 40). The stretch row
+In the runs of design notes, entry 40, the compression fit residual was
+the largest at -26 and -22 dBm, where the transistors compress less than
+their intercept implies and the model's gain falls 0.2 to 0.5 dB further. The stretch row
 on IIP3 judges the model's figure, and it is missed by about 2 dB (entry
 41).
 
@@ -118,7 +118,7 @@ on IIP3 judges the model's figure, and it is missed by about 2 dB (entry
 model/edelna_card_tt.spice with the commit it ran on. ``make model-records``
 runs the model with that card through compression, blocker, noise and
 two-tone decks at every code, outside CI, and writes doc/model_records.rst
-and its plots in doc/img. The model's input P1dB at code 5 is -21.1 dBm
+and its plots in doc/img. The model's input P1dB at code 5 is -21.0 dBm
 there, against -20.3 dBm for the transistors on the schematic netlists in
 ``make linearity`` (design notes, entry 22). The noise figure under a
 blocker in those records is an estimate, as they state.
@@ -129,7 +129,8 @@ blocker in those records is an estimate, as they state.
 tests/faults/edelna_amp_lb_without_cs.patch sets Lb for resonance with Q1's
 input capacitance alone, leaving out Cs, which gives 11.5 nH in place of
 26.2 nH. The input then resonates near 1.4 GHz. The s11 row catches it. The
-table gives the figures of one run of each bench at tt on a patched clone,
+table gives the figures, recorded with commit 41c82ae before the tank
+shunt's redesign, of one run of each bench at tt on a patched clone,
 lna_core and bias_mirror extracted, beside those of the unpatched tree.
 
 =============================== ============ ============

@@ -15,35 +15,40 @@ SystemVerilog sequencer puts the bias to sleep and wakes it with a counted
 fast-charge.
 
 Table 1 gives the main results of `bash .ci/run` on a clean clone of commit
-6b97075 (2026-12-24). Every figure comes from the netlist with lna_core and
+69f63e3 (2026-12-25). Every figure comes from the netlist with lna_core and
 bias_mirror extracted from their layouts (capacitance only), and bias_dac,
 the coils and the sequencer's output buffers on their schematics, unless
 the Source column names the Verilog-A model or the sequencer's own runs.
 Minimum and maximum are taken over the five corners (tt, slow_cold,
 slow_hot, fast_cold and fast_hot, at 1.35 to 1.65 V and -20 to 85 C), and
-typical is tt. A row marked unmet stands in `signoff/pending`.
+typical is tt. Rows 6 to 9 take the worst of codes 0, 5 and 15 at each
+corner. A row marked unmet stands in `signoff/pending`.
 
 Table 1. Results at code 5 (1 mA) unless stated.
 
 | # | Parameter | Min | Typ | Max | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| 1 | S21 at 915 MHz | 15.54 | 16.40 | 16.40 | dB | >= 13 | extracted | met |
-| 2 | S11, worst from 902 to 928 MHz | -24.88 | -24.88 | -12.22 | dB | <= -10 | extracted | met |
+| 1 | S21 at 915 MHz | 15.45 | 16.37 | 16.37 | dB | >= 13 | extracted | met |
+| 2 | S11, worst from 902 to 928 MHz | -25.26 | -25.26 | -12.31 | dB | <= -10 | extracted | met |
 | 3 | Noise figure, worst from 902 to 928 MHz | 1.34 | 1.66 | 2.18 | dB | <= 3.5 | extracted | met |
-| 4 | Noise figure at code 0 (0.5 mA), tt | | 2.33 | | dB | <= 4.5 | extracted | met |
-| 5 | Least Rollett K, 10 MHz to 10 GHz, all 16 codes | 15.66 | 17.50 | 19.19 | | > 1 | extracted | met |
-| 6 | Wake-up to Ic within 2% and gain within 1 dB, codes 0, 5, 15 | 1.344 | 1.344 | 1.344 | us | <= 2 | extracted, sequencer in d_cosim | met |
-| 7 | Supply power, awake, tt | | 1.69 | | mW | <= 3.3 | extracted | met |
-| 8 | Tone gain after ready, whole circuit | 15.01 | 16.51 | 16.57 | dB | >= 13 | extracted, sequencer in d_cosim | met |
-| 9 | Power-down supply current, clock stopped | 0.003 | 0.031 | 0.919 | uA | <= 1 at fast_hot (stretch) | extracted, sequencer as gates | met |
-| 10 | Model S21 against the transistors, all 16 codes | 0.048 | 0.056 | 0.067 | dB | <= 0.5 | model | met |
-| 11 | Input IP3, two tones of -40 dBm | -13.46 | -12.15 | -10.72 | dBm | >= -10 (stretch) | model | unmet, listed |
-| 12 | Input IP3, same tones, mixer pair as its input admittance | -13.50 | -12.16 | -10.66 | dBm | | extracted | for information |
-| 13 | Input IP3, same tones, with the mixer pair, tt | | -17.60 | | dBm | | extracted | for information |
-| 14 | S21, S11 and NF over 20 mismatch samples, tt, worst | | | 16.16, -20.13, 1.73 | dB | as rows 1 to 3 | extracted | met |
-| 15 | Testbench failures, unknown outputs after reset | | 0, 0 | | | 0 | RTL in Icarus | met |
-| 16 | Setup and hold slack, slow and fast Liberty, 5% derate | | 24.13, 0.047 | | ns | >= 0 | routed sequencer | met |
-| 17 | Route violations | | 0 | | | 0 | routed sequencer | met |
+| 4 | Noise figure at code 0 (0.5 mA), tt | | 2.34 | | dB | <= 4.5 | extracted | met |
+| 5 | Least Rollett K, 10 MHz to 10 GHz, all 16 codes | 17.42 | 19.31 | 21.06 | | > 1 | extracted | met |
+| 6 | Wake-up, the latest of rows 7 to 9 | 0.969 | 0.969 | 0.969 | us | <= 2 | extracted, sequencer in d_cosim | met |
+| 7 | Ready time, en to the rise of ready | 0.969 | 0.969 | 0.969 | us | | extracted, sequencer in d_cosim | for information |
+| 8 | Ic settling, en to Ic within 2% | 0.516 | 0.516 | 0.795 | us | | extracted, sequencer in d_cosim | for information |
+| 9 | Gain settling, en to gain within 1 dB | 0.412 | 0.417 | 0.610 | us | | extracted, sequencer in d_cosim | for information |
+| 10 | Supply power, awake, tt | | 1.69 | | mW | <= 3.3 | extracted | met |
+| 11 | Tone gain after ready, whole circuit | 14.94 | 16.46 | 16.63 | dB | >= 13 | extracted, sequencer in d_cosim | met |
+| 12 | Power-down supply current, clock stopped | 0.003 | 0.036 | 0.884 | uA | <= 1 at fast_hot (stretch) | extracted, sequencer as gates | met |
+| 13 | Tank shunt switch, peak forward junction bias while off, -25 dBm, codes 5 and 7 | -1.143 | -0.973 | -0.870 | V | <= 0.3 | extracted | met |
+| 14 | Model S21 against the transistors, all 16 codes | 0.047 | 0.052 | 0.054 | dB | <= 0.5 | model | met |
+| 15 | Input IP3, two tones of -40 dBm | -13.51 | -12.03 | -10.50 | dBm | >= -10 (stretch) | model | unmet, listed |
+| 16 | Input IP3, same tones, mixer pair as its input admittance | -13.56 | -12.04 | -10.44 | dBm | | extracted | for information |
+| 17 | Input IP3, same tones, with the mixer pair, tt | | -17.58 | | dBm | | extracted | for information |
+| 18 | S21, S11 and NF over 20 mismatch samples, tt, worst | | | 16.10, -22.08, 1.72 | dB | as rows 1 to 3 | extracted | met |
+| 19 | Testbench failures, unknown outputs after reset | | 0, 0 | | | 0 | RTL in Icarus | met |
+| 20 | Setup and hold slack, slow and fast Liberty, 5% derate | | 24.08, 0.046 | | ns | >= 0 | routed sequencer | met |
+| 21 | Route violations | | 0 | | | 0 | routed sequencer | met |
 
 The datasheet (doc/datasheet.rst) gives the block diagram, the ports, the
 operating conditions, every electrical characteristic over the corners, the
@@ -62,13 +67,15 @@ machines and is not part of this repository. Only a last line of
 failed stands in `signoff/pending`, which also lists every item of the
 specification that is not met, with its reason.
 
-In the CI run of Table 1, which took 19 min 36 s, all three configurations
-ended in `SIGNOFF PASS`, with every gating row met, 317 tests passed and the
-four planted faults caught. `signoff/pending` holds four items that gate no
-row: the 1% mismatch budget of mirror and DAC (sigma 2.51% at code 5), the
-Re(Zopt) stretch row of Q1 at the fast corners (65.3 ohm against 60 ohm),
-the logic's 0.7 uA share of the sleep current (0.777 uA at fast_hot), and
-the IIP3 stretch row (row 11, -13.46 dBm at worst against -10 dBm).
+In the CI run of Table 1, which took 24 min 52 s on an idle machine with
+8 cores, all three configurations ended in `SIGNOFF PASS`, with every
+gating row met, 342 tests passed and the four planted faults caught.
+`signoff/pending` holds five items that gate no row: the 1% mismatch budget
+of mirror and DAC (sigma 1.78% at code 5), the Re(Zopt) stretch row of Q1
+at the fast corners (65.0 ohm against 60 ohm), the logic's 0.7 uA share of
+the sleep current (0.753 uA at fast_hot), the IIP3 stretch row (row 15,
+-13.51 dBm at worst against -10 dBm), and bias_dac, which is not drawn yet
+and is simulated on its schematic.
 
 The configurations are listed below.
 
