@@ -4,7 +4,8 @@ Edelna one-tone compression at codes 5 and 15, for the model
 * ----------------------------------------------------------------------------
 
 * measure/model_bench.py adds the corner header and the cells after the
-* title line. The tone gain is read from 70 to 100 ns, as in
+* title line, and runs the deck once for each code, with the foreach index
+* line narrowed to that code. The tone gain is read from 70 to 100 ns, as in
 * bench/linearity.spice.
 
 .include $ROOT/netlist/edelna_amp.spice

@@ -1113,3 +1113,19 @@ rows failing on the patched copies; the run was stopped before its
 unpatched pass), and the CI run on 69f63e3 ended in
 SIGNOFF PASS on every configuration with the four faults caught, in
 24 min 52 s.
+
+49. Model bench time-out under three times its run
+--------------------------------------------------
+
+The model bench had a 20 minute time-out. ``make model-card`` on 69f63e3
+(the model bench alone at tt, one core, idle machine) took 8 min 40 s, so
+the time-out was only 2.3 times the run, and its one-tone deck ran eight
+transients at codes 5 and 15 in a single ngspice call of about 6 minutes
+(370 s in the CI run on 69f63e3, with the machine loaded). The deck now
+runs once for each code, its foreach line narrowed by
+measure/model_bench.py, and the time-out is 40 minutes.
+``signoff sim signoff/edelna.toml model --corner tt --samples 0 -j 1`` then
+took 9 min 57 s with the calls at 189 s (code 5), 171 s (code 15), 125 s
+(two tones with the mixer pair), 90 s (two tones, linear load) and 16 s
+for the rest, and printed the same figures as the CI run to the last digit
+shown (s21_error_db 0.052133, iip3_dbm -12.027, iip3_core_dbm -12.043).

@@ -40,7 +40,10 @@ AMP_WINDOW   = (300e-9, 800e-9)
 CORE_WINDOW  = (150e-9, 650e-9)
 MODEL_WINDOW = (100e-9, 600e-9)
 
+# model_tone runs once for each of TONE_CODES, so that no ngspice run takes
+# much over 3 minutes of CPU.
 AMP_DECKS    = ("model_sp", "model_noise", "model_tone", "model_two_tone_core")
+SPLIT_DECKS  = {"model_tone": TONE_CODES}
 TYPICAL_DECK = "model_two_tone"
 MODEL_DECKS  = ("model_card_sp", "model_card_noise", "model_card_tones")
 
@@ -49,14 +52,21 @@ MODEL_DECKS  = ("model_card_sp", "model_card_noise", "model_card_tones")
 # Decks and runs
 # ============================================================================
 
-def write_deck(folder, name, lines):
-    """Copy bench/NAME.spice into folder with lines after its title."""
+def write_deck(folder, name, lines, code=None):
+    """Copy bench/NAME.spice into folder with lines after its title. With a
+    code, the deck's "foreach index" line runs that code alone, in NAME_codeN.sp."""
     template = ROOT / "bench" / f"{name}.spice"
     try:
         title, _, rest = template.read_text().partition("\n")
     except OSError as error:
         raise MeasureError(f"{template}: cannot read ({error.strerror})") from None
     deck = folder / f"{name}.sp"
+    if code is not None:
+        loops = [line for line in rest.splitlines() if line.split()[:2] == ["foreach", "index"]]
+        if len(loops) != 1 or str(code) not in loops[0].split()[2:]:
+            raise MeasureError(f"{template}: no one foreach index line with code {code}")
+        rest = rest.replace(loops[0], loops[0].split("foreach")[0] + f"foreach index {code}")
+        deck = folder / f"{name}_code{code}.sp"
     deck.write_text("\n".join([title, *lines, rest]))
     return deck
 
@@ -188,7 +198,8 @@ def measure(argv=None):
              f".include {environment['SIGNOFF_NETLIST']}"]
     decks = AMP_DECKS + ((TYPICAL_DECK,) if corner == TYPICAL else ())
     for name in decks:
-        simulate(folder, write_deck(folder, name, cells))
+        for code in SPLIT_DECKS.get(name, (None,)):
+            simulate(folder, write_deck(folder, name, cells, code))
     transistors = read_networks(folder, "amp_sp")
 
     # fitted card

@@ -233,3 +233,18 @@ def test_noise_reader_refuses_missing_and_garbled(tmp_path):
         "frequency nf_db\n9.02e8 1.6\n9.15e8 x\n")
     with pytest.raises(MeasureError):
         model_bench.read_noise(tmp_path, "amp_noise", (5,))
+
+
+def test_split_tone_deck_runs_one_code(tmp_path):
+    deck = model_bench.write_deck(tmp_path, "model_tone", ["* cells"], 15)
+    assert deck.name == "model_tone_code15.sp"
+    text = deck.read_text()
+    assert "foreach index 15\n" in text and "foreach index 5 15" not in text
+    assert text.splitlines()[1] == "* cells"
+
+
+def test_split_deck_refuses_a_code_it_does_not_run(tmp_path):
+    with pytest.raises(MeasureError):
+        model_bench.write_deck(tmp_path, "model_tone", [], 7)
+    with pytest.raises(MeasureError):
+        model_bench.write_deck(tmp_path, "model_two_tone_core", [], 5)
