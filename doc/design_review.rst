@@ -251,5 +251,7 @@ cover marked pending is listed in ``signoff/pending``.
        with two other simulations on the machine.
      - serious
      - Four decks on one shared body, each under 2.5 minutes of CPU, with
-       10 minute time-outs (design notes, entry 44).
-     - top, top_code0, top_code15 and top_change benches in CI
+       10 minute time-outs (design notes, entry 44). The model bench's
+       one-tone deck runs once for each code, under a 40 minute time-out
+       (entry 49).
+     - top, top_code0, top_code15, top_change and model benches in CI
