@@ -241,8 +241,9 @@ corners and codes 0, 5 and 15. In the whole-circuit benches of the CI run
 on 69f63e3 ready rose 0.969 us after en (31 periods) at every corner and
 code, and Ic settled at most 0.795 us after en (code 0, slow_cold). The
 clock may run from 16 to 34 MHz. At 34 MHz the 31 periods take 0.912 us,
-13% more than that settling; above about 35 MHz less than 10% would be left
-to spare, and below 16 MHz ready comes later than the 2 us wake-up limit.
+of which 13% is left after that settling; above about 35 MHz less than 10%
+would be left to spare, and below 16 MHz ready comes later than the 2 us
+wake-up limit.
 
 A code change while the macro is awake drops ready and re-runs the fc
 phase and the settle count with charge_all low. The code pins are
