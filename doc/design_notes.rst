@@ -1129,3 +1129,26 @@ took 9 min 57 s with the calls at 189 s (code 5), 171 s (code 15), 125 s
 (two tones with the mixer pair), 90 s (two tones, linear load) and 16 s
 for the rest, and printed the same figures as the CI run to the last digit
 shown (s21_error_db 0.052133, iip3_dbm -12.027, iip3_core_dbm -12.043).
+
+50. Whole CI over 25 minutes by a slow tail
+-------------------------------------------
+
+``.ci/run`` on a clean clone of 6b36b5e (idle 8-core machine, first run
+after a restart) passed with SIGNOFF PASS on every configuration but took
+26 min 12 s, where the runs on 69f63e3 and 9944e0c, with the same
+circuits, took 24 min 52 s and 24 min 4 s. The build and tests took
+2 min 15 s, the edelna spec group 23 min 23 s, the faults and the two cell
+configurations 34 s. The spec group's 142 runs took 10,580 s of CPU
+together (times read from each run folder's files), 22 min 3 s on eight
+cores, so the group ran 84 s over its floor: the four sleep corners started
+last, after the short bias, loop and nparams runs, and ran for the last
+three minutes on half of the cores. A list-scheduling replay of those times
+gives 1,401 s in the old order of the rows (signoff printed 1,407 s) and
+1,343 s with the own rows ordered longest bench first. signoff starts the
+runs in the order in which rows first name their benches, so the own rows
+of signoff/edelna.toml now run swing, sleep and the three whole-circuit
+decks first and the short benches last. No row, limit, deck or time-out
+changed. At the speed of this run the floor leaves the whole of CI within
+a minute of 25 minutes; a larger cut would have to come from the swing
+deck's two top levels, about 70% of its time, whose 5 ps steps are what
+keeps the mixer pair's time step from collapsing (entries 21 and 37).
