@@ -152,7 +152,7 @@ the pair's own products and is printed at tt only (design notes, entries
 8   Wake-up, latest of ready, Ic and gain settling         0.969     0.969     0.969     us      extracted
 9   Ready time, en to the rise of ready                    0.969     0.969     0.969     us      extracted
 10  Ic settling, en to Ic within 2%                        0.516     0.516     0.795     us      extracted
-11  Gain settling, en to gain within 1 dB                  0.412     0.417     0.610     us      extracted
+11  Gain settling, en to gain within 1 dB                  0.412     0.416     0.610     us      extracted
 12  Power-down supply current, clock stopped               0.003     0.036     0.884     uA      extracted
 13  Ic against the code law, codes 0, 5 and 15             -1.35     0.36      1.18      %       extracted
 14  Mirror error, codes 0, 5 and 15, both fc states        -1.32     0.37      1.17      %       extracted
@@ -276,7 +276,7 @@ Parameter                                           Minimum   Typical   Maximum 
 Wake-up, latest of the three rows below             0.969     0.969     0.969     us
 Ready time, en to the rise of ready                 0.969     0.969     0.969     us
 Ic settling, en to Ic within 2%                     0.516     0.516     0.795     us
-Gain settling, en to gain within 1 dB               0.412     0.417     0.610     us
+Gain settling, en to gain within 1 dB               0.412     0.416     0.610     us
 Ic at the fall of fc, share of its final value      0.859     0.997     1.000
 Ic within 2% after the step from code 15 to 12      0.162     0.178     0.209     us
 ready again after the step from code 15 to 12       0.938     0.938     0.938     us

@@ -36,7 +36,7 @@ Table 1. Results at code 5 (1 mA) unless stated.
 | 6 | Wake-up, the latest of rows 7 to 9 | 0.969 | 0.969 | 0.969 | us | <= 2 | extracted, sequencer in d_cosim | met |
 | 7 | Ready time, en to the rise of ready | 0.969 | 0.969 | 0.969 | us | | extracted, sequencer in d_cosim | for information |
 | 8 | Ic settling, en to Ic within 2% | 0.516 | 0.516 | 0.795 | us | | extracted, sequencer in d_cosim | for information |
-| 9 | Gain settling, en to gain within 1 dB | 0.412 | 0.417 | 0.610 | us | | extracted, sequencer in d_cosim | for information |
+| 9 | Gain settling, en to gain within 1 dB | 0.412 | 0.416 | 0.610 | us | | extracted, sequencer in d_cosim | for information |
 | 10 | Supply power, awake, tt | | 1.69 | | mW | <= 3.3 | extracted | met |
 | 11 | Tone gain after ready, whole circuit | 14.94 | 16.46 | 16.63 | dB | >= 13 | extracted, sequencer in d_cosim | met |
 | 12 | Power-down supply current, clock stopped | 0.003 | 0.036 | 0.884 | uA | <= 1 at fast_hot (stretch) | extracted, sequencer as gates | met |
