@@ -1,4 +1,4 @@
-Edelna model two-tone intercept at code 5
+Edelna model two-tone intercepts at codes 0, 5, 10 and 15
 * ----------------------------------------------------------------------------
 * model_card_tones.spice : two tones of -40 dBm into the fitted model
 * ----------------------------------------------------------------------------
@@ -27,9 +27,14 @@ set num_threads=1
 pre_osdi $ROOT/build/model/edelna.osdi
 set wr_singlescale
 set wr_vecnames
-tran 20p 600n 0 20p
-let vout = v(rf_out)
-wrdata model_two_tone.txt vout
+foreach index 0 5 10 15
+  alterparam code = $index
+  reset
+  tran 20p 600n 0 20p
+  let vout = v(rf_out)
+  wrdata model_two_tone_code{$index}.txt vout
+  destroy all
+end
 quit 0
 .endc
 .end

@@ -1,12 +1,14 @@
-Edelna two-tone intercept at code 5 with a linear mixer load, for the model
+Edelna two-tone intercepts with a linear mixer load, for the model
 * ----------------------------------------------------------------------------
 * model_two_tone_core.spice : two tones of -40 dBm, linear mixer load
 * ----------------------------------------------------------------------------
 
-* measure/model_bench.py runs this deck at every corner and adds the corner
-* header and the cells after the title line. The mixer pair is replaced by
-* its input admittance at 915 MHz, so that the third-order products are the
-* amplifier's own, and the intercept is fitted from 150 to 650 ns.
+* measure/model_bench.py adds the corner header and the cells after the title
+* line, and runs the deck once for each code, with the foreach index line
+* narrowed to that code (codes 0, 5 and 15 at every corner, code 10 at tt).
+* The mixer pair is replaced by its input admittance at 915 MHz, so that the
+* third-order products are the amplifier's own, and the intercept is fitted
+* from 150 to 650 ns.
 
 .include $ROOT/netlist/edelna_amp.spice
 .param code = 5 amplitude = 6.32456m
@@ -27,20 +29,25 @@ rload   rf_out   0        50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+foreach index 0 5 10 15
+  alterparam code = $index
+  reset
 
-* Mixer input admittance
-ac lin 1 915meg 915meg
-let ymix = -i(vmixref)
-let gmix_now = real(ymix)
-let cmix_now = imag(ymix)/(2*pi*915e6)
-print gmix_now cmix_now
-alterparam gmix = $&gmix_now
-alterparam cmix = $&cmix_now
-reset
+  * Mixer input admittance
+  ac lin 1 915meg 915meg
+  let ymix = -i(vmixref)
+  let gmix_now = real(ymix)
+  let cmix_now = imag(ymix)/(2*pi*915e6)
+  print gmix_now cmix_now
+  alterparam gmix = $&gmix_now
+  alterparam cmix = $&cmix_now
+  reset
 
-tran 20p 650n 0 20p
-let vout = v(rf_out)
-wrdata amp_two_tone_core.txt vout
+  tran 20p 650n 0 20p
+  let vout = v(rf_out)
+  wrdata amp_two_tone_core_code{$index}.txt vout
+  destroy all
+end
 quit 0
 .endc
 .end

@@ -1152,3 +1152,69 @@ changed. At the speed of this run the floor leaves the whole of CI within
 a minute of 25 minutes; a larger cut would have to come from the swing
 deck's two top levels, about 70% of its time, whose 5 ps steps are what
 keeps the mixer pair's time step from collapsing (entries 21 and 37).
+
+51. Cubic term flat against bias code
+-------------------------------------
+
+vsat was set at code 5 alone, and its slope against code came from the
+one-tone compression, which the tank swing limit dominates. A dev run of
+bench/model_card_tones.spice with the card of 69f63e3 gave the model
+-12.26, -12.03, -11.99 and -12.16 dBm at codes 0, 5, 10 and 15, where the
+transistors climb by 5 dB from code 0 to code 15. The model bench now runs
+bench/model_two_tone_core.spice once for each code (0, 5 and 15 at every
+corner, and 10 as well at tt) and sets vsat at codes 0, 5 and 15 from those
+intercepts, with the parabola through them as its law. The compression fit
+holds that law and fits vlim and glim alone. The row iip3_law holds the
+model's intercept at code 10, which the fit leaves out, within 1 dB of the
+transistors' at tt.
+
+``signoff sim signoff/edelna.toml model --corner tt`` then gave the
+intercepts below, from tones of -40 dBm with the linear mixer load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Transistors
+     - Model
+     - vsat
+   * - 0
+     - -15.04 dBm
+     - -14.99 dBm
+     - 94.4 mV
+   * - 5
+     - -12.04 dBm
+     - -12.03 dBm
+     - 118.5 mV
+   * - 10
+     - -11.18 dBm
+     - -10.49 dBm
+     - 127.7 mV
+   * - 15
+     - -10.11 dBm
+     - -10.10 dBm
+     - 122.0 mV
+
+The error at code 10 is 0.68 dB. The transistors' intercept climbs 3.0,
+0.87 and 1.06 dB over the three steps of five codes, while the parabola in
+vsat peaks between codes 10 and 11, so the model is high at code 10 but
+within the row. S21 error (0.052 dB) and the model's figure at code 5
+(-12.03 dBm) did not change.
+
+The compression fit residual rose from 0.57 to 0.68 dB, both fits taken on
+the transistor records of this run. The worst point moved from code 5 at
+-22 dBm, where the model compresses more than the transistors, to code 15 at
+-18 dBm, where it compresses 0.68 dB less. The intercept holds vsat at
+122 mV at code 15, where the old slope gave 96 mV, and the swing limit that
+codes 5 and 15 share (now vlim 1.18 V and glim 92 mS, where the old fit left
+vlim at its 10 V bound) cannot make up both codes. A grid over vlim and glim
+found no pair below 0.66 dB at the worst point, so the rise comes from the
+held law and not from the fit's starting values.
+
+The bench took 15 min 25 s of wall time and 925 s of CPU, with a load
+average of about 2 from other work on the 8 cores. The one-tone calls took
+185 and 186 s, the two-tone calls with the linear load 90, 93, 95 and 119 s
+at codes 0, 5, 15 and 10, the mixer pair's two-tone call 130 s, and the
+rest 27 s. The time-out was raised from 40 to 50 minutes, 3.2 times this
+run. The other corners leave out the two tt calls, about 4 minutes. The CI
+spec group gains about 17 minutes of CPU, about 2 minutes on eight cores.

@@ -252,6 +252,6 @@ cover marked pending is listed in ``signoff/pending``.
      - serious
      - Four decks on one shared body, each under 2.5 minutes of CPU, with
        10 minute time-outs (design notes, entry 44). The model bench's
-       one-tone deck runs once for each code, under a 40 minute time-out
-       (entry 49).
+       one-tone and two-tone decks run once for each code, under a 50
+       minute time-out (entries 49 and 51).
      - top, top_code0, top_code15, top_change and model benches in CI

@@ -60,28 +60,33 @@ model_sp            S-parameters, 815 to 1015 MHz, 16     Rin, Lin, Cin and gm a
                     codes                                 8 and 15; the shared tank and tap
 model_noise         noise figure, 902 to 928 MHz, codes   rn at 915 MHz
                     0, 5, 8 and 15
-model_two_tone_core two tones of -40 dBm, code 5, mixer   vsat at code 5
-                    pair replaced by its input
-                    admittance, 150 to 650 ns
-model_tone          one tone at 915 MHz, -26 to -14 dBm,  vsat slope, vlim and glim
+model_two_tone_core two tones of -40 dBm, codes 0, 5      vsat law from codes 0, 5 and 15;
+                    and 15 (10 too at tt), mixer pair     code 10 is a check only
+                    replaced by its input admittance,
+                    150 to 650 ns, one run per code
+model_tone          one tone at 915 MHz, -26 to -14 dBm,  vlim and glim
                     codes 5 and 15, 70 to 100 ns
 model_two_tone      two tones of -40 dBm, code 5, tt      nothing, printed beside the model
                     only, 0.3 to 0.8 us
 =================== ===================================== ====================================
 
 The input impedance is fitted from S11 with the pad taken off, the tank and
-tap from S22 at all four codes together, and gm from S21 over 902 to
-928 MHz. vsat at code 5 is set so that the model's intercept equals the
-amplifier's own, read with the mixer pair replaced by its input admittance
-at 915 MHz (bench/mixer_linear.spice), because the pair's nonlinear input
-adds products of its own (design notes, entry 39). The compression of each
-tone is its gain less S21 at the same code, and the compression fit holds
-vsat at code 5.
-The bench then simulates the model in ngspice at all sixteen codes and
-compares S21 at 915 MHz with the transistors' at all sixteen codes, so twelve
-of the codes are not in the fit. The intercepts of the model and of the
-transistors come from tones of -40 dBm at 914 and 916 MHz, and the bench
-prints that level as ``iip3_tone_dbm``.
+tap from S22 at all four codes together, and gm from S21 over 902 to 928
+MHz. vsat is set at codes 0, 5 and 15 so that the model's intercept equals
+the amplifier's own at each of them, read with the mixer pair replaced by
+its input admittance at 915 MHz (bench/mixer_linear.spice), because the
+pair's nonlinear input adds products of its own (design notes, entry 39).
+The law of vsat against code is the parabola through those three values. The
+compression of each tone is its gain less S21 at the same code, and the
+compression fit holds the vsat law and fits vlim and glim alone. The bench
+then simulates the model in ngspice at all sixteen codes and compares S21 at
+915 MHz with the transistors' at all sixteen codes, so twelve of the codes
+are not in the fit. The intercepts of the model and of the transistors come
+from tones of -40 dBm at 914 and 916 MHz, and the bench prints that level as
+``iip3_tone_dbm``. The model's intercept is simulated at codes 0, 5, 10 and
+15, and at tt the bench prints its difference from the transistors' at code
+10, which the fit leaves out (``iip3_code10_error_db``, judged by the row
+iip3_law).
 
 3. Results
 ----------

@@ -33,6 +33,9 @@ TONE_CODES   = (5, 15)
 TONE_DBM     = (-26, -22, -18, -14)
 TWO_TONE_DBM = -40
 IIP3_CODE    = 5
+CUBIC_CODES  = (0, 5, 15)
+CHECK_CODE   = 10
+IIP3_CODES   = (0, 5, 10, 15)
 
 FREQ_HZ      = 915e6
 TONE_WINDOW  = (70e-9, 100e-9)
@@ -40,10 +43,12 @@ AMP_WINDOW   = (300e-9, 800e-9)
 CORE_WINDOW  = (150e-9, 650e-9)
 MODEL_WINDOW = (100e-9, 600e-9)
 
-# model_tone runs once for each of TONE_CODES, so that no ngspice run takes
-# much over 3 minutes of CPU.
+# model_tone and model_two_tone_core run once for each code, so that no
+# ngspice run takes much over 3 minutes of CPU. Code 10 of the intercepts is
+# left out of the fit and run at tt alone, as a check.
 AMP_DECKS    = ("model_sp", "model_noise", "model_tone", "model_two_tone_core")
-SPLIT_DECKS  = {"model_tone": TONE_CODES}
+SPLIT_DECKS  = {"model_tone": TONE_CODES, "model_two_tone_core": CUBIC_CODES}
+TT_SPLITS    = {"model_two_tone_core": (CHECK_CODE,)}
 TYPICAL_DECK = "model_two_tone"
 MODEL_DECKS  = ("model_card_sp", "model_card_noise", "model_card_tones")
 
@@ -69,6 +74,24 @@ def write_deck(folder, name, lines, code=None):
         deck = folder / f"{name}_code{code}.sp"
     deck.write_text("\n".join([title, *lines, rest]))
     return deck
+
+
+def transistor_runs(corner):
+    """(deck, code) of every transistor run at a corner, with code None
+    where the deck runs whole."""
+    typical = corner == TYPICAL
+    runs = []
+    for name in AMP_DECKS + ((TYPICAL_DECK,) if typical else ()):
+        codes = SPLIT_DECKS.get(name, (None,))
+        if typical:
+            codes += TT_SPLITS.get(name, ())
+        runs += [(name, code) for code in codes]
+    return runs
+
+
+def core_codes(corner):
+    return tuple(sorted(CUBIC_CODES + ((CHECK_CODE,) if corner == TYPICAL
+                                       else ())))
 
 
 # ============================================================================
@@ -138,6 +161,13 @@ def intercept_dbm(path, pin_dbm, window):
         raise MeasureError(f"{path}: {error}") from None
 
 
+def read_intercepts(folder, prefix, codes, window, pin_dbm=TWO_TONE_DBM):
+    """Two-tone intercept in dBm of each code's record PREFIX_codeN.txt."""
+    return {code: intercept_dbm(folder / f"{prefix}_code{code}.txt", pin_dbm,
+                                window)
+            for code in codes}
+
+
 # ============================================================================
 # Bench
 # ============================================================================
@@ -160,7 +190,7 @@ def corner_environment():
     return values, temp_c
 
 
-def fit(folder, transistor_networks, temp_c):
+def fit(folder, transistor_networks, core_iip3, temp_c):
     """Card from the transistor runs at the fit codes."""
     networks = {code: (transistor_networks[code].f,
                        transistor_networks[code].s[:, 0, 0],
@@ -172,16 +202,14 @@ def fit(folder, transistor_networks, temp_c):
     noise = read_noise(folder, "amp_noise", FIT_CODES)
     model_fit.fit_noise(card, noise, temp_c + 273.15)
 
-    core_iip3 = intercept_dbm(folder / "amp_two_tone_core.txt", TWO_TONE_DBM,
-                              CORE_WINDOW)
-    card["vsat"] = model_fit.cubic_from_intercept(card, IIP3_CODE, core_iip3)
+    model_fit.fit_cubic(card, {code: core_iip3[code] for code in CUBIC_CODES})
 
     small = s21_db({code: transistor_networks[code] for code in TONE_CODES})
     runs = [(code, dbm, tone_gain_db(folder / f"amp_tone_code{code}_{dbm}.txt",
                                      dbm) - small[code])
             for code in TONE_CODES for dbm in TONE_DBM]
     card, residual = model_fit.fit_limits(card, runs)
-    return card, noise, runs, residual, core_iip3
+    return card, noise, runs, residual
 
 
 def measure(argv=None):
@@ -196,21 +224,21 @@ def measure(argv=None):
     # transistor runs
     cells = [f".include {environment['SIGNOFF_HEADER']}",
              f".include {environment['SIGNOFF_NETLIST']}"]
-    decks = AMP_DECKS + ((TYPICAL_DECK,) if corner == TYPICAL else ())
-    for name in decks:
-        for code in SPLIT_DECKS.get(name, (None,)):
-            simulate(folder, write_deck(folder, name, cells, code))
+    for name, code in transistor_runs(corner):
+        simulate(folder, write_deck(folder, name, cells, code))
     transistors = read_networks(folder, "amp_sp")
+    core_iip3 = read_intercepts(folder, "amp_two_tone_core",
+                                core_codes(corner), CORE_WINDOW)
 
     # fitted card
-    card, noise, runs, residual, core_iip3 = fit(folder, transistors, temp_c)
+    card, noise, runs, residual = fit(folder, transistors, core_iip3, temp_c)
     card_path = folder / f"{CARD}.spice"
     card_path.write_text(model_fit.card_text(card, CARD, notes=(
         f"{CARD}.spice, written by measure/model_bench.py at corner {corner}",
         f"from transistor runs at codes {' '.join(map(str, FIT_CODES))} "
         f"(S-parameters, noise) and {' '.join(map(str, TONE_CODES))} "
-        "(one tone), and the two-tone intercept at code 5 with a linear mixer "
-        "load")))
+        f"(one tone), and the two-tone intercepts at codes "
+        f"{' '.join(map(str, CUBIC_CODES))} with a linear mixer load")))
 
     # model runs
     for name in MODEL_DECKS:
@@ -220,8 +248,8 @@ def measure(argv=None):
     worst, worst_code, errors = model_fit.worst_error(s21_db(models),
                                                       s21_db(transistors))
     model_noise = read_noise(folder, "model_noise", CODES)
-    model_iip3 = intercept_dbm(folder / "model_two_tone.txt", TWO_TONE_DBM,
-                               MODEL_WINDOW)
+    model_iip3 = read_intercepts(folder, "model_two_tone", IIP3_CODES,
+                                 MODEL_WINDOW)
 
     # figures
     others = [abs(errors[code]) for code in CODES if code not in FIT_CODES]
@@ -230,16 +258,24 @@ def measure(argv=None):
                ("s21_error_fit_codes_db",
                 max(abs(errors[code]) for code in FIT_CODES)),
                ("s21_error_other_codes_db", max(others)),
-               ("iip3_dbm", model_iip3),
-               ("iip3_core_dbm", core_iip3),
+               ("iip3_dbm", model_iip3[IIP3_CODE]),
+               ("iip3_core_dbm", core_iip3[IIP3_CODE]),
                ("iip3_tone_dbm", TWO_TONE_DBM)]
+    for code in core_codes(corner):
+        if code != IIP3_CODE:
+            figures += [(f"iip3_core_code{code}_dbm", core_iip3[code]),
+                        (f"iip3_model_code{code}_dbm", model_iip3[code])]
     if corner == TYPICAL:
+        figures.append((f"iip3_code{CHECK_CODE}_error_db",
+                        model_fit.intercept_error(model_iip3[CHECK_CODE],
+                                                  core_iip3[CHECK_CODE])))
         figures.append(("iip3_transistor_dbm",
                         intercept_dbm(folder / "amp_two_tone.txt",
                                       TWO_TONE_DBM, AMP_WINDOW)))
     figures.append(("limit_fit_residual_db", residual))
-    figures += [("vsat_code5_v", model_fit.law(card, "vsat", IIP3_CODE)),
-                ("vlim_v", card["vlim"])]
+    figures += [(f"vsat_code{code}_v", model_fit.law(card, "vsat", code))
+                for code in IIP3_CODES]
+    figures.append(("vlim_v", card["vlim"]))
     transistor_db, model_db = s21_db(transistors), s21_db(models)
     for code in CODES:
         figures += [(f"s21_code{code}_db", transistor_db[code]),

@@ -285,6 +285,11 @@ def cubic_from_intercept(card, code, iip3_dbm, freq=FREQ_HZ):
     third-order products of g_m A^3 / (4 v_sat^2), so the intercept lies at
     a gate amplitude of 2 v_sat.
     """
+    try:
+        iip3_dbm = float(iip3_dbm)
+    except (TypeError, ValueError):
+        raise MeasureError(f"code {code}: intercept {iip3_dbm!r} is not a "
+                           "number") from None
     if not np.isfinite(iip3_dbm):
         raise MeasureError(f"code {code}: intercept {iip3_dbm} dBm is not finite")
     net = _network(card, code, freq)
@@ -292,13 +297,27 @@ def cubic_from_intercept(card, code, iip3_dbm, freq=FREQ_HZ):
     return float(abs(net["vc_source"]) * emf / 2)
 
 
-def fit_limits(card, runs):
-    """vsat slope, vlim and glim from one-tone compression, vsat held.
+def fit_cubic(card, iip3_by_code):
+    """vsat law against code from the two-tone intercepts at three or more
+    codes, so that the model's intercept at each of them is the given one."""
+    if len(iip3_by_code) < 3:
+        raise MeasureError("the cubic fit needs intercepts at three or more "
+                           "codes")
+    set_law(card, "vsat", {code: cubic_from_intercept(card, code, iip3)
+                           for code, iip3 in iip3_by_code.items()})
+    low = min(range(16), key=lambda code: law(card, "vsat", code))
+    if law(card, "vsat", low) <= 0:
+        raise MeasureError(f"fitted vsat is not positive at code {low}")
+    return card
 
-    card holds vsat at the nominal code, from cubic_from_intercept. runs
-    holds (code, pin_dbm, compression_db) with compression_db the tone gain
-    less the small-signal S21 at that code, negative when compressed. The
-    fit starts from a few vlim values and keeps the best.
+
+def fit_limits(card, runs):
+    """vlim and glim from one-tone compression, the vsat law held.
+
+    card holds the vsat law from fit_cubic. runs holds (code, pin_dbm,
+    compression_db) with compression_db the tone gain less the small-signal
+    S21 at that code, negative when compressed. The fit starts from a few
+    vlim values and keeps the best.
     """
     runs = [(int(code), float(dbm), float(drop)) for code, dbm, drop in runs]
     codes = sorted({code for code, _, _ in runs})
@@ -306,26 +325,26 @@ def fit_limits(card, runs):
         raise MeasureError("the limit fit needs four or more one-tone runs")
     if not any(drop < -0.2 for _, _, drop in runs):
         raise MeasureError("no one-tone run compresses by 0.2 dB or more")
-    if not card.get("vsat", 0) > 0:
-        raise MeasureError("the limit fit needs a positive vsat")
-    card = dict(card, softness=LIMIT_SOFTNESS, vsat_slope=0.0, vsat_curve=0.0)
-    names = ["vlim", "glim"] + (["vsat_slope"] if len(codes) > 1 else [])
-    scale = np.array([1.0, 1e-2, 0.01][:len(names)])
-    small = {code: one_tone_gain_db(dict(card, vsat=1e3, vlim=1e3, glim=1e-3),
+    if not all(law(card, "vsat", code) > 0 for code in codes):
+        raise MeasureError("the limit fit needs a positive vsat at every "
+                           "one-tone code")
+    card = dict(card, softness=LIMIT_SOFTNESS)
+    names = ["vlim", "glim"]
+    scale = np.array([1.0, 1e-2])
+    small = {code: one_tone_gain_db(dict(card, vsat=1e3, vsat_slope=0.0,
+                                         vsat_curve=0.0, vlim=1e3, glim=1e-3),
                                     code, -60) for code in codes}
 
     def residual(values):
         trial = dict(card, **dict(zip(names, values * scale)))
-        if min(law(trial, "vsat", code) for code in codes) <= 1e-4:
-            return np.full(len(runs), 1e3)
         return np.array([one_tone_gain_db(trial, code, dbm) - small[code] - drop
                          for code, dbm, drop in runs]) / 0.05
 
-    lower = np.array([1e-2, 1e-4, -np.inf][:len(names)]) / scale
-    upper = np.array([10.0, 1.0, np.inf][:len(names)]) / scale
+    lower = np.array([1e-2, 1e-4]) / scale
+    upper = np.array([10.0, 1.0]) / scale
     best = None
     for vlim in (0.4, 0.6, 0.8, 1.2):
-        start = np.array([vlim, LIMIT_CONDUCTANCE, 0.0][:len(names)]) / scale
+        start = np.array([vlim, LIMIT_CONDUCTANCE]) / scale
         solution = least_squares(residual, start, bounds=(lower, upper))
         if best is None or solution.cost < best.cost:
             best = solution
@@ -348,6 +367,18 @@ def worst_error(model_db, transistor_db):
         raise MeasureError("an S21 difference is not finite")
     code = max(errors, key=lambda key: abs(errors[key]))
     return abs(errors[code]), code, errors
+
+
+def intercept_error(model_dbm, transistor_dbm):
+    """|model - transistor| of two intercepts, in dB."""
+    try:
+        error = float(model_dbm) - float(transistor_dbm)
+    except (TypeError, ValueError):
+        raise MeasureError(f"intercepts {model_dbm!r} and {transistor_dbm!r} "
+                           "are not both numbers") from None
+    if not np.isfinite(error):
+        raise MeasureError("an intercept is not finite")
+    return abs(error)
 
 
 CARD_ORDER = ("rin", "rin_slope", "rin_curve", "lin", "lin_slope", "lin_curve",

@@ -144,17 +144,68 @@ def test_cubic_from_intercept_inverts_the_tanh():
     assert model_fit.cubic_from_intercept(CARD, 5, iip3) == pytest.approx(0.2)
 
 
+def intercept_of(card, code, v_sat):
+    # gate amplitude 2 vsat at the intercept
+    net = model_fit._network(card, code, 915e6)
+    emf = 2 * v_sat / abs(net["vc_source"])
+    return 10 * np.log10(emf ** 2 / (8 * 50) / 1e-3)
+
+
+def test_cubic_fit_recovers_the_law():
+    sloped = dict(CARD, vsat=0.2, vsat_slope=0.012, vsat_curve=-4e-4)
+    intercepts = {code: intercept_of(CARD, code, model_fit.law(sloped, "vsat", code))
+                  for code in (0, 5, 15)}
+    card = model_fit.fit_cubic(dict(CARD), intercepts)
+    assert (card["vsat"], card["vsat_slope"], card["vsat_curve"]) == \
+        pytest.approx((0.2, 0.012, -4e-4), rel=1e-6)
+    assert model_fit.law(card, "vsat", 10) == pytest.approx(0.25, rel=1e-6)
+
+
+def test_cubic_fit_follows_each_intercept():
+    # 6.02 dB more intercept at code 15 doubles vsat there, and a falling
+    # intercept gives a falling law
+    flat = {code: intercept_of(CARD, code, 0.2) for code in (0, 5, 15)}
+    higher = dict(flat)
+    higher[15] += 20 * np.log10(2)
+    card = model_fit.fit_cubic(dict(CARD), higher)
+    assert model_fit.law(card, "vsat", 15) == pytest.approx(0.4, rel=1e-6)
+    assert model_fit.law(card, "vsat", 5) == pytest.approx(0.2, rel=1e-6)
+    lower = dict(flat)
+    lower[0] += 3.0
+    card = model_fit.fit_cubic(dict(CARD), lower)
+    assert card["vsat_slope"] < 0
+    assert model_fit.law(card, "vsat", 0) == pytest.approx(0.2 * 10 ** (3 / 20),
+                                                          rel=1e-6)
+
+
+def test_cubic_fit_refuses_few_bad_and_negative():
+    intercepts = {code: intercept_of(CARD, code, 0.2) for code in (0, 5, 15)}
+    with pytest.raises(MeasureError):
+        model_fit.fit_cubic(dict(CARD), {0: intercepts[0], 5: intercepts[5]})
+    for garbled in (np.nan, None, "x"):
+        with pytest.raises(MeasureError):
+            model_fit.fit_cubic(dict(CARD), {**intercepts, 15: garbled})
+    # 0.3, 0.01 and 0.3 V at codes 0, 5 and 15 pass below zero near code 7
+    dipped = {code: intercept_of(CARD, code, value)
+              for code, value in ((0, 0.3), (5, 0.01), (15, 0.3))}
+    with pytest.raises(MeasureError):
+        model_fit.fit_cubic(dict(CARD), dipped)
+
+
 def test_limit_fit_recovers_compression():
+    sloped = dict(CARD, vsat_slope=-0.004, vsat_curve=1e-4)
     runs = []
-    small = {code: model_fit.one_tone_gain_db(CARD, code, -70) for code in (5, 15)}
+    small = {code: model_fit.one_tone_gain_db(sloped, code, -70) for code in (5, 15)}
     for code in (5, 15):
         for dbm in (-26, -22, -18, -14):
             runs.append((code, dbm,
-                         model_fit.one_tone_gain_db(CARD, code, dbm) - small[code]))
-    card, residual = model_fit.fit_limits(CARD, runs)
+                         model_fit.one_tone_gain_db(sloped, code, dbm) - small[code]))
+    card, residual = model_fit.fit_limits(sloped, runs)
     assert residual < 0.02
-    assert card["vsat"] == CARD["vsat"]
+    assert (card["vsat"], card["vsat_slope"], card["vsat_curve"]) == \
+        (0.2, -0.004, 1e-4)
     assert card["vlim"] == pytest.approx(CARD["vlim"], rel=0.1)
+    assert card["glim"] == pytest.approx(CARD["glim"], rel=0.2)
 
 
 def test_limit_fit_refuses_flat_gain():
@@ -180,6 +231,19 @@ def test_worst_error_refuses_missing_code():
         model_fit.worst_error({0: 1.0}, {0: 1.0, 1: 2.0})
     with pytest.raises(MeasureError):
         model_fit.worst_error({0: np.nan}, {0: 1.0})
+
+
+def test_intercept_error_in_both_orders():
+    assert model_fit.intercept_error(-12.5, -11.0) == pytest.approx(1.5)
+    assert model_fit.intercept_error(-11.0, -12.5) == pytest.approx(1.5)
+    assert model_fit.intercept_error(-12.0, -12.0) == 0.0
+
+
+def test_intercept_error_refuses_missing_and_garbled():
+    for model, transistor in ((None, -12.0), (-12.0, "x"), (np.nan, -12.0),
+                              (-12.0, np.inf)):
+        with pytest.raises(MeasureError):
+            model_fit.intercept_error(model, transistor)
 
 
 def test_card_text():
@@ -212,6 +276,22 @@ def test_intercept_of_known_products(tmp_path):
     write_wave(path, time, vout)
     assert model_bench.intercept_dbm(path, -40, (100e-9, 600e-9)) == \
         pytest.approx(-20.0, abs=0.01)
+
+
+def test_intercepts_of_each_code(tmp_path):
+    time = np.arange(0, 600.01e-9, 20e-12)
+    for code, im3 in ((0, 0.001), (15, 0.0001)):
+        vout = (0.1 * (np.cos(2 * np.pi * 914e6 * time) + np.cos(2 * np.pi * 916e6 * time))
+                + im3 * (np.cos(2 * np.pi * 912e6 * time) + np.cos(2 * np.pi * 918e6 * time)))
+        write_wave(tmp_path / f"two_code{code}.txt", time, vout)
+    # products 40 and 60 dB down give intercepts 20 and 30 dB over -40 dBm
+    assert model_bench.read_intercepts(tmp_path, "two", (0, 15), (100e-9, 600e-9)) == \
+        {0: pytest.approx(-20.0, abs=0.01), 15: pytest.approx(-10.0, abs=0.01)}
+    with pytest.raises(MeasureError):
+        model_bench.read_intercepts(tmp_path, "two", (0, 10), (100e-9, 600e-9))
+    (tmp_path / "two_code5.txt").write_text("time vout\n0 x\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_intercepts(tmp_path, "two", (5,), (100e-9, 600e-9))
 
 
 def test_intercept_refuses_short_window(tmp_path):
@@ -247,4 +327,26 @@ def test_split_deck_refuses_a_code_it_does_not_run(tmp_path):
     with pytest.raises(MeasureError):
         model_bench.write_deck(tmp_path, "model_tone", [], 7)
     with pytest.raises(MeasureError):
-        model_bench.write_deck(tmp_path, "model_two_tone_core", [], 5)
+        model_bench.write_deck(tmp_path, "model_two_tone_core", [], 7)
+    with pytest.raises(MeasureError):
+        model_bench.write_deck(tmp_path, "model_two_tone", [], 5)
+
+
+def test_intercept_runs_at_each_corner(tmp_path):
+    typical = model_bench.transistor_runs("tt")
+    other = model_bench.transistor_runs("slow_hot")
+    core = [code for name, code in typical if name == "model_two_tone_core"]
+    assert sorted(core) == [0, 5, 10, 15]
+    assert [code for name, code in other if name == "model_two_tone_core"] == \
+        [0, 5, 15]
+    assert ("model_two_tone", None) in typical
+    assert ("model_two_tone", None) not in other
+    assert model_bench.core_codes("tt") == (0, 5, 10, 15)
+    assert model_bench.core_codes("fast_cold") == (0, 5, 15)
+
+    # every split run must find its code in the deck's foreach line
+    for name, code in typical:
+        deck = model_bench.write_deck(tmp_path, name, [], code)
+        if code is not None:
+            assert f"foreach index {code}\n" in deck.read_text()
+            assert f"_code{{$index}}" in deck.read_text()
