@@ -30,7 +30,7 @@ T {pd  w=1u l=0.13u each
 MNpdv clears vbias,
 MNpdr clears idac} 1280 -60 0 0 0.25 0.25 {}
 T {Rrepf0..9  10 x R_f, w=0.5u l=19.25u each: the replica of R_f, same unit, same row} 60 30 0 0 0.25 0.25 {}
-T {Rrepi0..9  10 x R_iso, w=0.5u l=38.5u each: the replica of R_iso in lna_core} 60 280 0 0 0.25 0.25 {}
+T {Rrepi0..9  10 x R_iso, w=0.5u l=13.5u each: the replica of R_iso in lna_core} 60 280 0 0 0.25 0.25 {}
 T {fcrep  w=1u / 2u l=0.13u
 one finger of the fc gate,
 shorts the 10 x R_f chain} 1280 220 0 0 0.25 0.25 {}
@@ -55,16 +55,16 @@ C {sg13g2_pr/rppd.sym} 700 100 3 0 {name=Rrepf6 w=0.5u l=19.25u model=rppd body=
 C {sg13g2_pr/rppd.sym} 800 100 3 0 {name=Rrepf7 w=0.5u l=19.25u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 900 100 3 0 {name=Rrepf8 w=0.5u l=19.25u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1000 100 3 0 {name=Rrepf9 w=0.5u l=19.25u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 100 250 3 0 {name=Rrepi0 w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 200 250 3 0 {name=Rrepi1 w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 300 250 3 0 {name=Rrepi2 w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 400 250 3 0 {name=Rrepi3 w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 500 250 3 0 {name=Rrepi4 w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 600 250 3 0 {name=Rrepi5 w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 700 250 3 0 {name=Rrepi6 w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 800 250 3 0 {name=Rrepi7 w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 900 250 3 0 {name=Rrepi8 w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 250 3 0 {name=Rrepi9 w=0.5u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 250 3 0 {name=Rrepi0 w=0.5u l=13.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 250 3 0 {name=Rrepi1 w=0.5u l=13.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 250 3 0 {name=Rrepi2 w=0.5u l=13.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 250 3 0 {name=Rrepi3 w=0.5u l=13.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 250 3 0 {name=Rrepi4 w=0.5u l=13.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 250 3 0 {name=Rrepi5 w=0.5u l=13.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 250 3 0 {name=Rrepi6 w=0.5u l=13.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 250 3 0 {name=Rrepi7 w=0.5u l=13.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 250 3 0 {name=Rrepi8 w=0.5u l=13.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 250 3 0 {name=Rrepi9 w=0.5u l=13.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MNfc l=0.13u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -300 0 0 {name=MPfc l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MNfcrep l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

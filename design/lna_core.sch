@@ -51,10 +51,18 @@ C {sg13g2_pr/cap_cmim.sym} 200 0 3 0 {name=Cs model=cap_cmim w=41e-6 l=41e-6 m=1
 T {2.5 pF} 170 30 0 0 0.3 0.3 {}
 T {R_iso (Cs + Cin) stays
 under 0.1 us for wake-up} 170 60 0 0 0.22 0.22 {}
-C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=Riso w=0.5e-6 l=38.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {~20 kohm} 420 -150 0 0 0.3 0.3 {}
-T {noise share
-under 0.02} 420 -120 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=Riso w=0.5e-6 l=13.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {~7 kohm} 420 -150 0 0 0.3 0.3 {}
+T {low at the 2 MHz tone spacing,
+where it cancels part of IM3.
+IIP3 is flat below 7 kohm, and
+NF rises 0.04 dB a halving.} 420 -120 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} 540 70 0 0 {name=Cbe model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+T {0.34 pF} 520 40 0 1 0.3 0.3 {}
+T {lowers the input Q, so the
+base swing and IM3 fall, and
+moves Re(Zopt) toward 50 ohm
+at the fast corners} 505 70 0 1 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -430 0 0 {name=C1 model=cap_cmim w=30.3e-6 l=30.3e-6 m=1 spiceprefix=X}
 T {1.4 pF} 740 -450 0 1 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -330 0 0 {name=C2 model=cap_cmim w=45.6e-6 l=45.6e-6 m=1 spiceprefix=X}
@@ -119,7 +127,9 @@ C {lab_pin.sym} 1640 -540 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} 1640 -510 0 0 {name=l10 lab=vss}
 N 60 0 170 0 {lab=rfb}
 N 230 0 400 0 {lab=base}
-N 400 0 580 0 {lab=base}
+N 400 0 540 0 {lab=base}
+N 540 0 580 0 {lab=base}
+N 540 0 540 40 {lab=base}
 N 400 -70 400 0 {lab=base}
 C {lab_wire.sym} 500 0 0 0 {name=l11 lab=base}
 N 60 -160 400 -160 {lab=vbias}
@@ -128,6 +138,7 @@ N 620 -270 620 -30 {lab=c1}
 C {lab_wire.sym} 620 -150 3 0 {name=l12 lab=c1}
 N 620 30 620 100 {lab=emit}
 N 620 100 700 100 {lab=emit}
+N 540 100 620 100 {lab=emit}
 N 200 -300 300 -300 {lab=cbase}
 N 300 -300 580 -300 {lab=cbase}
 N 300 -340 300 -300 {lab=cbase}

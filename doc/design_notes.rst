@@ -1218,3 +1218,15 @@ at codes 0, 5, 15 and 10, the mixer pair's two-tone call 130 s, and the
 rest 27 s. The time-out was raised from 40 to 50 minutes, 3.2 times this
 run. The other corners leave out the two tt calls, about 4 minutes. The CI
 spec group gains about 17 minutes of CPU, about 2 minutes on eight cores.
+
+52. Via row corners at Cbe's bottom plate
+-----------------------------------------
+
+The first ``signoff run signoff/lna_core.toml`` with Cbe drawn gave four
+M4.c1 and four V4.c1 errors (Metal4 endcap enclosure of Via3 and Via4) at
+the corner cuts of the via row that joins Cbe's bottom plate to the emitter
+bus, for example at (52.005, 21.61). No other Metal4 lay there, and Magic
+cut the row with only 0.025 um (x) and 0.015 um (y) of Metal4 beyond its
+outer cuts, where a cut at a Metal4 corner needs 0.05 um on one side. The
+row's Metal4 is now drawn as large as its Metal5 strip, 0.3 um or more
+beyond the cuts, and the same run gave zero errors.

@@ -123,7 +123,7 @@ set YRF 48.0
 proc rx {i} { return [expr {$::X0 + $::P * $i}] }
 # Metal1 contact head of unit i: bottom (b) or top (t) of row ri or rf
 proc pady {row end} {
-    if {$row eq "ri"} { set y $::YRI; set l 38.5 } else { set y $::YRF; set l 19.25 }
+    if {$row eq "ri"} { set y $::YRI; set l 13.5 } else { set y $::YRF; set l 19.25 }
     if {$end eq "b"} { return [list [expr {$y - 0.43}] [expr {$y - 0.13}]] }
     return [list [expr {$y + $l + 0.13}] [expr {$y + $l + 0.43}]]
 }

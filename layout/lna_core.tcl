@@ -7,7 +7,7 @@ set out build/layout/lna_core.gds
 # Kit PCells
 gds readonly true
 foreach pcell {npn10 rppd_rcb rppd_riso rppd_re rppd_rsh rhigh_rb
-               cmim_ccb cmim_cs cmim_c1 cmim_c2 cmim_ctrim cmim_csh} {
+               cmim_ccb cmim_cs cmim_c1 cmim_c2 cmim_ctrim cmim_csh cmim_cbe} {
     gds read build/layout/pcells/$pcell.gds
 }
 load lna_core -silent
@@ -194,6 +194,23 @@ stack {via2 via3 via4} [expr {$centre - 1.5}] 13.0 [expr {$centre + 1.5}] 13.8
 rect metal1 62.145 4.0 74.505 11.87
 
 # ============================================================================
+# Cbe
+# ============================================================================
+# Cbe sits under the emitter bus below column 1. Its bottom plate joins the
+# bus on Metal5 through a via row along the bus, and its top plate reaches
+# the foot of the column's base stripe on TopMetal1. Metal4 is drawn out to
+# the Metal5 strip, because Magic leaves the row's corner cuts short of the
+# M4.c1 endcap.
+
+set bx [expr {[ox 1] + 8.325}]
+place cmim_cbe Cbe [expr {$bx - 7.5}] 5.5
+stack {metal4 metal5} [expr {$bx - 8.1}] 21.1 [expr {$bx + 8.1}] 25.0
+stack {via3 via4} [expr {$bx - 7.8}] 21.5 [expr {$bx + 7.8}] 24.6
+rect metal6 [expr {$bx - 1.5}] 19.0 [expr {$bx + 1.5}] 31.8
+stack {metal4 metal5} [expr {$bx - 1.5}] 29.3 [expr {$bx + 1.5}] 31.3
+stack {via3 via4 via5} [expr {$bx - 1.0}] 29.6 [expr {$bx + 1.0}] 31.0
+
+# ============================================================================
 # Cs and R_iso
 # ============================================================================
 # Both sit on the centre line above the base bus, R_iso under Cs.
@@ -205,7 +222,7 @@ stack {via3 via4} [expr {$centre - 10.0}] 119.5 [expr {$centre + 10.0}] 122.5
 place rppd_riso Riso [expr {$centre - 0.25}] 127.5
 rect metal1 [expr {$centre - 0.5}] 120.0 [expr {$centre + 0.5}] 127.37
 stack {via1 via2} [expr {$centre - 0.5}] 120.2 [expr {$centre + 0.5}] 121.2
-rect metal1 [expr {$centre - 0.5}] 165.63 [expr {$centre + 0.5}] 171.0
+rect metal1 [expr {$centre - 0.5}] 140.63 [expr {$centre + 0.5}] 171.0
 
 # ============================================================================
 # Ccb

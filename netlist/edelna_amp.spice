@@ -5,7 +5,7 @@
 .subckt edelna_amp rf_in rf_out rf_mix iref pd fc charge_all c0 c1 c2 c3 vdda vss
 
 * Input match and degeneration
-xlb     rf_in  rfb    inductor ind=26.2n q=15
+xlb     rf_in  rfb    inductor ind=24n   q=15
 xle     emit   vss    inductor ind=2.8n  q=10
 
 * Tuned load
