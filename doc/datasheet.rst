@@ -24,8 +24,8 @@ shunt switched by the top code bit holds the gain of codes 8 to 15 near that
 of the nominal code 5, so the cascode stays within its rating. Its switch is
 a thick-oxide NMOS behind a DC block, which the tank swing does not turn on
 while it is off, up to the 0 dBm absolute maximum input (section 8). The high
-codes raise the current but, as measured so far, neither the intercept nor
-the compression point (section 6). A SystemVerilog
+codes raise the intercept by about 2 dB and lower the noise figure, at the
+same compression point (section 6). A SystemVerilog
 sequencer puts the bias to sleep and wakes it with a counted fast-charge of
 the filter before it asserts ready.
 
@@ -50,10 +50,12 @@ coils as drawn below.
                |   |                     |
                |  Csh, Rsh, MNsh (8-15)  Q1 (30 x Nx=10), Qref (3 x Nx=10), RE
                C1                        |      \
-               +---> rf_out              Le      base <- R_iso <- vbias
+               +---> rf_out              Le      base <- R_iso 7 k <- vbias
                C2                       2.8 nH     ^
-               |                         |         Cs <- Lb 26.2 nH <- rf_in
+               |                         |         Cs <- Lb 24 nH <- rf_in
               vss                       vss
+
+    Cbe (0.34 pF) joins Q1's base and emitter inside lna_core.
 
     iref -> bias_dac (5 fixed + 1, 2, 4, 8 units of 10 uA) -> idac -> Qref
          -> bias_mirror (replica resistors, R_f C_f, fc and pd switches) -> vbias

@@ -1230,3 +1230,166 @@ cut the row with only 0.025 um (x) and 0.015 um (y) of Metal4 beyond its
 outer cuts, where a cut at a Metal4 corner needs 0.05 um on one side. The
 row's Metal4 is now drawn as large as its Metal5 strip, 0.3 um or more
 beyond the cuts, and the same run gave zero errors.
+
+53. Intercept at the nominal code
+---------------------------------
+
+The amplifier's own intercept at code 5 and tt was -12.04 dBm, against the
+-10 dBm stretch row. Dev runs of bench/model_two_tone_core.spice, sp.spice
+and noise.spice at tt and code 5 were made on the extracted cells of the CI
+run on 0c9d4d0, with the netlist edited by hand: R_iso and its ten replica
+units in bias_mirror shortened together, and a cap_cmim from Q1's base to
+its emitter added as a bare device, with no wiring of its own. The table
+gives the intercept from -40 dBm tones with the linear mixer load, S21 and
+the noise figure at 915 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Intercept
+     - S21
+     - NF
+   * - None (R_iso 38.5 um, about 20 kohm, Lb 26.2 nH)
+     - -12.04 dBm
+     - 16.37 dB
+     - 1.65 dB
+   * - R_iso 19.25 um
+     - -10.80 dBm
+     - 16.33 dB
+     - 1.69 dB
+   * - R_iso 13.5 um
+     - -10.47 dBm
+     - 16.30 dB
+     - 1.72 dB
+   * - R_iso 9.6 um
+     - -10.41 dBm
+     - 16.25 dB
+     - 1.76 dB
+   * - R_iso 6.7 um
+     - -10.49 dBm
+     - 16.19 dB
+     - 1.82 dB
+   * - R_iso 2.4 um
+     - -10.45 dBm
+     - 15.85 dB
+     - 2.14 dB
+   * - R_iso 19.25 um, Cbe 11 x 11 um, Lb 25.8 nH
+     - -10.31 dBm
+     - 15.89 dB
+     - 1.71 dB
+   * - R_iso 19.25 um, Cbe 15 x 15 um, Lb 24 nH
+     - -9.93 dBm
+     - 15.59 dB
+     - 1.69 dB
+   * - R_iso 19.25 um, Cbe 17 x 17 um, Lb 23.3 nH
+     - -9.73 dBm
+     - 15.40 dB
+     - 1.69 dB
+   * - R_iso 13.5 um, Cbe 15 x 15 um, Lb 24 nH
+     - -9.71 dBm
+     - 15.57 dB
+     - 1.71 dB
+
+The base current at the 2 MHz tone spacing flows in R_iso, and the
+base-emitter voltage that it leaves mixes with the tones into the
+third-order bins. A lower base impedance at the spacing cut the products
+until about 7 kohm, below which the intercept stayed near -10.45 dBm and
+only the noise of R_iso grew. Cbe lowers the input network's Q, so the base
+swing for each volt of source falls, and the intercept rose about as much
+as S21 fell, as entry 41 found. The last row was kept. On the same edited
+netlist it gave S21 of 14.71 dB at slow_hot, S11 of -13.10 dB at worst
+(fast_hot), NF of 2.23 dB at slow_hot and an intercept of -10.84 dBm at
+slow_cold. The nparams bench gave Re(Zopt) of 41.8 ohm (slow_cold) to
+51.9 ohm (fast_hot), inside the 40 to 60 ohm sizing rule at every corner,
+because Cbe lowers Q1's fT as entry 38 found.
+
+R_iso is 13.5 um (about 7 kohm), its replica ten units of 13.5 um, Cbe
+15 x 15 um (about 0.34 pF) and Lb 24 nH, drawn as entry 52 describes. The
+``signoff run signoff/lna_core.toml`` that followed gave S21 of 15.56 dB at
+tt and 14.70 dB at slow_hot with the core extracted, and Cbe's wiring added
+6.5 fF on the base and 7.7 fF on the emitter.
+
+54. High codes and linearity
+----------------------------
+
+Codes 8 to 15 double the current at most, and the plan's budget expected
+them to buy linearity. Dev runs at tt with the linear mixer load, on the
+extracted cells of the CI run on 0c9d4d0 edited as in the last row of entry
+53, gave the intercept from -40 dBm tones and the input 1 dB compression
+point of a one-tone sweep from -40 to -10 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - S21
+     - Intercept
+     - P1dB
+   * - 0
+     - 10.90 dB
+     - -14.11 dBm
+     - above -10 dBm
+   * - 5
+     - 15.57 dB
+     - -9.71 dBm
+     - -18.00 dBm
+   * - 10
+     - 14.73 dB
+     - -8.59 dBm
+     - -17.46 dBm
+   * - 15
+     - 16.00 dB
+     - -7.67 dBm
+     - -18.85 dBm
+
+Above -18 dBm the tone gain of every code falls toward the same output
+level (11.4 to 11.7 dB of gain at -10 dBm for codes 5 and 15), because the
+tank swing brings Q2 near saturation. The compression point is therefore
+the output limit less the gain, and a code that gains as much as code 5
+compresses where code 5 does. A compression point 3 dB above code 5's needs
+code 15's gain about 3 dB below it, 12.6 dB or less at tt, against the
+13 dB that code 15 must keep. The intercept is set at Q1's input, where
+twice the current raised it by 2.0 dB.
+
+Three attempts were run at tt on code 15, with code 5 as above unless the
+change acts on both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - S21, code 15
+     - Intercept, code 15
+     - P1dB, code 15
+   * - Stronger tank shunt, Rsh 1.8 um
+     - 14.41 dB
+     - -7.59 dBm
+     - -17.37 dBm
+   * - Stronger tank shunt, Rsh 1.0 um
+     - 12.85 dB
+     - -7.51 dBm
+     - -16.04 dBm
+   * - 6 kohm from Q2's base to vss, about 0.2 V more swing
+     - 15.94 dB
+     - -7.62 dBm
+     - -16.86 dBm
+   * - The same with Rsh 1.8 um
+     - 14.35 dB
+     - not run
+     - -15.42 dBm
+   * - R_iso 6.7 um, as a leg switched in at codes 8 to 15 would give
+     - 15.91 dB
+     - -7.20 dBm
+     - not run
+
+The divider raised code 5's compression point as well, to -15.54 dBm
+(intercept -9.60 dBm), so code 15 stayed level with it. It draws about
+0.2 mA, in sleep too unless it is switched, and was not kept. R_iso at
+6.7 um lowered code 5's intercept to -9.93 dBm. No attempt gave code 15
+both figures 3 dB above code 5's, and the shunt that comes closest on the
+compression point takes S21 under 13 dB. With the output limit shared by
+every code and the intercept set by Q1's input, this topology cannot make
+the high codes buy 3 dB of both. The high codes buy about 2 dB of
+intercept and a lower noise figure, at the same compression point, and the
+datasheet states only that.

@@ -73,7 +73,8 @@ cover marked pending is listed in ``signoff/pending``.
        scaled with temperature.
      - moderate
      - The budget carries the 1/fT(eff)^2 term, cascode noise, the output
-       port, Lb loss and R_iso's share, which sets R_iso near 20 kohm.
+       port, Lb loss and R_iso's share, which first set R_iso near 20 kohm
+       (7 kohm since design notes, entry 53).
      - nf row at slow_hot and the nf_mismatch row
    * - DR-7
      - Q2's base and the tank sit at vdda, so only Q2's saturation clamps the
@@ -225,9 +226,13 @@ cover marked pending is listed in ``signoff/pending``.
      - The high codes are said to buy linearity, but code 15 gives the same
        intercept and compression point as code 5.
      - serious
-     - Open. The claim is withdrawn from the README and the datasheet until a
-       run shows it.
-     - pending (iip3 in signoff/pending)
+     - The model bench runs the amplifier's own intercept at codes 0, 5 and
+       15 at every corner and fits the cubic term's law from them (design
+       notes, entry 51). Code 15 gives about 2 dB more intercept than code 5
+       at the same compression point, and three attempts found no shunt or
+       bias change that buys 3 dB of both with S21 of 13 dB kept (entry 54).
+       The README and the datasheet claim only what was measured.
+     - iip3_law row at tt (model bench, code 10)
    * - RV-12
      - The wake-up figure is the ready count (1.344 us), while Ic settles 0.9
        to 1.15 us after en and is about half its final value when fc falls.

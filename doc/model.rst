@@ -133,7 +133,7 @@ blocker in those records is an estimate, as they state.
 
 tests/faults/edelna_amp_lb_without_cs.patch sets Lb for resonance with Q1's
 input capacitance alone, leaving out Cs, which gives 11.5 nH in place of
-26.2 nH. The input then resonates near 1.4 GHz. The s11 row catches it. The
+the design's Lb (26.2 nH when the table below was recorded, 24 nH since). The input then resonates near 1.4 GHz. The s11 row catches it. The
 table gives the figures, recorded with commit 41c82ae before the tank
 shunt's redesign, of one run of each bench at tt on a patched clone,
 lna_core and bias_mirror extracted, beside those of the unpatched tree.

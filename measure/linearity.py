@@ -45,3 +45,15 @@ def input_compression_dbm(pin_dbm, gain_db, drop_db=1.0):
     last = below[0]
     fraction = (gain_db[last - 1] - target) / (gain_db[last - 1] - gain_db[last])
     return float(pin_dbm[last - 1] + fraction * (pin_dbm[last] - pin_dbm[last - 1]))
+
+
+def figure_of_merit(gain_db, iip3_dbm, nf_db, power_mw, freq_hz):
+    """G IIP3 f / ((F - 1) P), with IIP3 and P in mW and f in GHz."""
+    values = np.array([gain_db, iip3_dbm, nf_db, power_mw, freq_hz], dtype=float)
+    if not np.isfinite(values).all():
+        raise MeasureError("figure of merit needs finite inputs")
+    if nf_db <= 0 or power_mw <= 0 or freq_hz <= 0:
+        raise MeasureError("figure of merit needs NF, power and frequency above zero")
+    noise_factor = 10 ** (nf_db / 10)
+    return float(10 ** (gain_db / 10) * 10 ** (iip3_dbm / 10) * freq_hz / 1e9
+                 / ((noise_factor - 1) * power_mw))

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.linearity import dbm_of_amplitude, iip3_dbm, input_compression_dbm
+from measure.linearity import (dbm_of_amplitude, figure_of_merit, iip3_dbm,
+                               input_compression_dbm)
 from measure.post_linearity import two_tone_iip3
 from measure.tone import tone_amplitudes
 
@@ -21,6 +22,22 @@ def test_dbm_of_amplitude():
     # 0.316 V peak across 50 ohm is 1 mW
     assert dbm_of_amplitude(np.sqrt(0.1)) == pytest.approx(0.0, abs=1e-9)
     assert dbm_of_amplitude(1.0) == pytest.approx(10.0, abs=1e-9)
+
+
+def test_figure_of_merit():
+    # G 100, IIP3 1 mW, F 2, P 1 mW at 1 GHz
+    assert figure_of_merit(20, 0, 10 * np.log10(2), 1, 1e9) == pytest.approx(100)
+    assert figure_of_merit(10, 0, 10 * np.log10(2), 1, 1e9) == pytest.approx(10)
+    assert figure_of_merit(20, 3, 10 * np.log10(3), 2, 0.5e9) == pytest.approx(
+        100 * 10 ** 0.3 * 0.5 / (2 * 2))
+
+
+@pytest.mark.parametrize("inputs", [(20, 0, 0, 1, 1e9), (20, 0, 1.5, 0, 1e9),
+                                    (20, float("nan"), 1.5, 1, 1e9),
+                                    (20, 0, 1.5, -1, 1e9)])
+def test_figure_of_merit_bad_inputs(inputs):
+    with pytest.raises(MeasureError):
+        figure_of_merit(*inputs)
 
 
 def test_dbm_of_zero_fails():
