@@ -11,7 +11,7 @@ Edelna model records
 The figures below come from the Verilog-A model (model/edelna.va) with
 the card model/edelna_card_tt.spice, which the model bench fitted from transistor
 runs at tt with lna_core and bias_mirror extracted. The card was
-copied from the run ``signoff sim signoff/edelna.toml model --corner tt on commit 69f63e3``.
+copied from the run ``signoff sim signoff/edelna.toml model --corner tt on commit 0ce0745``.
 They are model figures, not transistor or layout figures. Every run
 is a 50 ohm bench with the 0.1 pF pads at 27 C.
 
@@ -26,32 +26,34 @@ the -40 dBm gain, read from 60 to 100 ns).
 ==== ======= ========= ======= ========== ==========
 Code Ic (mA) Gain (dB) NF (dB) IIP3 (dBm) P1dB (dBm)
 ==== ======= ========= ======= ========== ==========
-0    0.5     11.69     2.31    -12.3      -21.3
-1    0.6     13.00     2.15    -12.2      -21.2
-2    0.7     14.07     2.02    -12.1      -21.1
-3    0.8     14.95     1.89    -12.1      -21.1
-4    0.9     15.70     1.79    -12.1      -21.1
-5    1.0     16.34     1.69    -12.0      -21.0
-6    1.1     16.89     1.61    -12.0      -21.0
-7    1.2     17.38     1.53    -12.0      -21.0
-8    1.3     14.82     1.52    -12.0      -21.0
-9    1.4     15.20     1.47    -12.0      -21.0
-10   1.5     15.54     1.43    -12.0      -21.0
-11   1.6     15.84     1.40    -12.0      -21.0
-12   1.7     16.11     1.38    -12.0      -21.1
-13   1.8     16.35     1.38    -12.1      -21.1
-14   1.9     16.56     1.39    -12.1      -21.1
-15   2.0     16.75     1.41    -12.2      -21.2
+0    0.5     10.90     2.46    -14.1      -23.0
+1    0.6     12.21     2.28    -12.9      -21.8
+2    0.7     13.27     2.13    -11.9      -20.9
+3    0.8     14.15     1.99    -11.1      -20.0
+4    0.9     14.89     1.87    -10.3      -19.3
+5    1.0     15.53     1.76    -9.7       -18.8
+6    1.1     16.09     1.67    -9.2       -18.3
+7    1.2     16.58     1.58    -8.7       -18.1
+8    1.3     14.02     1.57    -8.3       -17.4
+9    1.4     14.40     1.51    -8.0       -17.1
+10   1.5     14.74     1.46    -7.8       -17.0
+11   1.6     15.05     1.42    -7.6       -16.9
+12   1.7     15.32     1.41    -7.5       -17.0
+13   1.8     15.57     1.40    -7.5       -17.0
+14   1.9     15.79     1.41    -7.5       -17.2
+15   2.0     15.99     1.43    -7.6       -17.3
 ==== ======= ========= ======= ========== ==========
 
 .. image:: img/model_code.png
 
-The model's cubic term is set at code 5 from the amplifier's own
-two-tone intercept, read on the transistors with a linear stand-in for
-the mixer pair. At the other codes the intercept follows the slope
-that the compression fit gives the cubic term, so it shows the trend
-against code and not a transistor figure (design notes, entries 39
-and 40).
+The model's cubic term follows a parabola in code through the
+amplifier's own two-tone intercepts at codes 0, 5 and 15, read on the
+transistors with a linear stand-in for the mixer pair. The model bench
+holds its intercept at code 10, which the fit leaves out, within 1 dB
+of the transistors' at tt (design notes, entries 39, 40 and 51). The
+swing limit is one fit for every code, so the P1dB column is a rough
+figure. ``make linearity`` gives the transistors' own compression
+points (design notes, entry 54).
 
 2. Compression
 --------------
@@ -83,22 +85,22 @@ The table gives the gain drop in dB for each blocker level.
 ==== ======= ======= ======= ======= ======= =======
 Code -40 dBm -35 dBm -30 dBm -25 dBm -20 dBm -15 dBm
 ==== ======= ======= ======= ======= ======= =======
-0    -0.03   -0.09   -0.27   -0.84   -2.40   -5.92
-1    -0.03   -0.09   -0.27   -0.83   -2.38   -5.86
-2    -0.03   -0.09   -0.27   -0.82   -2.35   -5.82
-3    -0.03   -0.08   -0.26   -0.81   -2.33   -5.78
-4    -0.03   -0.08   -0.26   -0.80   -2.32   -5.75
-5    -0.03   -0.08   -0.26   -0.80   -2.31   -5.73
-6    -0.03   -0.08   -0.26   -0.80   -2.30   -5.72
-7    -0.03   -0.08   -0.26   -0.80   -2.30   -5.71
-8    -0.03   -0.08   -0.26   -0.80   -2.30   -5.71
-9    -0.03   -0.08   -0.26   -0.80   -2.30   -5.72
-10   -0.03   -0.08   -0.26   -0.80   -2.31   -5.73
-11   -0.03   -0.08   -0.26   -0.81   -2.32   -5.76
-12   -0.03   -0.08   -0.26   -0.81   -2.33   -5.78
-13   -0.03   -0.08   -0.27   -0.82   -2.35   -5.82
-14   -0.03   -0.09   -0.27   -0.83   -2.37   -5.86
-15   -0.03   -0.09   -0.27   -0.84   -2.40   -5.91
+0    -0.04   -0.13   -0.41   -1.24   -3.41   -7.73
+1    -0.03   -0.10   -0.32   -0.96   -2.73   -6.53
+2    -0.03   -0.08   -0.25   -0.77   -2.24   -5.61
+3    -0.02   -0.07   -0.21   -0.64   -1.89   -4.94
+4    -0.02   -0.06   -0.18   -0.55   -1.63   -4.65
+5    -0.02   -0.05   -0.15   -0.48   -1.43   -4.97
+6    -0.01   -0.04   -0.14   -0.42   -1.29   -5.67
+7    -0.01   -0.04   -0.12   -0.38   -1.20   -6.32
+8    -0.01   -0.04   -0.11   -0.35   -1.07   -3.21
+9    -0.01   -0.03   -0.11   -0.33   -1.00   -3.27
+10   -0.01   -0.03   -0.10   -0.31   -0.96   -3.49
+11   -0.01   -0.03   -0.10   -0.30   -0.92   -3.82
+12   -0.01   -0.03   -0.09   -0.29   -0.91   -4.19
+13   -0.01   -0.03   -0.09   -0.29   -0.90   -4.56
+14   -0.01   -0.03   -0.09   -0.30   -0.91   -4.89
+15   -0.01   -0.03   -0.10   -0.30   -0.94   -5.19
 ==== ======= ======= ======= ======= ======= =======
 
 The table gives the estimated noise figure in dB for each
@@ -107,22 +109,22 @@ blocker level.
 ==== ======= ======= ======= ======= ======= =======
 Code -40 dBm -35 dBm -30 dBm -25 dBm -20 dBm -15 dBm
 ==== ======= ======= ======= ======= ======= =======
-0    2.31    2.32    2.32    2.35    2.44    2.79
-1    2.15    2.16    2.16    2.18    2.25    2.52
-2    2.02    2.02    2.02    2.04    2.09    2.31
-3    1.90    1.90    1.90    1.91    1.96    2.14
-4    1.79    1.79    1.79    1.80    1.84    2.00
-5    1.69    1.69    1.70    1.71    1.74    1.88
-6    1.61    1.61    1.61    1.62    1.65    1.77
-7    1.54    1.54    1.54    1.55    1.57    1.69
-8    1.52    1.52    1.52    1.54    1.59    1.77
-9    1.47    1.47    1.47    1.48    1.53    1.70
-10   1.43    1.43    1.43    1.44    1.48    1.65
-11   1.40    1.40    1.40    1.41    1.45    1.61
-12   1.38    1.38    1.39    1.40    1.43    1.58
-13   1.38    1.38    1.38    1.39    1.43    1.57
-14   1.39    1.39    1.39    1.40    1.43    1.57
-15   1.41    1.41    1.41    1.42    1.45    1.59
+0    2.46    2.47    2.48    2.53    2.70    3.36
+1    2.28    2.29    2.29    2.32    2.42    2.80
+2    2.13    2.13    2.14    2.15    2.21    2.45
+3    1.99    1.99    2.00    2.01    2.05    2.21
+4    1.87    1.87    1.87    1.88    1.91    2.04
+5    1.76    1.76    1.76    1.77    1.79    1.93
+6    1.67    1.67    1.67    1.67    1.69    1.86
+7    1.58    1.58    1.58    1.59    1.60    1.80
+8    1.57    1.57    1.57    1.58    1.60    1.69
+9    1.51    1.51    1.51    1.51    1.53    1.62
+10   1.46    1.46    1.46    1.47    1.48    1.58
+11   1.43    1.43    1.43    1.43    1.45    1.55
+12   1.41    1.41    1.41    1.41    1.43    1.55
+13   1.40    1.40    1.40    1.41    1.42    1.55
+14   1.41    1.41    1.41    1.41    1.43    1.57
+15   1.43    1.43    1.43    1.44    1.45    1.60
 ==== ======= ======= ======= ======= ======= =======
 
 3.2 Blocker 100 MHz above the wanted tone
@@ -133,22 +135,22 @@ The table gives the gain drop in dB for each blocker level.
 ==== ======= ======= ======= ======= ======= =======
 Code -40 dBm -35 dBm -30 dBm -25 dBm -20 dBm -15 dBm
 ==== ======= ======= ======= ======= ======= =======
-0    -0.02   -0.07   -0.21   -0.64   -1.87   -4.83
-1    -0.02   -0.07   -0.21   -0.63   -1.86   -4.81
-2    -0.02   -0.07   -0.20   -0.63   -1.86   -4.80
-3    -0.02   -0.07   -0.20   -0.63   -1.85   -4.79
-4    -0.02   -0.07   -0.20   -0.63   -1.85   -4.80
-5    -0.02   -0.07   -0.21   -0.63   -1.86   -4.81
-6    -0.02   -0.07   -0.21   -0.64   -1.87   -4.82
-7    -0.02   -0.07   -0.21   -0.64   -1.88   -4.84
-8    -0.02   -0.07   -0.21   -0.64   -1.89   -4.87
-9    -0.02   -0.07   -0.21   -0.65   -1.91   -4.91
-10   -0.02   -0.07   -0.21   -0.66   -1.92   -4.95
-11   -0.02   -0.07   -0.22   -0.67   -1.95   -4.99
-12   -0.02   -0.07   -0.22   -0.68   -1.97   -5.05
-13   -0.02   -0.07   -0.22   -0.69   -2.00   -5.10
-14   -0.02   -0.07   -0.23   -0.70   -2.03   -5.17
-15   -0.02   -0.07   -0.23   -0.71   -2.06   -5.24
+0    -0.03   -0.10   -0.31   -0.95   -2.69   -6.46
+1    -0.03   -0.08   -0.24   -0.74   -2.15   -5.41
+2    -0.02   -0.06   -0.19   -0.60   -1.77   -4.61
+3    -0.02   -0.05   -0.16   -0.50   -1.49   -4.00
+4    -0.01   -0.04   -0.14   -0.43   -1.29   -3.54
+5    -0.01   -0.04   -0.12   -0.38   -1.14   -3.20
+6    -0.01   -0.03   -0.11   -0.34   -1.02   -3.00
+7    -0.01   -0.03   -0.10   -0.31   -0.94   -2.98
+8    -0.01   -0.03   -0.09   -0.28   -0.87   -2.50
+9    -0.01   -0.03   -0.09   -0.27   -0.82   -2.39
+10   -0.01   -0.03   -0.08   -0.26   -0.78   -2.33
+11   -0.01   -0.03   -0.08   -0.25   -0.76   -2.32
+12   -0.01   -0.02   -0.08   -0.24   -0.75   -2.37
+13   -0.01   -0.02   -0.08   -0.24   -0.75   -2.48
+14   -0.01   -0.03   -0.08   -0.25   -0.76   -2.64
+15   -0.01   -0.03   -0.08   -0.26   -0.78   -2.85
 ==== ======= ======= ======= ======= ======= =======
 
 The table gives the estimated noise figure in dB for each
@@ -157,22 +159,22 @@ blocker level.
 ==== ======= ======= ======= ======= ======= =======
 Code -40 dBm -35 dBm -30 dBm -25 dBm -20 dBm -15 dBm
 ==== ======= ======= ======= ======= ======= =======
-0    2.31    2.32    2.32    2.34    2.41    2.66
-1    2.15    2.16    2.16    2.17    2.22    2.42
-2    2.02    2.02    2.02    2.03    2.07    2.23
-3    1.90    1.90    1.90    1.91    1.94    2.07
-4    1.79    1.79    1.79    1.80    1.83    1.94
-5    1.69    1.69    1.69    1.70    1.73    1.83
-6    1.61    1.61    1.61    1.62    1.64    1.73
-7    1.54    1.54    1.54    1.54    1.57    1.65
-8    1.52    1.52    1.52    1.53    1.57    1.71
-9    1.47    1.47    1.47    1.48    1.51    1.65
-10   1.43    1.43    1.43    1.44    1.47    1.60
-11   1.40    1.40    1.40    1.41    1.44    1.56
-12   1.38    1.38    1.38    1.39    1.42    1.54
-13   1.38    1.38    1.38    1.39    1.42    1.53
-14   1.39    1.39    1.39    1.40    1.43    1.53
-15   1.41    1.41    1.41    1.42    1.44    1.55
+0    2.46    2.47    2.48    2.51    2.63    3.11
+1    2.28    2.29    2.29    2.31    2.38    2.65
+2    2.13    2.13    2.13    2.15    2.19    2.36
+3    1.99    1.99    2.00    2.00    2.04    2.15
+4    1.87    1.87    1.87    1.88    1.90    1.98
+5    1.76    1.76    1.76    1.77    1.79    1.85
+6    1.67    1.67    1.67    1.67    1.69    1.74
+7    1.58    1.58    1.58    1.59    1.60    1.65
+8    1.57    1.57    1.57    1.57    1.59    1.65
+9    1.51    1.51    1.51    1.51    1.53    1.58
+10   1.46    1.46    1.46    1.46    1.48    1.53
+11   1.43    1.43    1.43    1.43    1.44    1.49
+12   1.41    1.41    1.41    1.41    1.42    1.47
+13   1.40    1.40    1.40    1.40    1.42    1.46
+14   1.41    1.41    1.41    1.41    1.42    1.47
+15   1.43    1.43    1.43    1.43    1.44    1.50
 ==== ======= ======= ======= ======= ======= =======
 
 .. image:: img/model_blocker.png
