@@ -129,41 +129,44 @@ mixer input pair and both RF pins with 0.1 pF of pad, feed vdda through
 
 The table below gives each figure at code 5 unless stated, as the least,
 the tt and the greatest value over the five corners. The figures come from
-the CI run of ``bash .ci/run`` on a clean clone of commit 69f63e3
+the CI run of ``bash .ci/run`` on a clean clone of commit 8e0c27f
 (2026-12-25). In that run lna_core and bias_mirror were simulated from
 their extraction (capacitance only), and bias_dac, the coils and the
 sequencer's output buffers from their netlists, which the Source column
 calls "extracted". Rows marked "model" come from the Verilog-A model fitted
 in the same run. Rows 8 to 11 take the worst of codes 0, 5 and 15 at each
-corner, and the wake-up of row 8 is the latest of rows 9 to 11. Row 19 is
-the amplifier's own intercept, read with the mixer pair replaced by its
-input admittance, to which the model's cubic term is fitted. Row 20 keeps
-the pair's own products and is printed at tt only (design notes, entries
-39 to 41).
+corner, and the wake-up of row 8 is the latest of rows 9 to 11. Rows 18 to
+22 use two tones of -40 dBm at 914 and 916 MHz. Rows 19 and 20 are the
+amplifier's own intercepts, read with the mixer pair replaced by its input
+admittance, to which the model's cubic term is fitted. Row 21 keeps the
+pair's own products and is printed at tt only (design notes, entries 39 to
+41 and 53).
 
 ==  =====================================================  ========  ========  ========  ======  =========
 #   Parameter                                              Minimum   Typical   Maximum   Unit    Source
 ==  =====================================================  ========  ========  ========  ======  =========
-1   S21 at 915 MHz                                         15.45     16.37     16.37     dB      extracted
-2   S11, worst from 902 to 928 MHz                         -25.26    -25.26    -12.31    dB      extracted
-3   Noise figure, worst from 902 to 928 MHz                1.34      1.66      2.18      dB      extracted
-4   Noise figure at code 0, worst from 902 to 928 MHz      1.90      2.34      3.04      dB      extracted
-5   Least Rollett K, 10 MHz to 10 GHz, all 16 codes        17.42     19.31     21.06             extracted
-6   Tone gain after ready, whole circuit                   14.94     16.46     16.63     dB      extracted
+1   S21 at 915 MHz                                         14.70     15.56     15.56     dB      extracted
+2   S11, worst from 902 to 928 MHz                         -24.15    -24.15    -13.17    dB      extracted
+3   Noise figure, worst from 902 to 928 MHz                1.39      1.73      2.28      dB      extracted
+4   Noise figure at code 0, worst from 902 to 928 MHz      2.01      2.50      3.27      dB      extracted
+5   Least Rollett K, 10 MHz to 10 GHz, all 16 codes        18.13     19.89     21.43             extracted
+6   Tone gain after ready, whole circuit                   14.19     15.66     15.82     dB      extracted
 7   Supply power, awake                                    1.28      1.69      2.23      mW      extracted
 8   Wake-up, latest of ready, Ic and gain settling         0.969     0.969     0.969     us      extracted
 9   Ready time, en to the rise of ready                    0.969     0.969     0.969     us      extracted
-10  Ic settling, en to Ic within 2%                        0.516     0.516     0.795     us      extracted
-11  Gain settling, en to gain within 1 dB                  0.412     0.416     0.610     us      extracted
-12  Power-down supply current, clock stopped               0.003     0.036     0.884     uA      extracted
-13  Ic against the code law, codes 0, 5 and 15             -1.35     0.36      1.18      %       extracted
-14  Mirror error, codes 0, 5 and 15, both fc states        -1.32     0.37      1.17      %       extracted
+10  Ic settling, en to Ic within 2%                        0.437     0.463     0.739     us      extracted
+11  Gain settling, en to gain within 1 dB                  0.384     0.398     0.413     us      extracted
+12  Power-down supply current, clock stopped               0.009     0.036     0.884     uA      extracted
+13  Ic against the code law, codes 0, 5 and 15             -0.34     0.38      0.99      %       extracted
+14  Mirror error, codes 0, 5 and 15, both fc states        -0.31     0.37      0.98      %       extracted
 15  Phase margin of the DAC's base-current loop            80.7      81.5      82.4      deg     extracted
-16  Q2 peak Vce at -25 dBm, codes 5 and 15                 1.18      1.25      1.30      V       extracted
-17  Model S21 against the transistors, all 16 codes        0.047     0.052     0.054     dB      model
-18  Input IP3, two tones of -40 dBm, 914 and 916 MHz       -13.51    -12.03    -10.50    dBm     model
-19  Input IP3, same tones, linear mixer load               -13.56    -12.04    -10.44    dBm     extracted
-20  Input IP3, same tones, with the mixer pair                       -17.58              dBm     extracted
+16  Q2 peak Vce at -25 dBm, codes 5 and 15                 1.07      1.22      1.26      V       extracted
+17  Model S21 against the transistors, all 16 codes        0.037     0.041     0.041     dB      model
+18  Input IP3                                              -12.22    -9.71     -8.82     dBm     model
+19  Input IP3, linear mixer load                           -12.20    -9.71     -8.75     dBm     extracted
+20  Input IP3 at code 15, linear mixer load                -9.50     -7.65     -5.92     dBm     extracted
+21  Input IP3, with the mixer pair                                   -17.34              dBm     extracted
+22  Model input IP3 at code 10 against the transistors               0.79                dB      model
 ==  =====================================================  ========  ========  ========  ======  =========
 
 The specification's limits on these figures are S21 at least 13 dB, S11 at
@@ -171,7 +174,9 @@ most -10 dB and NF at most 3.5 dB at every corner, NF at code 0 at most
 4.5 dB at tt, K above 1, wake-up at most 2 us, power at most 3.3 mW at tt,
 and the stretch limits of IIP3 at least -10 dBm and power-down current at
 most 1 uA at fast_hot. The model's S21 must stay within 0.5 dB of the
-transistors at every corner and code.
+transistors at every corner and code. The project's own row iip3_law holds
+row 22 within 1 dB at tt. The IIP3 stretch limit is met at tt, slow_hot and
+fast_hot, and missed at slow_cold and fast_cold.
 
 Mismatch was simulated with 20 fixed-seed samples at tt. The spread of each
 figure is given below.
@@ -179,10 +184,10 @@ figure is given below.
 =====================================================  ========  ========  ========  ======
 Parameter                                              Worst     Mean      Sigma     Unit
 =====================================================  ========  ========  ========  ======
-S21 at 915 MHz                                         16.10     16.38     0.16      dB
-S11, worst from 902 to 928 MHz                         -22.08    -24.88    1.50      dB
-Noise figure, worst from 902 to 928 MHz                1.72      1.66      0.024     dB
-Ic against the code law at code 5                      5.83      0.64      1.78      %
+S21 at 915 MHz                                         15.24     15.51     0.16      dB
+S11, worst from 902 to 928 MHz                         -21.97    -23.50    0.89      dB
+Noise figure, worst from 902 to 928 MHz                1.78      1.74      0.022     dB
+Ic against the code law at code 5                      -5.87     -0.28     2.62      %
 =====================================================  ========  ========  ========  ======
 
 6. Bias code
@@ -192,36 +197,74 @@ The code sets the DAC current to 10 uA x (5 + code) at 27 C, and the mirror
 multiplies it by ten, so the collector current follows
 Ic = (0.5 mA + 0.1 mA x code) x T/300.15 K. Codes 8 to 15 switch the tank
 shunt in. The table below lists the collector current of each code at 27 C,
-S21 at 915 MHz of the extracted transistors, and the model's S21, noise
-figure, two-tone input IP3 (tones of -40 dBm at 914 and 916 MHz) and input
-1 dB compression point. All were simulated at tt, the transistor figures in
-the model bench of the CI run on 69f63e3 and the model figures in
-``make model-records`` with the tt card fitted in that bench. The model's
-cubic term is set at code 5 from the amplifier's own two-tone intercept,
-and at the other codes the IIP3 column gives the trend against code only.
+S21 at 915 MHz of the extracted transistors, the model's S21 and noise
+figure, the two-tone input IP3 (tones of -40 dBm at 914 and 916 MHz) of
+the transistors with the linear mixer load at codes 0, 5, 10 and 15 and of
+the model at every code, and the model's input 1 dB compression point. All
+were simulated at tt, the transistor figures in the model bench of the CI
+run on 8e0c27f and the model figures in ``make model-records`` with the tt
+card that ``make model-card`` fitted on the same circuit. The model's cubic
+term follows a parabola through the transistors' intercepts at codes 0, 5
+and 15, and code 10 checks it.
 
-====  ========  ========  =====  ===========  ==========  ========  ===========  ===========
-Code  Ic        DAC       Shunt  S21          S21         NF        IIP3         P1dB
-      (mA)      (uA)             extracted    model       model     model        model
-                                 (dB)         (dB)        (dB)      (dBm)        (dBm)
-====  ========  ========  =====  ===========  ==========  ========  ===========  ===========
-0     0.5       50        off    11.68        11.69       2.31      -12.3        -21.3
-1     0.6       60        off    13.04        13.00       2.15      -12.2        -21.2
-2     0.7       70        off    14.12        14.07       2.02      -12.1        -21.1
-3     0.8       80        off    15.00        14.95       1.89      -12.1        -21.1
-4     0.9       90        off    15.74        15.70       1.79      -12.1        -21.1
-5     1.0       100       off    16.37        16.34       1.69      -12.0        -21.0
-6     1.1       110       off    16.91        16.89       1.61      -12.0        -21.0
-7     1.2       120       off    17.38        17.38       1.53      -12.0        -21.0
-8     1.3       130       on     14.80        14.82       1.52      -12.0        -21.0
-9     1.4       140       on     15.17        15.20       1.47      -12.0        -21.0
-10    1.5       150       on     15.50        15.54       1.43      -12.0        -21.0
-11    1.6       160       on     15.80        15.84       1.40      -12.0        -21.0
-12    1.7       170       on     16.07        16.11       1.38      -12.0        -21.1
-13    1.8       180       on     16.32        16.35       1.38      -12.1        -21.1
-14    1.9       190       on     16.55        16.56       1.39      -12.1        -21.1
-15    2.0       200       on     16.76        16.75       1.41      -12.2        -21.2
-====  ========  ========  =====  ===========  ==========  ========  ===========  ===========
+====  ========  ========  =====  ===========  ==========  ========  ===========  ===========  ===========
+Code  Ic        DAC       Shunt  S21          S21         NF        IIP3         IIP3         P1dB
+      (mA)      (uA)             extracted    model       model     extracted    model        model
+                                 (dB)         (dB)        (dB)      (dBm)        (dBm)        (dBm)
+====  ========  ========  =====  ===========  ==========  ========  ===========  ===========  ===========
+0     0.5       50        off    10.89        10.90       2.46      -14.1        -14.1        -23.0
+1     0.6       60        off    12.24        12.21       2.28                   -12.9        -21.8
+2     0.7       70        off    13.31        13.27       2.13                   -11.9        -20.9
+3     0.8       80        off    14.19        14.15       1.99                   -11.1        -20.0
+4     0.9       90        off    14.93        14.89       1.87                   -10.3        -19.3
+5     1.0       100       off    15.56        15.53       1.76      -9.7         -9.7         -18.8
+6     1.1       110       off    16.10        16.09       1.67                   -9.2         -18.3
+7     1.2       120       off    16.58        16.58       1.58                   -8.7         -18.1
+8     1.3       130       on     14.00        14.02       1.57                   -8.3         -17.4
+9     1.4       140       on     14.38        14.40       1.51                   -8.0         -17.1
+10    1.5       150       on     14.72        14.74       1.46      -8.6         -7.8         -17.0
+11    1.6       160       on     15.02        15.05       1.42                   -7.6         -16.9
+12    1.7       170       on     15.30        15.32       1.41                   -7.5         -17.0
+13    1.8       180       on     15.55        15.57       1.40                   -7.5         -17.0
+14    1.9       190       on     15.78        15.79       1.41                   -7.5         -17.2
+15    2.0       200       on     15.99        15.99       1.43      -7.6         -7.6         -17.3
+====  ========  ========  =====  ===========  ==========  ========  ===========  ===========  ===========
+
+The model's compression point comes from one swing limit fitted for every
+code, so the transistors' own figures below are the ones to use. They come
+from ``make linearity`` on a283a64 at tt, with lna_core and bias_mirror
+extracted and the linear mixer load. The intercept is read from tones of
+-40 dBm over 0.8 to 1.3 us, and the compression point from a one-tone sweep
+from -40 to -14 dBm.
+
+====  ========  ==========  ==========
+Code  Gain      P1dB        IIP3
+      (dB)      (dBm)       (dBm)
+====  ========  ==========  ==========
+5     15.57     -17.98      -9.75
+15    16.00     -18.84      -7.46
+====  ========  ==========  ==========
+
+Above about -18 dBm the tank swing brings Q2 near saturation at every code,
+so the input compression point is that output limit less the gain, and code
+15 compresses where code 5 does. Codes 8 to 15 buy about 2 dB of intercept
+and a lower noise figure for twice the current, and no compression point
+(design notes, entry 54).
+
+The figure of merit G IIP3 f / ((F - 1) P), with G and F as ratios, IIP3 and
+P in mW and f in GHz, is given below at 915 MHz and tt. G, the IIP3 and F
+come from the model bench of the CI run on 8e0c27f (extracted transistors,
+linear mixer load for the IIP3, the noise figure at 915 MHz), and P from the
+top and top_code15 benches of the same run (whole macro with the
+sequencer).
+
+====  ========  ==========  ========  ========  ======
+Code  G         IIP3        NF        P         FOM
+      (dB)      (dBm)       (dB)      (mW)
+====  ========  ==========  ========  ========  ======
+5     15.56     -9.71       1.71      1.69      4.29
+15    15.99     -7.65       1.42      3.36      4.80
+====  ========  ==========  ========  ========  ======
 
 7. Wake-up and sleep
 ====================
@@ -240,10 +283,10 @@ The counts were sized from wake-up runs of the extracted cells with the
 sequencer's timing as ideal sources (design notes, entry 42), in which Ic
 came within 2% of its final value at most 0.77 us after en over the five
 corners and codes 0, 5 and 15. In the whole-circuit benches of the CI run
-on 69f63e3 ready rose 0.969 us after en (31 periods) at every corner and
-code, and Ic settled at most 0.795 us after en (code 0, slow_cold). The
+on 8e0c27f ready rose 0.969 us after en (31 periods) at every corner and
+code, and Ic settled at most 0.739 us after en (code 15, slow_hot). The
 clock may run from 16 to 34 MHz. At 34 MHz the 31 periods take 0.912 us,
-of which 13% is left after that settling; above about 35 MHz less than 10%
+of which 19% is left after that settling; above about 37 MHz less than 10%
 would be left to spare, and below 16 MHz ready comes later than the 2 us
 wake-up limit.
 
@@ -269,7 +312,7 @@ power-down at codes 5, 0 and 15, and top_change steps the code from 15 to
 time (within 2%) and the gain settling time (within 1 dB) after en, and the
 wake-up is the latest of the three. Their figures are listed below as the
 least, the tt and the greatest value over the five corners of the CI run
-of ``bash .ci/run`` on a clean clone of commit 69f63e3 (2026-12-25), each
+of ``bash .ci/run`` on a clean clone of commit 8e0c27f (2026-12-25), each
 the worst of codes 0, 5 and 15 at its corner.
 
 ==================================================  ========  ========  ========  ======
@@ -277,12 +320,12 @@ Parameter                                           Minimum   Typical   Maximum 
 ==================================================  ========  ========  ========  ======
 Wake-up, latest of the three rows below             0.969     0.969     0.969     us
 Ready time, en to the rise of ready                 0.969     0.969     0.969     us
-Ic settling, en to Ic within 2%                     0.516     0.516     0.795     us
-Gain settling, en to gain within 1 dB               0.412     0.416     0.610     us
-Ic at the fall of fc, share of its final value      0.859     0.997     1.000
-Ic within 2% after the step from code 15 to 12      0.162     0.178     0.209     us
+Ic settling, en to Ic within 2%                     0.437     0.463     0.739     us
+Gain settling, en to gain within 1 dB               0.384     0.398     0.413     us
+Ic at the fall of fc, share of its final value      0.995     1.001     1.005
+Ic within 2% after the step from code 15 to 12      0.119     0.135     0.626     us
 ready again after the step from code 15 to 12       0.938     0.938     0.938     us
-Power-down supply current, clock stopped            0.003     0.036     0.884     uA
+Power-down supply current, clock stopped            0.009     0.036     0.884     uA
 ==================================================  ========  ========  ========  ======
 
 In every wake-up and at the code step, ready rose only after Ic and the
@@ -294,8 +337,10 @@ edge, and stops the clock high and then low. The worst of the two is given.
 At fast_hot the logic draws 0.753 uA of the 0.884 uA (0.683 uA in the
 gates and the rest in the output buffers), so it misses its own 0.7 uA
 budget while the macro meets the 1 uA stretch limit. Ic at the fall of fc
-falls short of the plan's 10% budget only at code 0 and slow_cold (0.859);
-design notes, entry 42, gives the cause and the corrected budget.
+is within 0.5% of its final value at every corner and code (with the
+20 kohm R_iso of design notes, entry 42, it was 0.859 at code 0 and
+slow_cold). After the code step at slow_hot, Ic comes within 2% only
+0.626 us after the step, still ahead of ready.
 
 8. Input rating
 ===============
@@ -303,12 +348,12 @@ design notes, entry 42, gives the cause and the corrected budget.
 Q2's base and the tank both sit at vdda, so the tank swing adds directly to
 Q2's collector-emitter voltage. Its peak Vce stays at or below 1.4 V, the
 BVceo of the kit's process specification, up to -25 dBm at codes 5, 7 and
-15 at every corner (1.30 V at codes 5 and 15 and 1.35 V at code 7, both at
+15 at every corner (1.26 V at codes 5 and 15 and 1.30 V at code 7, both at
 fast_cold). Above that level the cascode leaves its BVceo rating. The
 absolute maximum input is 0 dBm, the top of the swing bench's sweep. Up to
-that level Q2's peak Vcb stays under BVcbo (3.8 V, at most 2.85 V at
+that level Q2's peak Vcb stays under BVcbo (3.8 V, at most 2.84 V at
 fast_cold) and its mean base current stays positive at every corner. The
-figures come from the swing bench of the CI run on 69f63e3, with lna_core
+figures come from the swing bench of the CI run on 8e0c27f, with lna_core
 extracted.
 
 The tank shunt's switch is a thick-oxide NMOS on the substrate behind a
@@ -324,14 +369,14 @@ that follows the switch's drain and gate, at codes 5 and 7 from -40 to
 Corner       Forward bias at      Forward bias, worst      Channel current,
              -25 dBm (V)          from -40 to 0 dBm (V)    worst, off (pA)
 ===========  ===================  =======================  ====================
-tt           -0.973               +0.018                   9.6
-slow_cold    -0.870               +0.043                   0.02
-slow_hot     -0.883               +0.040                   56
-fast_cold    -1.135               +0.010                   4.8
-fast_hot     -1.143               -0.047                   3050
+tt           -1.010               +0.030                   10
+slow_cold    -0.899               +0.048                   0.02
+slow_hot     -0.914               +0.054                   58
+fast_cold    -1.174               +0.015                   4.5
+fast_hot     -1.181               -0.030                   3440
 ===========  ===================  =======================  ====================
 
-The worst forward bias, +0.043 V at 0 dBm, is far below a junction's turn-on,
+The worst forward bias, +0.054 V at 0 dBm, is far below a junction's turn-on,
 and the own row holds it at or below 0.3 V at -25 dBm. While the switch is
 off, its drain's top reaches about 2.6 V at -20 dBm and 3.6 V at -10 dBm
 (code 5, fast_cold; design notes, entry 47), so between -20 and
@@ -342,13 +387,14 @@ conducting path.
 9. Layout
 =========
 
-The two drawn cells have the areas and checks below, from the same CI run.
+The two drawn cells have the areas and checks below, from the CI run on
+8e0c27f.
 
 ===========  ==========================  ======  =====  ==================  ==============  ==================
 Cell         Size                        DRC     LVS    Wiring capacitance  LU.b tie reach  Wide-line margin
 ===========  ==========================  ======  =====  ==================  ==============  ==================
-lna_core     259.1 x 178.4 um            0       match  755 fF              6.18 um         0.015 um
-bias_mirror  157.1 x 126.1 um            0       match  201 fF              2.50 um         0.45 um
+lna_core     259.1 x 178.4 um            0       match  765 fF              6.18 um         0.015 um
+bias_mirror  157.1 x 126.1 um            0       match  170 fF              2.50 um         0.64 um
 ===========  ==========================  ======  =====  ==================  ==============  ==================
 
 In lna_core the npn13G2 array has 11 rows of five devices. Q1 fills ten
@@ -356,9 +402,11 @@ rows, Qref's three instances sit on the centre row, and every row ends in a
 dummy at each side. The emitter stripes run down to the emit port with RE
 below, tied at the vss pad beside Le's return. The four Ccb plates are at
 the bottom right, and Q2 and the tank and tap capacitors at the top right.
-The tank shunt's DC block Csh fills the space between Cs and the c1 bus,
-behind a vss shield, with MNsh, Rsh, the two inverters and a substrate tie
-in a row above it and Rb across the top.
+Cbe lies under the emitter bus below the first Q1 column, its bottom plate
+on the bus through a Via3 and Via4 row and its top plate on the base
+through a short TopMetal1 lead. The tank shunt's DC block Csh fills the
+space between Cs and the c1 bus, behind a vss shield, with MNsh, Rsh, the
+two inverters and a substrate tie in a row above it and Rb across the top.
 
 .. image:: img/lna_core_layout.png
    :width: 60%
@@ -396,7 +444,7 @@ sleep values with no clock edge.
 
 The sequencer was checked by a self-checking testbench in Icarus around a
 first-order model of the bias, and by a reset test. The cases and the flow's
-figures are listed below, from the CI run on 69f63e3.
+figures are listed below, from the CI run on 8e0c27f.
 
 ==========================================  ==========================================
 Check                                       Result
@@ -426,9 +474,10 @@ no hold buffer was needed, because every cell leaks in sleep.
 ==========
 
 The curves below were drawn by doc/make_plots.py from the tt runs of
-the CI run of ``bash .ci/run`` on a clean clone of commit 69f63e3
+the CI run of ``bash .ci/run`` on a clean clone of commit 8e0c27f
 (2026-12-25), with lna_core and bias_mirror extracted, and by
-measure/model_records.py from the model's tt card fitted in that run.
+measure/model_records.py from the model's tt card, which ``make model-card``
+fitted on 0ce0745 from the same circuit.
 
 .. image:: img/sparams_tt.png
    :width: 60%

@@ -1310,6 +1310,17 @@ R_iso is 13.5 um (about 7 kohm), its replica ten units of 13.5 um, Cbe
 tt and 14.70 dB at slow_hot with the core extracted, and Cbe's wiring added
 6.5 fF on the base and 7.7 fF on the emitter.
 
+In the CI run on 8e0c27f the model and the amplifier gave -9.71 dBm at tt,
+so the stretch row is met there, and the noise figure at tt was 1.73 dB
+worst in band. The row is missed at slow_cold (-10.78 dBm) and fast_cold
+(-12.22 dBm). Dev runs at fast_cold on the edited netlist, with Cbe in
+place, gave -12.3, -12.1 and -12.3 dBm for R_iso of 6.7, 19.25 and
+38.5 um, so the base impedance at the tone spacing does not set the
+intercept at the cold corners, and no change for them was tried. The
+lower R_iso also lets the base follow the filter node, and Ic at the fall
+of fc is now 0.995 to 1.005 of its final value at every corner and code
+(0.859 at code 0 and slow_cold in entry 42).
+
 54. High codes and linearity
 ----------------------------
 

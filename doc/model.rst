@@ -91,30 +91,33 @@ iip3_law).
 3. Results
 ----------
 
-The table gives the tt figures of ``make model-card`` on commit 69f63e3
+The table gives the tt figures of ``make model-card`` on commit 0ce0745
 (``signoff sim signoff/edelna.toml model --corner tt --samples 0 -j 1``),
 with lna_core and bias_mirror extracted. signoff marks them "on the
-schematic" because bias_dac is not drawn. The other corners are in the CI
-run that the datasheet names.
+schematic" because bias_dac is not drawn. The CI run on 8e0c27f gave the
+same figures at tt, and the datasheet gives its other corners.
 
 ================================== ==============
 Figure                             tt
 ================================== ==============
-S21 error, worst of 16 codes       0.052 dB
+S21 error, worst of 16 codes       0.041 dB
 Code of the worst error            3
-S21 error, fit codes               0.028 dB
-Model IIP3, code 5, -40 dBm tones  -12.03 dBm
-Amplifier IIP3, linear mixer load  -12.04 dBm
-Transistor IIP3 with the mixer     -17.58 dBm
-Compression fit residual           0.57 dB
-Run time, one core                 8 min 40 s
+S21 error, fit codes               0.022 dB
+Model IIP3, code 5, -40 dBm tones  -9.71 dBm
+Amplifier IIP3, linear mixer load  -9.71 dBm
+Model IIP3 error at code 10        0.79 dB
+Transistor IIP3 with the mixer     -17.34 dBm
+Compression fit residual           0.61 dB
+Run time, one core                 12 min 40 s
 ================================== ==============
 
-In the runs of design notes, entry 40, the compression fit residual was
-the largest at -26 and -22 dBm, where the transistors compress less than
-their intercept implies and the model's gain falls 0.2 to 0.5 dB further. The stretch row
-on IIP3 judges the model's figure, and it is missed by about 2 dB (entry
-41).
+The run time was taken while ``make linearity`` ran on another core. The
+compression fit residual was 1.10 dB at slow_cold and 2.79 dB at fast_cold
+in the CI run, against 0.40 to 0.63 dB at the other corners, so the
+model's compression at the cold corners is a rough figure. The stretch row
+on IIP3 judges the model's figure at every corner. It is met at tt,
+slow_hot and fast_hot and missed at slow_cold (-10.78 dBm) and fast_cold
+(-12.22 dBm).
 
 4. Records
 ----------
@@ -123,9 +126,11 @@ on IIP3 judges the model's figure, and it is missed by about 2 dB (entry
 model/edelna_card_tt.spice with the commit it ran on. ``make model-records``
 runs the model with that card through compression, blocker, noise and
 two-tone decks at every code, outside CI, and writes doc/model_records.rst
-and its plots in doc/img. The model's input P1dB at code 5 is -21.0 dBm
-there, against -20.3 dBm for the transistors on the schematic netlists in
-``make linearity`` (design notes, entry 22). The noise figure under a
+and its plots in doc/img. The model's input P1dB is -18.8 dBm at code 5
+and -17.3 dBm at code 15 there, against -17.98 and -18.84 dBm for the
+extracted transistors with the linear mixer load in ``make linearity``, so
+the model's compression point does not follow code (design notes, entry
+54). The noise figure under a
 blocker in those records is an estimate, as they state.
 
 5. Planted fault
@@ -133,10 +138,11 @@ blocker in those records is an estimate, as they state.
 
 tests/faults/edelna_amp_lb_without_cs.patch sets Lb for resonance with Q1's
 input capacitance alone, leaving out Cs, which gives 11.5 nH in place of
-the design's Lb (26.2 nH when the table below was recorded, 24 nH since). The input then resonates near 1.4 GHz. The s11 row catches it. The
-table gives the figures, recorded with commit 41c82ae before the tank
-shunt's redesign, of one run of each bench at tt on a patched clone,
-lna_core and bias_mirror extracted, beside those of the unpatched tree.
+the design's Lb (26.2 nH when the table below was recorded, 24 nH since).
+The input then resonates near 1.4 GHz. The s11 row catches it. The table
+gives the figures, recorded with commit 41c82ae before the tank shunt's
+redesign, of one run of each bench at tt on a patched clone, lna_core and
+bias_mirror extracted, beside those of the unpatched tree.
 
 =============================== ============ ============
 Figure at tt                    Unpatched    Fault

@@ -11,44 +11,52 @@ with replica resistors biases Q1 from a 4-bit PMOS current DAC fed by a PTAT
 reference. Qref sits on the centre row of the Q1 array, and a tank shunt
 switched by the top code bit keeps the gain of the high codes near that of
 the nominal code, so the cascode stays within its breakdown rating. A
-SystemVerilog sequencer puts the bias to sleep and wakes it with a counted
-fast-charge.
+capacitor across Q1's base and emitter lowers the input network's Q, and a
+7 kohm base bias resistor keeps the base impedance low at the tone
+spacing, which together raise the intercept at 1 mA. The high codes buy
+about 2 dB of intercept and a lower noise figure, but no compression point
+(doc/datasheet.rst, section 6). A SystemVerilog sequencer puts the bias to
+sleep and wakes it with a counted fast-charge.
 
 Table 1 gives the main results of `bash .ci/run` on a clean clone of commit
-69f63e3 (2026-12-25). Every figure comes from the netlist with lna_core and
+8e0c27f (2026-12-25). Every figure comes from the netlist with lna_core and
 bias_mirror extracted from their layouts (capacitance only), and bias_dac,
 the coils and the sequencer's output buffers on their schematics, unless
 the Source column names the Verilog-A model or the sequencer's own runs.
 Minimum and maximum are taken over the five corners (tt, slow_cold,
 slow_hot, fast_cold and fast_hot, at 1.35 to 1.65 V and -20 to 85 C), and
 typical is tt. Rows 6 to 9 take the worst of codes 0, 5 and 15 at each
-corner. A row marked unmet stands in `signoff/pending`.
+corner. The intercepts of rows 15 to 19 come from two tones of -40 dBm at
+914 and 916 MHz, and "linear mixer load" means the mixer pair replaced by
+its input admittance. A row marked unmet stands in `signoff/pending`.
 
 Table 1. Results at code 5 (1 mA) unless stated.
 
 | # | Parameter | Min | Typ | Max | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| 1 | S21 at 915 MHz | 15.45 | 16.37 | 16.37 | dB | >= 13 | extracted | met |
-| 2 | S11, worst from 902 to 928 MHz | -25.26 | -25.26 | -12.31 | dB | <= -10 | extracted | met |
-| 3 | Noise figure, worst from 902 to 928 MHz | 1.34 | 1.66 | 2.18 | dB | <= 3.5 | extracted | met |
-| 4 | Noise figure at code 0 (0.5 mA), tt | | 2.34 | | dB | <= 4.5 | extracted | met |
-| 5 | Least Rollett K, 10 MHz to 10 GHz, all 16 codes | 17.42 | 19.31 | 21.06 | | > 1 | extracted | met |
+| 1 | S21 at 915 MHz | 14.70 | 15.56 | 15.56 | dB | >= 13 | extracted | met |
+| 2 | S11, worst from 902 to 928 MHz | -24.15 | -24.15 | -13.17 | dB | <= -10 | extracted | met |
+| 3 | Noise figure, worst from 902 to 928 MHz | 1.39 | 1.73 | 2.28 | dB | <= 3.5 | extracted | met |
+| 4 | Noise figure at code 0 (0.5 mA), tt | | 2.50 | | dB | <= 4.5 | extracted | met |
+| 5 | Least Rollett K, 10 MHz to 10 GHz, all 16 codes | 18.13 | 19.89 | 21.43 | | > 1 | extracted | met |
 | 6 | Wake-up, the latest of rows 7 to 9 | 0.969 | 0.969 | 0.969 | us | <= 2 | extracted, sequencer in d_cosim | met |
 | 7 | Ready time, en to the rise of ready | 0.969 | 0.969 | 0.969 | us | | extracted, sequencer in d_cosim | for information |
-| 8 | Ic settling, en to Ic within 2% | 0.516 | 0.516 | 0.795 | us | | extracted, sequencer in d_cosim | for information |
-| 9 | Gain settling, en to gain within 1 dB | 0.412 | 0.416 | 0.610 | us | | extracted, sequencer in d_cosim | for information |
+| 8 | Ic settling, en to Ic within 2% | 0.437 | 0.463 | 0.739 | us | | extracted, sequencer in d_cosim | for information |
+| 9 | Gain settling, en to gain within 1 dB | 0.384 | 0.398 | 0.413 | us | | extracted, sequencer in d_cosim | for information |
 | 10 | Supply power, awake, tt | | 1.69 | | mW | <= 3.3 | extracted | met |
-| 11 | Tone gain after ready, whole circuit | 14.94 | 16.46 | 16.63 | dB | >= 13 | extracted, sequencer in d_cosim | met |
-| 12 | Power-down supply current, clock stopped | 0.003 | 0.036 | 0.884 | uA | <= 1 at fast_hot (stretch) | extracted, sequencer as gates | met |
-| 13 | Tank shunt switch, peak forward junction bias while off, -25 dBm, codes 5 and 7 | -1.143 | -0.973 | -0.870 | V | <= 0.3 | extracted | met |
-| 14 | Model S21 against the transistors, all 16 codes | 0.047 | 0.052 | 0.054 | dB | <= 0.5 | model | met |
-| 15 | Input IP3, two tones of -40 dBm | -13.51 | -12.03 | -10.50 | dBm | >= -10 (stretch) | model | unmet, listed |
-| 16 | Input IP3, same tones, mixer pair as its input admittance | -13.56 | -12.04 | -10.44 | dBm | | extracted | for information |
-| 17 | Input IP3, same tones, with the mixer pair, tt | | -17.58 | | dBm | | extracted | for information |
-| 18 | S21, S11 and NF over 20 mismatch samples, tt, worst | | | 16.10, -22.08, 1.72 | dB | as rows 1 to 3 | extracted | met |
-| 19 | Testbench failures, unknown outputs after reset | | 0, 0 | | | 0 | RTL in Icarus | met |
-| 20 | Setup and hold slack, slow and fast Liberty, 5% derate | | 24.08, 0.046 | | ns | >= 0 | routed sequencer | met |
-| 21 | Route violations | | 0 | | | 0 | routed sequencer | met |
+| 11 | Tone gain after ready, whole circuit | 14.19 | 15.66 | 15.82 | dB | >= 13 | extracted, sequencer in d_cosim | met |
+| 12 | Power-down supply current, clock stopped | 0.009 | 0.036 | 0.884 | uA | <= 1 at fast_hot (stretch) | extracted, sequencer as gates | met |
+| 13 | Tank shunt switch, peak forward junction bias while off, -25 dBm, codes 5 and 7 | -1.229 | -1.010 | -0.899 | V | <= 0.3 | extracted | met |
+| 14 | Model S21 against the transistors, all 16 codes | 0.037 | 0.041 | 0.041 | dB | <= 0.5 | model | met |
+| 15 | Input IP3 | -12.22 | -9.71 | -8.82 | dBm | >= -10 (stretch) | model | met at tt, unmet at slow_cold and fast_cold, listed |
+| 16 | Input IP3, linear mixer load | -12.20 | -9.71 | -8.75 | dBm | | extracted | for information |
+| 17 | Input IP3, with the mixer pair, tt | | -17.34 | | dBm | | extracted | for information |
+| 18 | Input IP3 at code 15, linear mixer load | -9.50 | -7.65 | -5.92 | dBm | | extracted | for information |
+| 19 | Model input IP3 at code 10, left out of the fit, against the transistors, tt | | 0.79 | | dB | <= 1 | model | met |
+| 20 | S21, S11 and NF over 20 mismatch samples, tt, worst | | | 15.24, -21.97, 1.78 | dB | as rows 1 to 3 | extracted | met |
+| 21 | Testbench failures, unknown outputs after reset | | 0, 0 | | | 0 | RTL in Icarus | met |
+| 22 | Setup and hold slack, slow and fast Liberty, 5% derate | | 24.08, 0.046 | | ns | >= 0 | routed sequencer | met |
+| 23 | Route violations | | 0 | | | 0 | routed sequencer | met |
 
 The datasheet (doc/datasheet.rst) gives the block diagram, the ports, the
 operating conditions, every electrical characteristic over the corners, the
@@ -67,15 +75,15 @@ machines and is not part of this repository. Only a last line of
 failed stands in `signoff/pending`, which also lists every item of the
 specification that is not met, with its reason.
 
-In the CI run of Table 1, which took 24 min 52 s on an idle machine with
-8 cores, all three configurations ended in `SIGNOFF PASS`, with every
-gating row met, 342 tests passed and the four planted faults caught.
-`signoff/pending` holds five items that gate no row: the 1% mismatch budget
-of mirror and DAC (sigma 1.78% at code 5), the Re(Zopt) stretch row of Q1
-at the fast corners (65.0 ohm against 60 ohm), the logic's 0.7 uA share of
-the sleep current (0.753 uA at fast_hot), the IIP3 stretch row (row 15,
--13.51 dBm at worst against -10 dBm), and bias_dac, which is not drawn yet
-and is simulated on its schematic.
+In the CI run of Table 1, which took 24 min 6 s on a machine with 8 cores
+(a single-threaded record run shared it for the first 10 minutes), all
+three configurations ended in `SIGNOFF PASS`, with every gating row met,
+356 tests passed and the four planted faults caught. `signoff/pending`
+holds four items that gate no row: the 1% mismatch budget of mirror and
+DAC (sigma 2.62% at code 5), the logic's 0.7 uA share of the sleep current
+(0.753 uA at fast_hot), the IIP3 stretch row (row 15, met at tt and missed
+at slow_cold and fast_cold, -12.22 dBm at worst against -10 dBm), and
+bias_dac, which is not drawn yet and is simulated on its schematic.
 
 The configurations are listed below.
 
@@ -98,7 +106,7 @@ The make targets are listed below.
 | `make logic` | runs the sequencer's testbench and reset test in Icarus |
 | `make flow` | runs the sequencer through the stock OpenROAD flow |
 | `make crossings` | runs each block's shortest bench at the supply, temperature and process crossings (outside CI) |
-| `make linearity` | runs the transistor-level compression and two-tone benches at tt (outside CI) |
+| `make linearity` | runs the transistor-level compression and two-tone benches at codes 5 and 15, tt, with the linear mixer load (outside CI) |
 | `make model-card`, `make model-records` | refits the model's tt card, and writes the model's records into doc/ (outside CI) |
 
 Besides `signoff`, the build uses xschem, ngspice 45 with XSPICE d_cosim,
