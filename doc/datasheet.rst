@@ -252,7 +252,8 @@ and a lower noise figure for twice the current, and no compression point
 (design notes, entry 54).
 
 The figure of merit G IIP3 f / ((F - 1) P), with G and F as ratios, IIP3 and
-P in mW and f in GHz, is given below at 915 MHz and tt. G, the IIP3 and F
+P in mW and f in GHz, is given below at 915 MHz and tt, computed by
+figure_of_merit in measure/linearity.py. G, the IIP3 and F
 come from the model bench of the CI run on 8e0c27f (extracted transistors,
 linear mixer load for the IIP3, the noise figure at 915 MHz), and P from the
 top and top_code15 benches of the same run (whole macro with the

@@ -321,8 +321,10 @@ stays open for the model's figure.
 
 ``make crossings`` runs sp, noise, bias, loop and swing of bench/records.toml
 with lna_core and bias_mirror extracted at four crossings of the
-specification's ranges. All rows met there. The swing run at
-fast_low_supply_hot is the one of entry 21, made again after the fix.
+specification's ranges. It was run again on e434e0c, with the core of
+entry 53, and gave the figures below. All rows met there, as they did on
+the earlier core. The swing run at fast_low_supply_hot is the one of entry
+21, made again after the fix.
 
 .. list-table::
    :header-rows: 1
@@ -335,33 +337,33 @@ fast_low_supply_hot is the one of entry 21, made again after the fix.
      - Loop margin
      - Q2 Vce at -25 dBm
    * - ss, 1.65 V, -20 C, passives wcs
-     - 15.77 dB
-     - -15.17 dB
-     - 1.56 dB
-     - +0.71%
-     - 81.8 deg
-     - 1.280 V
+     - 14.92 dB
+     - -14.58 dB
+     - 1.64 dB
+     - +0.73%
+     - 81.7 deg
+     - 1.241 V
    * - ff, 1.35 V, 85 C, passives bcs
-     - 15.72 dB
-     - -12.90 dB
-     - 1.85 dB
-     - -0.31%
-     - 81.5 deg
-     - 1.191 V
+     - 14.94 dB
+     - -13.67 dB
+     - 1.91 dB
+     - -0.52%
+     - 81.4 deg
+     - 1.153 V
    * - MOS ff, passives and HBT wcs, 1.35 V, 85 C
-     - 15.54 dB
-     - -14.40 dB
-     - 2.18 dB
-     - -0.54%
-     - 80.5 deg
-     - 1.179 V
+     - 14.71 dB
+     - -13.95 dB
+     - 2.28 dB
+     - +0.26%
+     - 80.3 deg
+     - 1.144 V
    * - MOS ss, passives and HBT bcs, 1.65 V, -20 C
-     - 15.96 dB
-     - -12.40 dB
-     - 1.34 dB
-     - +0.49%
+     - 15.19 dB
+     - -13.33 dB
+     - 1.39 dB
+     - +0.41%
      - 82.7 deg
-     - 1.306 V
+     - 1.262 V
 
 Ic law is the worst of codes 0, 5 and 15, and Q2's Vce the worse of codes 5
 and 15. No crossing gave a case that needs a row of its own.
@@ -1363,8 +1365,8 @@ code 15's gain about 3 dB below it, 12.6 dB or less at tt, against the
 13 dB that code 15 must keep. The intercept is set at Q1's input, where
 twice the current raised it by 2.0 dB.
 
-Three attempts were run at tt on code 15, with code 5 as above unless the
-change acts on both:
+Three attempts, two of them in two variants, were run at tt on code 15,
+with code 5 as above unless the change acts on both:
 
 .. list-table::
    :header-rows: 1

@@ -154,9 +154,10 @@ cover marked pending is listed in ``signoff/pending``.
      - moderate
      - The products below -10 dBm come mostly from the mixer pair's input,
        so the model's cubic term is set from the amplifier's own intercept
-       with a linear stand-in for the pair. Three attempts at more
-       intercept are recorded (design notes, entries 22, 39 to 41), and the
-       stretch row stays open at -12.2 dBm.
+       with a linear stand-in for the pair. A 7 kohm R_iso and a 0.34 pF
+       Cbe raised the amplifier's own intercept to -9.7 dBm at tt (design
+       notes, entries 22, 39 to 41 and 53). The stretch row is met at tt
+       and stays open at the two cold corners (-12.2 dBm at fast_cold).
      - ``make linearity`` (outside CI), and the model bench, which prints
        the amplifier's intercept at every corner and the transistor
        intercept with the pair at tt beside the model's (doc/model.rst)
