@@ -90,8 +90,9 @@ def transistor_runs(corner):
 
 
 def core_codes(corner):
-    return tuple(sorted(CUBIC_CODES + ((CHECK_CODE,) if corner == TYPICAL
-                                       else ())))
+    """Codes of the intercept runs with the linear mixer load at a corner."""
+    return tuple(sorted(code for name, code in transistor_runs(corner)
+                        if name == "model_two_tone_core"))
 
 
 # ============================================================================
