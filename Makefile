@@ -82,8 +82,11 @@ sim: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The bias bench's mismatch samples give the spread of Ic against the code law.
 signoff: all
-	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
+	$(PYTHON) -m measure.mismatch_sigma build/signoff/edelna/spec/bias || status=1; \
+	exit $$status
 
 check: test signoff
 
