@@ -17,8 +17,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := bias_mirror lna_core
 GDS      := $(LAYOUTS:%=build/layout/%.gds)
 
-.PHONY: all netlists layout layout-png sim test check signoff crossings linearity clean
-all: netlists rtl layout
+.PHONY: all netlists layout lef layout-png sim test check signoff crossings linearity clean
+all: netlists rtl layout lef
 
 include mk/rtl.mk
 include mk/model.mk
@@ -65,6 +65,23 @@ build/layout/%.gds: layout/%.tcl layout/%.pcells $$(call pcell_gds,$$*)
 	@test -s $@ || { grep -iE 'error|invalid' build/layout/$*.log >&2; echo "no $@" >&2; exit 1; }
 
 layout: $(GDS)
+
+# ============================================================================
+# LEF abstracts
+# ============================================================================
+
+# layout/lef.tcl writes build/lef/CELL.lef from the GDS, with the ports of
+# the schematic; Magic's log is CELL.log beside it.
+LEFS := $(LAYOUTS:%=build/lef/%.lef)
+
+build/lef/%.lef: build/layout/%.gds build/netlist/%.spice layout/lef.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	LEF_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/$*.log 2>&1 </dev/null
+	@test -s $@ || { grep -iE '^lef: |error' build/lef/$*.log >&2; echo "no $@" >&2; exit 1; }
+	@grep -E '^$*: ' build/lef/$*.log
+
+lef: $(LEFS)
 
 # Pictures of the layouts for the README, committed: make layout-png
 doc/img/%_layout.png: build/layout/%.gds layout/png.py
