@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------------
 
 FLOW_SRC     := rtl/edelna_seq.sv flow/config.mk flow/constraint.sdc \
-                flow/make_tracks.tcl flow/fastroute.tcl flow/run.sh
+                flow/make_tracks.tcl flow/fastroute.tcl flow/write_cdl.tcl flow/run.sh
 FLOW_RESULTS := build/flow/results/ihp-sg13g2/edelna_seq/base
 FLOW_ODB     := $(FLOW_RESULTS)/6_final.odb
 FLOW_GATES   := build/netlist/edelna_seq_gates.spice
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+STDCELL_CDL   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 
 .PHONY: flow
 all: flow
@@ -26,6 +27,7 @@ $(FLOW_ODB): $(FLOW_SRC)
 # Gate netlist at transistor level
 # ============================================================================
 
-$(FLOW_GATES): $(FLOW_ODB) measure/gate_netlist.py
+# run.sh writes 6_final.cdl with write_cdl; the benches take it wrapped.
+$(FLOW_GATES): $(FLOW_ODB) flow/bench_gates.py
 	@mkdir -p $(@D)
-	$(PYTHON) -m measure.gate_netlist $(FLOW_RESULTS)/6_final.v $(STDCELL_SPICE) $@
+	$(PYTHON) -m flow.bench_gates $(FLOW_RESULTS)/6_final.cdl $(STDCELL_CDL) $(STDCELL_SPICE) $@

@@ -51,12 +51,13 @@ run of the sequencer. flow_route_clean.log holds the iteration lines of that
 run's detailed-routing log, whose report was empty. flow_route_iter0.log and
 flow_route_iter0.rpt come from OpenROAD's detailed_route stopped after its
 first iteration (-droute_end_iter 0) on the same run's global route, and
-list 46 violations. gates_small.v is written by hand, a short netlist in the
-form of the flow's 6_final.v for measure/gate_netlist.py.
+list 46 violations. gates_small.cdl is written by hand, a short netlist in
+the form of the flow's 6_final.cdl from OpenROAD's write_cdl, for
+flow/bench_gates.py.
 
 | File | Figure |
 |------|--------|
 | flow_sta.log | setup 24.3487 ns at slow, 24.6673 ns at fast, hold 0.1435 ns at slow, 0.0416 ns at fast |
 | flow_route_clean.log | 0 violations |
 | flow_route_iter0.log, flow_route_iter0.rpt | 46 violations |
-| gates_small.v | 11 kit cells, one fill cell dropped |
+| gates_small.cdl | 11 kit cells, one pin left open |
