@@ -24,6 +24,7 @@ include mk/rtl.mk
 include mk/model.mk
 include mk/logic.mk
 include mk/flow.mk
+include mk/views.mk
 
 # ============================================================================
 # Netlists from the schematics

@@ -9,6 +9,7 @@ from .settling import first_exit_after, settling_time
 from .stability import (KMinimum, delta_magnitude, k_min_over, read_two_port,
                         rollett_k)
 from .tone import tone_amplitude, tone_envelope
+from .touchstone import NoiseTable, touchstone_text, write_touchstone
 from .waveform import crossings, sliding_mean, window_mean
 from .wrdata import read_wrdata
 
@@ -19,6 +20,7 @@ __all__ = [
     "first_exit_after", "settling_time",
     "KMinimum", "delta_magnitude", "k_min_over", "read_two_port", "rollett_k",
     "tone_amplitude", "tone_envelope",
+    "NoiseTable", "touchstone_text", "write_touchstone",
     "crossings", "sliding_mean", "window_mean",
     "read_wrdata",
 ]
