@@ -19,7 +19,8 @@ LIBRARIES = {"slow": "sg13g2_stdcell_slow_1p35V_125C.lib",
              "fast": "sg13g2_stdcell_fast_1p65V_m40C.lib"}
 CHECKS    = {"setup": "max", "hold": "min"}
 SOURCES   = ("rtl/edelna_seq.sv", "flow/config.mk", "flow/constraint.sdc",
-             "flow/make_tracks.tcl", "flow/fastroute.tcl", "flow/run.sh")
+             "flow/make_tracks.tcl", "flow/fastroute.tcl", "flow/write_cdl.tcl",
+             "flow/run.sh")
 STAMP     = "sources.sha256"
 MARK      = "flow_bench:"
 TIMEOUT   = 300                 # s
