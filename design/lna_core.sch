@@ -28,10 +28,12 @@ T {50 uA an emitter at 1 mA keeps fT
 far above 915 MHz and adds little
 capacitance on the tank.} 660 -290 0 0 0.22 0.22 {}
 C {lab_pin.sym} 620 -300 0 1 {name=l2 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=Qref[2:0] model=npn13G2 spiceprefix=X Nx=10}
-T {3 x Nx=10} 960 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=Qref[9:0] model=npn13G2 spiceprefix=X Nx=3}
+T {10 x Nx=3} 960 -20 0 0 0.3 0.3 {}
 T {1:10 of Q1, placed on the centre
-line of the Q1 array. The row-end
+line of the Q1 array. Ten instances,
+because the kit draws one mismatch
+area factor per instance. The row-end
 dummies are in the layout only.} 960 10 0 0 0.22 0.22 {}
 C {lab_pin.sym} 920 0 0 1 {name=l3 lab=vss}
 C {sg13g2_pr/rppd.sym} 920 120 0 0 {name=RE w=12.4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

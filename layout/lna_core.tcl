@@ -6,7 +6,7 @@ set out build/layout/lna_core.gds
 
 # Kit PCells
 gds readonly true
-foreach pcell {npn10 rppd_rcb rppd_riso rppd_re rppd_rsh rhigh_rb
+foreach pcell {npn10 npn3 rppd_rcb rppd_riso rppd_re rppd_rsh rhigh_rb
                cmim_ccb cmim_cs cmim_c1 cmim_c2 cmim_ctrim cmim_csh cmim_cbe} {
     gds read build/layout/pcells/$pcell.gds
 }
@@ -71,9 +71,10 @@ proc label_at {name layer x y {port 0}} {
 # ============================================================================
 # Transistor array
 # ============================================================================
-# Eleven rows of five npn13G2 (dummy, three devices, dummy). Row 5 holds Qref
-# and the others Q1. Metal3 carries the emitter and base stripes, Metal4 the
-# collector strap of each row, Metal5 and TopMetal1 the capacitor plates.
+# Eleven rows of npn13G2 with a dummy at each end. Row 5 holds Qref as ten
+# Nx=3 devices and the others Q1 as three Nx=10 devices. Metal3 carries the
+# emitter and base stripes, Metal4 the collector strap of each row, Metal5
+# and TopMetal1 the capacitor plates.
 
 set pitch_x 24.0
 set pitch_y 8.0
@@ -82,8 +83,17 @@ proc oy {i} { expr {32.0 + $::pitch_y * $i} }
 set centre [expr {[ox 2] + 8.325}]
 set qref_row 5
 
+# Qref row at a 9.5 um pitch, so that neighbours share their substrate ring
+# and twelve devices fit inside the tie ring. qx gives the first emitter.
+set qref_pitch 9.5
+proc qx {k} { expr {$::centre - 1.85 + $::qref_pitch * ($k - 5.5)} }
+
 for {set i 0} {$i < 11} {incr i} {
-    for {set j 0} {$j < 5} {incr j} { place npn10 N${i}_$j [ox $j] [oy $i] }
+    if {$i == $qref_row} {
+        for {set k 0} {$k < 12} {incr k} { place npn3 N${i}_$k [qx $k] [oy $i] }
+    } else {
+        for {set j 0} {$j < 5} {incr j} { place npn10 N${i}_$j [ox $j] [oy $i] }
+    }
 }
 
 # Row strips on Metal1
@@ -91,16 +101,22 @@ for {set i 0} {$i < 11} {incr i} {
 # get a pad under their stripe only, while the Qref row joins its bases and
 # emitters along the row for the stacks in the gaps.
 proc gap {k} { expr {[ox $k] + 20.325} }
+set qref_left  [expr {[qx 1] - 0.975}]
+set qref_right [expr {[qx 10] + 3.7 + 0.975}]
 for {set i 0} {$i < 11} {incr i} {
     set y [oy $i]
-    rect metal1 31.0 [expr {$y + 1.02}] 105.65 [expr {$y + 1.46}]
+    if {$i == $qref_row} {
+        rect metal1 $qref_left [expr {$y + 1.02}] $qref_right [expr {$y + 1.46}]
+    } else {
+        rect metal1 31.0 [expr {$y + 1.02}] 105.65 [expr {$y + 1.46}]
+    }
     for {set k 0} {$k < 4} {incr k} {
         rect metal1 [expr {[gap $k] - 0.7}] [expr {$y + 1.02}] [expr {[gap $k] + 0.7}] [expr {$y + 2.6}]
     }
 }
 set y [oy $qref_row]
-rect metal1 31.0 [expr {$y - 1.26}] 105.65 [expr {$y - 1.02}]
-rect metal2 31.0 [expr {$y - 0.785}] 105.65 [expr {$y + 0.77}]
+rect metal1 $qref_left [expr {$y - 1.26}] $qref_right [expr {$y - 1.02}]
+rect metal2 $qref_left [expr {$y - 0.785}] $qref_right [expr {$y + 0.77}]
 for {set k 0} {$k < 4} {incr k} {
     rect metal1 [expr {[gap $k] - 0.7}] [expr {$y - 2.6}] [expr {[gap $k] + 0.7}] [expr {$y - 1.02}]
 }
@@ -108,7 +124,12 @@ for {set k 0} {$k < 4} {incr k} {
 # Dummies: collector, base and emitter to the ring, on the outer side
 for {set i 0} {$i < 11} {incr i} {
     set y [oy $i]
-    foreach {x d xring} [list [ox 0] -1 6.3 [expr {[ox 4] + 16.65}] 1 130.35] {
+    if {$i == $qref_row} {
+        set ends [list [qx 0] -1 6.3 [expr {[qx 11] + 3.7}] 1 130.35]
+    } else {
+        set ends [list [ox 0] -1 6.3 [expr {[ox 4] + 16.65}] 1 130.35]
+    }
+    foreach {x d xring} $ends {
         set xa [expr {$x + $d * 1.6}]
         set xb [expr {$x + $d * 2.6}]
         set xc [expr {$x + $d * 0.9}]
