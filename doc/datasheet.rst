@@ -48,7 +48,7 @@ coils as drawn below.
                |                         |
                +---- tank ------------ Q2 (2 x Nx=10) ------------> rf_mix
                |   |                     |
-               |  Csh, Rsh, MNsh (8-15)  Q1 (30 x Nx=10), Qref (3 x Nx=10), RE
+               |  Csh, Rsh, MNsh (8-15)  Q1 (30 x Nx=10), Qref (10 x Nx=3), RE
                C1                        |      \
                +---> rf_out              Le      base <- R_iso 7 k <- vbias
                C2                       2.8 nH     ^
@@ -398,16 +398,17 @@ lna_core     259.1 x 178.4 um            0       match  765 fF              6.18
 bias_mirror  157.1 x 126.1 um            0       match  170 fF              2.50 um         0.64 um
 ===========  ==========================  ======  =====  ==================  ==============  ==================
 
-In lna_core the npn13G2 array has 11 rows of five devices. Q1 fills ten
-rows, Qref's three instances sit on the centre row, and every row ends in a
-dummy at each side. The emitter stripes run down to the emit port with RE
-below, tied at the vss pad beside Le's return. The four Ccb plates are at
-the bottom right, and Q2 and the tank and tap capacitors at the top right.
-Cbe lies under the emitter bus below the first Q1 column, its bottom plate
-on the bus through a Via3 and Via4 row and its top plate on the base
-through a short TopMetal1 lead. The tank shunt's DC block Csh fills the
-space between Cs and the c1 bus, behind a vss shield, with MNsh, Rsh, the
-two inverters and a substrate tie in a row above it and Rb across the top.
+In lna_core the npn13G2 array has 11 rows. Q1 fills ten rows of three Nx=10
+devices, Qref's ten Nx=3 instances share their substrate rings on the
+centre row, and every row ends in a dummy at each side. The emitter stripes
+run down to the emit port with RE below, tied at the vss pad beside Le's
+return. The four Ccb plates are at the bottom right, and Q2 and the tank
+and tap capacitors at the top right. Cbe lies under the emitter bus below
+the first Q1 column, its bottom plate on the bus through a Via3 and Via4
+row and its top plate on the base through a short TopMetal1 lead. The tank
+shunt's DC block Csh fills the space between Cs and the c1 bus, behind a
+vss shield, with MNsh, Rsh, the two inverters and a substrate tie in a row
+above it and Rb across the top.
 
 .. image:: img/lna_core_layout.png
    :width: 60%

@@ -1406,3 +1406,169 @@ every code and the intercept set by Q1's input, this topology cannot make
 the high codes buy 3 dB of both. The high codes buy about 2 dB of
 intercept and a lower noise figure, at the same compression point, and the
 datasheet states only that.
+
+70. Ic mismatch by device group
+-------------------------------
+
+The bias bench's 20 samples at tt on the extracted cells gave a sigma of
+3.47% at code 0, 2.62% at code 5 and 1.77% at code 15 for Ic against the
+code law, against the 1% budget of mirror and DAC. Dev runs took the bias
+bench's tt deck with the extracted cells of the CI run and added
+``mm_ok=0`` to every instance outside the group under study, then ran
+``ngspice -b run.sp`` once a seed (``.option seed=1`` to 20). The table
+gives the sigma with only the named group mismatched.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Code 0
+     - Code 5
+     - Code 15
+   * - Qref (3 x Nx=10)
+     - 3.27%
+     - 2.48%
+     - 1.66%
+   * - Q1 (30 x Nx=10)
+     - 0.83%
+     - 0.63%
+     - 0.42%
+   * - DAC units and reference
+     - 0.34%
+     - 0.32%
+     - 0.30%
+   * - Other DAC devices
+     - 0.18%
+     - 0.18%
+     - 0.18%
+   * - Resistors and MOS of bias_mirror and lna_core
+     - 0.19%
+     - 0.28%
+     - 0.39%
+
+Qref was then split on the netlist, with its thirty emitters kept and only
+Qref mismatched, over seeds 1 to 60.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Qref
+     - Code 0
+     - Code 5
+     - Code 15
+   * - 3 x Nx=10
+     - 3.92%
+     - 2.95%
+     - 1.97%
+   * - 10 x Nx=3
+     - 2.05%
+     - 1.55%
+     - 1.03%
+   * - 30 x Nx=1
+     - 1.19%
+     - 0.90%
+     - 0.60%
+
+Qref's share falls as the square root of its instance count. Taken as
+independent, the other groups leave about 0.94%, 0.78% and 0.68%, so even
+30 x Nx=1 would give about 1.5%, 1.2% and 0.9% and miss the budget at codes
+0 and 5. Entry 72 revises that floor.
+
+71. Qref drawn as ten instances
+-------------------------------
+
+Qref was redrawn in lna_core as ten npn13G2 Nx=3 on the centre row, with an
+Nx=3 dummy at each end and qc, qb and qe wired as before. Thirty Nx=1
+instances need 175 um of row and fifteen Nx=2 with their dummies 127 um,
+against 122 um inside the tie ring, so ten is the most that fit. Even ten
+fit only because neighbours share their substrate ring, at a 9.5 um pitch
+placed symmetrically about the array's centre line. The RF devices and
+their wiring did not move. ``signoff run signoff/lna_core.toml -j 2``
+ended in SIGNOFF PASS, with the size unchanged at 259.1 x 178.4 um, 771 fF
+of wiring capacitance (765 fF before), an LU.b reach of 6.18 um and a
+wide-line margin of 0.015 um.
+
+The table gives the single runs of ``signoff sim signoff/edelna.toml BENCH
+--corner CORNER --samples 0 -j 1`` on the new layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Result
+   * - bias, tt
+     - mirror_error 0.40% at worst, ic_law 0.39%
+   * - sp, slow_hot
+     - S21 14.70 dB, S11 -13.94 dB
+   * - noise, slow_hot
+     - NF 2.28 dB
+
+``signoff sim signoff/edelna.toml bias --corner tt --samples 20 -j 2``
+followed by ``python3 -m measure.mismatch_sigma`` on its spec/bias folder
+gave a sigma of 2.49% at code 0, 1.93% at code 5 and 1.34% at code 15. The
+split cut the spread by about a quarter at every code, and the budget is
+still missed.
+
+72. Limits of a DAC change and of a finer Qref split
+----------------------------------------------------
+
+Dev runs as in entry 70 were made on the extracted cells of entry 71
+(ten Qref instances), with ngspice held to one thread. They show how far
+a DAC change or a finer Qref split could go.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatched devices
+     - Seeds
+     - Code 0
+     - Code 5
+     - Code 15
+   * - All
+     - 20
+     - 2.49%
+     - 1.93%
+     - 1.34%
+   * - All but the DAC
+     - 20
+     - 2.44%
+     - 1.86%
+     - 1.27%
+   * - All
+     - 60
+     - 2.75%
+     - 2.08%
+     - 1.39%
+   * - All but Qref
+     - 60
+     - 1.38%
+     - 1.11%
+     - 0.89%
+   * - Q1, DAC, bias_mirror and lna_core's passives and MOS
+     - 60
+     - 1.13%
+     - 0.92%
+     - 0.76%
+   * - Q1 alone
+     - 60
+     - 1.19%
+     - 0.90%
+     - 0.60%
+
+The two rows without Qref differ only by Q2 and the shorted dummies, which
+cannot move Ic, so their gap shows the sampling error of 60 seeds. A DAC
+without any mismatch moves the sigma by less than 0.1 point, so no DAC
+change is worth drawing for this budget. With Qref perfect, Q1's thirty
+instances and the rest still give 1.1 to 1.4% at code 0 and 0.9 to 1.1%
+at code 5. Note that ngspice draws the area factors in netlist order for
+the instances that keep their mismatch, so Q1 alone gives exactly the
+figures of Qref alone at 30 x Nx=1 over the same seeds. The single-group
+figures of entry 70 therefore share their draws and are not independent,
+and their root sum of squares understates the floor.
+
+The spread of the 1:10 ratio follows about k (1/N1 + 1/Nref)^0.5, where N1
+and Nref count the instances and k is about 6.6% at code 0, 4.9% at code 5
+and 3.3% at code 15. With Q1 held at 30 instances by the RF path, no Qref
+split meets 1% at codes 0 and 5. Meeting it at code 0 would need about
+100 instances on each side, far more than the array holds. The budget stays
+unmet with the figures of entry 71.

@@ -176,7 +176,7 @@ cover marked pending is listed in ``signoff/pending``.
      - Q1 and Qref in separate cells see different temperatures and
        gradients, which the mismatch model cannot show.
      - moderate
-     - Qref's three instances sit on the centre row of the Q1 array, with a
+     - Qref's ten instances sit on the centre row of the Q1 array, with a
        dummy at each row end.
      - layout/lna_core.tcl, LVS in signoff/lna_core.toml, bias bench
    * - RV-9
