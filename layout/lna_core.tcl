@@ -99,7 +99,9 @@ for {set i 0} {$i < 11} {incr i} {
 # Row strips on Metal1
 # Collector strips are joined along each row, with a pad in each gap. Q1 bases
 # get a pad under their stripe only, while the Qref row joins its bases and
-# emitters along the row for the stacks in the gaps.
+# emitters along the row for the stacks in the gaps. The Qref row keeps the
+# Q1 rows' gap positions, because only there do the Metal3 stripes leave room
+# for a stack, so its pads land on the devices' own strips.
 proc gap {k} { expr {[ox $k] + 20.325} }
 set qref_left  [expr {[qx 1] - 0.975}]
 set qref_right [expr {[qx 10] + 3.7 + 0.975}]
