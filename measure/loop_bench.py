@@ -19,7 +19,8 @@ DECK     = ROOT / "bench" / "loop.spice"
 CELL     = "bias_dac"
 NODE     = "bx"                   # Qc's collector
 SPLIT    = "bx_gate"
-MOVED    = {"xmnb": 2, "xmnk": 2} # gates that move to SPLIT, by field
+GATE     = 2                      # field of a MOS gate
+MOS      = re.compile(r"sg13_(lv|hv)_[np]mos$", re.IGNORECASE)
 CODES    = (0, 15)
 PROBE    = ["* Tian probe, added by measure/loop_bench.py",
             f"vloop_probe {SPLIT} {NODE} dc 0 ac 0",
@@ -41,19 +42,19 @@ def probed_cells(text, cell=CELL):
     if end is None:
         raise MeasureError(f"subcircuit {cell} has no .ends")
 
-    # the gates that read the node move to the split
+    # Every MOS gate on the node moves to the split: MNb and MNk on the
+    # schematic, their fingers under other names in an extracted netlist.
     body = lines[start + 1:end]
-    for instance, field in MOVED.items():
-        found = [index for index, line in enumerate(body)
-                 if line.split() and line.split()[0].lower() == instance]
-        if len(found) != 1:
-            raise MeasureError(f"{len(found)} instances {instance} in {cell}, "
-                               "expected 1")
-        fields = body[found[0]].split()
-        if len(fields) <= field or fields[field].lower() != NODE:
-            raise MeasureError(f"{instance} has no {NODE} as node {field}")
-        fields[field] = SPLIT
-        body[found[0]] = " ".join(fields)
+    moved = 0
+    for index, line in enumerate(body):
+        fields = line.split()
+        if (len(fields) > 5 and fields[0][:1].lower() == "x"
+                and MOS.match(fields[5]) and fields[GATE].lower() == NODE):
+            fields[GATE] = SPLIT
+            body[index] = " ".join(fields)
+            moved += 1
+    if moved == 0:
+        raise MeasureError(f"no MOS gate on {NODE} in {cell}")
 
     # the node's drivers stay
     if not any(NODE in (name.lower() for name in line.split()[1:])

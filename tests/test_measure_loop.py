@@ -174,9 +174,37 @@ def test_probed_cells_split_the_collector_node():
     assert "r1 a b 1k" in lines
 
 
+EXTRACTED = """* bias_dac, extracted by Magic
+.subckt bias_dac iref idac pd vdda vss
+X7 gl bx vss vss sg13_hv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=8u
+X19 vss bx gl vss sg13_hv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=8u
+X31 bx bb cap_cmim l=7.3u w=7.3u
+X57 vss pdl bx vss sg13_lv_nmos w=1u l=0.13u
+X71 vss bx bd vss sg13_hv_nmos w=2u l=8u
+X86 vdda gl bx vdda sg13_lv_pmos w=6u l=3u
+XQc bx bb vss vss npn13g2 nx=3
+Cw1 bb bx 3.31353e-15
+.ends
+"""
+
+
+def test_probed_cells_move_renumbered_fingers():
+    lines = probed_cells(EXTRACTED).splitlines()
+
+    assert sum("bx_gate" in line.split()[2:3] for line in lines if line[:1] == "X") == 3
+    assert "X71 vss bx_gate bd vss sg13_hv_nmos w=2u l=8u" in lines
+    assert "X57 vss pdl bx vss sg13_lv_nmos w=1u l=0.13u" in lines
+    assert "X86 vdda gl bx vdda sg13_lv_pmos w=6u l=3u" in lines
+    assert "Cw1 bb bx 3.31353e-15" in lines
+
+
+def test_probed_cells_refuse_a_cell_with_no_gate_on_the_node():
+    text = CELLS.replace("XMNk gl bx", "XMNk gl gl").replace("XMNb bd bx", "XMNb bd bd")
+    with pytest.raises(MeasureError, match="no MOS gate on bx"):
+        probed_cells(text)
+
+
 @pytest.mark.parametrize("change, message", [
-    (("XMNk gl bx", "XMNk gl gl"), "xmnk has no bx"),
-    (("XMNb bd bx", "XMNb2 bd bx"), "0 instances xmnb"),
     ((".subckt bias_dac", ".subckt bias_dak"), "0 definitions"),
     (("XMNk gl bx vss vss sg13_hv_nmos w=22u l=8u ng=11 m=1\n.ends\n", ""),
      "no .ends"),
