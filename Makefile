@@ -8,13 +8,13 @@ PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG   := signoff/edelna.toml
-CONFIGS  := $(CONFIG) signoff/bias_mirror.toml signoff/lna_core.toml
+CONFIGS  := $(CONFIG) signoff/bias_mirror.toml signoff/lna_core.toml signoff/bias_dac.toml
 RECORDS  := bench/records.toml
 TOP_BENCHES := top top_code0 top_code15 top_change
 CROSSINGS := slow_high_supply_cold,fast_low_supply_hot,mos_fast_passives_slow,mos_slow_passives_fast
 CELLS    := lna_core bias_mirror bias_dac
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS  := bias_mirror lna_core
+LAYOUTS  := bias_mirror lna_core bias_dac
 GDS      := $(LAYOUTS:%=build/layout/%.gds)
 
 .PHONY: all netlists layout layout-png sim test check signoff crossings linearity clean

@@ -10,7 +10,7 @@ the switched groups of 1, 2, 4 and 8 on g0 to g3, all drains on idac.
 No switch sits in series with a unit, so the unit keeps all the headroom
 (0.41 V at slow_hot, code 15). A group is switched by its gate line: joined
 to gl while its code bit or charge_all is high, else held at vdda.
-Estimated wire loads: gl 0.2 pF, idac 0.15 pF, each group gate 0.05 pF.} -300 -840 0 0 0.3 0.3 {}
+The wiring loads come from the extracted layout (layout/bias_dac.tcl).} -300 -840 0 0 0.3 0.3 {}
 C {iopin.sym} -260 -600 0 1 {name=p1 lab=iref}
 C {iopin.sym} -260 -560 0 1 {name=p2 lab=idac}
 C {ipin.sym} -260 -520 0 0 {name=p3 lab=pd}
@@ -70,8 +70,6 @@ C {lab_pin.sym} 660 -390 0 0 {name=l9 sig_type=std_logic lab=pdl}
 T {Ckick  36u x 36u, ~1.9 pF
 the fall of pdl kicks gl
 ~0.4 V down at wake-up} 600 -360 0 0 0.22 0.22 {}
-C {capa.sym} 760 -420 0 0 {name=Cw_gl value=0.2p m=1}
-C {lab_pin.sym} 760 -390 0 0 {name=l10 sig_type=std_logic lab=vss}
 
 T {Units, 10 uA each at 27 C} 60 -320 0 0 0.4 0.4 {}
 C {lab_pin.sym} 80 -260 0 0 {name=l11 sig_type=std_logic lab=vdda}
@@ -116,9 +114,6 @@ N 520 -140 720 -140 {lab=idac}
 N 720 -140 920 -140 {lab=idac}
 N 920 -140 1040 -140 {lab=idac}
 C {lab_pin.sym} 1040 -140 0 1 {name=l17 sig_type=std_logic lab=idac}
-C {capa.sym} 1000 -110 0 0 {name=Cw_idac value=0.15p m=1}
-N 1000 -140 1000 -140 {lab=idac}
-C {lab_pin.sym} 1000 -80 0 0 {name=l18 sig_type=std_logic lab=vss}
 
 T {Gate-line switches, one set for each code bit} 60 -60 0 0 0.4 0.4 {}
 C {lab_pin.sym} 60 0 0 0 {name=l19 sig_type=std_logic lab=gl}
@@ -170,9 +165,6 @@ N 720 200 720 230 {lab=g3,g2,g1,g0}
 C {lab_pin.sym} 720 230 0 1 {name=l34 sig_type=std_logic lab=g3,g2,g1,g0}
 T {hold  w=1u l=0.13u
 group off at vdda} 780 200 0 0 0.22 0.22 {}
-C {capa.sym} 900 130 0 0 {name=Cw_g[3:0] value=0.05p m=1}
-C {lab_pin.sym} 900 100 0 0 {name=l35 sig_type=std_logic lab=g3,g2,g1,g0}
-C {lab_pin.sym} 900 160 0 0 {name=l36 sig_type=std_logic lab=vss}
 
 T {Base-current compensation} 1080 -640 0 0 0.4 0.4 {}
 C {lab_pin.sym} 1140 -560 0 0 {name=l37 sig_type=std_logic lab=vdda}
