@@ -1406,3 +1406,73 @@ every code and the intercept set by Q1's input, this topology cannot make
 the high codes buy 3 dB of both. The high codes buy about 2 dB of
 intercept and a lower noise figure, at the same compression point, and the
 datasheet states only that.
+
+55. Ideal wiring loads in bias_dac
+----------------------------------
+
+bias_dac's sheet held four ideal capacitors for its wiring (Cw_gl 0.2 pF,
+Cw_idac 0.15 pF and 0.05 pF on each of g0 to g3). LVS refuses ideal
+elements, so they were removed from design/bias_dac.sch when the cell was
+drawn (layout/bias_dac.tcl), and every bench now takes the DAC's wiring
+from its extraction. The extracted wiring capacitance of the first cut,
+summed over each net's capacitors to every other net, is listed below
+against the removed estimates.
+
+====  =========  ==========
+Net   Estimate   Extracted
+====  =========  ==========
+gl    200 fF     84.0 fF
+idac  150 fF     28.7 fF
+g0    50 fF      15.5 fF
+g1    50 fF      21.3 fF
+g2    50 fF      30.6 fF
+g3    50 fF      47.0 fF
+bx               63.2 fF
+====  =========  ==========
+
+The cell's wiring totals 330 fF. bx had no estimate, and most of its load
+is MNk's 92 um gate bar and the riser up to Qc and Cm. With the DAC
+extracted, ``signoff sim signoff/edelna.toml loop`` gave a phase margin
+of 79.8 deg at slow_hot (code 0), the least of the five corners (80.3 deg
+at tt, 80.8 at slow_cold, 81.0 at fast_cold, 80.1 at fast_hot), against
+80.7 to 82.4 deg in the CI run on 8e0c27f. S21 at slow_hot was 14.69 dB
+(14.70 dB in that run), the top bench at tt gave a wake-up of 0.969 us with
+ready_early 0, and the bias bench at tt a mirror error of at most 0.39%.
+No figure moved across a limit or its margin, so the layout was not
+changed for them.
+
+56. TopMetal1 straps to the capacitor plates
+--------------------------------------------
+
+The first ``signoff run signoff/bias_dac.toml --only drc,lvs`` matched but
+gave six TV1.d errors (TopMetal1 enclosure of TopVia1 under 0.42 um) and
+two TM1.a errors (TopMetal1 under 1.64 um wide), at (44.795, 40) and
+(86.95, 39). The straps from the Ckick and Cm top plates to their TopVia1
+stacks were drawn 1 um wide, as wide as the via area. Both straps are now
+2 um wide, and the same run gave zero errors.
+
+57. Loop bench on renumbered devices
+------------------------------------
+
+measure/loop_bench.py split Qc's collector node by moving the gates of the
+instances xmnb and xmnk to bx_gate. Magic's extraction renumbers devices
+(X0, X1 and so on) and draws MNk as eleven fingers, so with bias_dac
+extracted the bench would have found neither name. The bench now moves
+every MOS gate on bx, which on the schematic is MNb and MNk, and in the
+extraction is MNb and MNk's eleven fingers, and it fails when there is
+none. Capacitors on bx stay on the collector side of the probe.
+
+58. Fault patch behind the drawn DAC
+------------------------------------
+
+With bias_dac drawn, ``signoff run signoff/edelna.toml --only faults``
+applied tests/faults/bias_dac_fixed_units.patch and its ic_law row passed
+on the patched copy, so the fault was not caught. The patch took a fixed
+unit out of the sheet only, while every bench simulates the extraction of
+the unchanged layout. The patch now takes the unit out of the sheet and
+turns the fixed unit at the end of array row 0 into a dummy, and the fault
+builds with ``make netlists layout``. On a patched copy the extraction
+still matched the sheet (``signoff run signoff/bias_dac.toml --only lvs``),
+and the bias bench at tt gave ic_law_error_pct -19.7%, against 3%. The
+faults group was stopped during its clean spec pass, which runs every row
+on one core, so the other three faults were not rerun.
