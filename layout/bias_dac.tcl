@@ -275,12 +275,17 @@ via via1 1.85 [ty vdda]
 via via1 96.25 [ty vdda]
 rect metal1 96.0 [expr {[ty vdda] - 0.15}] 96.5 [expr {$yNT + 1.0}]
 
-# tracks
+# tracks, refused where two nets of one track come closer than 0.3 um
 foreach net [array names pins] {
     set xs [lsort -real $pins($net)]
     set y [ty $net]
-    rect metal2 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.15}] \
-                [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.15}]
+    set x1 [expr {[lindex $xs 0] - 0.15}]
+    set x2 [expr {[lindex $xs end] + 0.15}]
+    foreach {other o1 o2} [lindex [array get spans $track($net)] 1] {
+        if {$x1 < $o2 + 0.3 && $o1 < $x2 + 0.3} { error "tracks $net and $other meet" }
+    }
+    lappend spans($track($net)) $net $x1 $x2
+    rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
 # PMOS well and the ntap above the row
