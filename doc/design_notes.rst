@@ -1438,8 +1438,14 @@ at tt, 80.8 at slow_cold, 81.0 at fast_cold, 80.1 at fast_hot), against
 80.7 to 82.4 deg in the CI run on 8e0c27f. S21 at slow_hot was 14.69 dB
 (14.70 dB in that run), the top bench at tt gave a wake-up of 0.969 us with
 ready_early 0, and the bias bench at tt a mirror error of at most 0.39%.
-No figure moved across a limit or its margin, so the layout was not
-changed for them.
+The top bench at the other four corners, top_code0, top_code15 and
+top_change at tt, and the sleep bench at fast_hot were run as well. Every
+wake-up took 0.969 us with ready_early 0. Ic settled within 0.41 to
+0.44 us at code 5 over the corners, and in 0.47 us at code 0 and 0.31 us
+at code 15 at tt (the CI run gave 0.44 to 0.74 us, worst of the three
+codes). The power-down current at fast_hot was 0.880 uA (0.884 uA). The
+lower load on gl settles the gate line sooner. No figure moved across a
+limit or its margin, so the layout was not changed for them.
 
 56. TopMetal1 straps to the capacitor plates
 --------------------------------------------
