@@ -58,7 +58,7 @@ build/layout/pcells/%.gds: layout/pcells.py $(PCELL_TABLES)
 
 # layout/CELL.tcl writes build/layout/CELL.gds; Magic's log is CELL.log beside it.
 .SECONDEXPANSION:
-build/layout/%.gds: layout/%.tcl layout/%.pcells $$(call pcell_gds,$$*)
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/%.pcells $$(call pcell_gds,$$*)
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 </dev/null

@@ -11,64 +11,16 @@ foreach pcell {npn3_qc cmim_kick cmim_cm} {
 }
 load bias_dac -silent
 snap internal
+source layout/draw.tcl
 
 # ============================================================================
 # Helpers
 # ============================================================================
 
-# Units are microns, rounded to the 5 nm grid
-proc grid {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-               [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Single-cut vias, 0.3 um square, with 0.4 um pads on the metals between cuts
-proc via {kinds x y} {
-    set seen {}
-    foreach kind $kinds {
-        rect $kind [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-        set n [string index $kind end]
-        foreach m [list $n [expr {$n + 1}]] {
-            if {$m in $seen} {
-                rect metal$m [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            }
-            lappend seen $m
-        }
-    }
-}
-
 # TopVia1 from TopMetal1 down to a Metal5 pad
 proc topvia {x y} {
     rect metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
     rect via5   [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-}
-
-proc tie {kind x1 y1 x2 y2} {
-    rect $kind $x1 $y1 $x2 $y2
-    rect ${kind}c [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    rect metal1 $x1 $y1 $x2 $y2
-}
-
-# Ring of ptap, 1 um wide. The sides keep their diffusion 0.5 um clear of
-# the corners, because Magic cuts contacts badly where ptapc areas overlap.
-proc ring {x1 y1 x2 y2} {
-    tie ptap $x1 $y1 $x2 [expr {$y1 + 1.0}]
-    tie ptap $x1 [expr {$y2 - 1.0}] $x2 $y2
-    foreach x [list $x1 [expr {$x2 - 1.0}]] {
-        tie ptap $x [expr {$y1 + 1.5}] [expr {$x + 1.0}] [expr {$y2 - 1.5}]
-        rect metal1 $x $y1 [expr {$x + 1.0}] $y2
-    }
-}
-
-proc place {cell name x y} {
-    set x [grid $x]
-    set y [grid $y]
-    box values $x $y $x $y
-    getcell $cell child 0 0 parent $x $y
-    identify $name
 }
 
 # MOS from Magic's generator, its origin at (x, y)
@@ -80,19 +32,6 @@ proc mos {name type w l nf x y args} {
     select cell $name
     delete
     place $def $name $x $y
-}
-
-# Generator geometry: strip gives the left edge of source/drain strip k
-proc half {l nf} { expr {($nf * $l + ($nf + 1) * 0.26 + 2 * $nf * 0.06 + 0.04) / 2.0} }
-proc strip {x l nf k} { expr {$x - [half $l $nf] + 0.02 + $k * ($l + 0.38)} }
-proc gate {x l nf k} { expr {$x - [half $l $nf] + 0.34 + $l / 2.0 + $k * ($l + 0.38)} }
-
-proc riser {x y1 y2} { rect metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2 }
-
-proc label_at {name layer x y {port 0}} {
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    label $name c $layer
-    if {$port} { port make $port }
 }
 
 # ============================================================================

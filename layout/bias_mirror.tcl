@@ -13,46 +13,11 @@ foreach pcell {rppd_rf rppd_riso cmim_cf} {
 }
 load bias_mirror -silent
 snap internal
+source layout/draw.tcl
 
 # ============================================================================
 # Helpers
 # ============================================================================
-proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [r5 $x1] [r5 $y1] [r5 $x2] [r5 $y2]
-    paint $layer
-}
-
-# Single-cut vias, 0.3 um square, via1 to via4
-# The metals between two cuts of a stack get 0.4 um pads, because M2.d to M4.d
-# ask for 0.144 um2.
-proc via {kinds x y} {
-    set seen {}
-    foreach kind $kinds {
-        rect $kind [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-        set n [string index $kind end]
-        foreach m [list $n [expr {$n + 1}]] {
-            if {$m in $seen} {
-                rect metal$m [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            }
-            lappend seen $m
-        }
-    }
-}
-
-# Substrate and well ties
-proc tie {kind x1 y1 x2 y2} {
-    rect $kind $x1 $y1 $x2 $y2
-    rect ${kind}c [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    rect metal1 $x1 $y1 $x2 $y2
-}
-
-proc place {cell name x y} {
-    getcell $cell child 0 0 parent $x $y
-    identify $name
-}
-
 # MOS from Magic's generator
 # NMOS take their gate contacts below the channel (botc) and PMOS above it
 # (topc), so the source and drain strips of both rows face the channel.
@@ -66,12 +31,6 @@ proc mos {name type w l nf x y} {
     delete
     place $def $name $x $y
 }
-
-# Generator geometry of an nf-finger device
-# strip gives the left edge of source/drain strip k, gate the centre of gate k.
-proc half {l nf} { return [expr {($nf * $l + ($nf + 1) * 0.26 + 2 * $nf * 0.06 + 0.04) / 2.0}] }
-proc strip {x l nf k} { return [expr {$x - [half $l $nf] + 0.02 + $k * ($l + 0.38)}] }
-proc gate {x l nf k} { return [expr {$x - [half $l $nf] + 0.34 + $l / 2.0 + $k * ($l + 0.38)}] }
 
 # ============================================================================
 # Outline, substrate ring and strips
@@ -269,7 +228,6 @@ proc gatevia {c side x} {
     via {via1 via2} $x [expr {$yb + 0.15}]
     return [expr {$yb + 0.30}]
 }
-proc riser {x y1 y2} { rect metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2 }
 proc track {net x1 x2} {
     set y $::t($net)
     rect metal2 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
@@ -348,7 +306,7 @@ via via1 $xdd $t(vdda)
 # Ports, in the order of the schematic
 # ============================================================================
 proc port_label {name layer x y n} {
-    box values [r5 $x] [r5 $y] [r5 $x] [r5 $y]
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
     label $name c $layer
     port make $n
 }

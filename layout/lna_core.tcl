@@ -12,60 +12,15 @@ foreach pcell {npn10 npn3 rppd_rcb rppd_riso rppd_re rppd_rsh rhigh_rb
 }
 load lna_core -silent
 snap internal
+source layout/draw.tcl
 
 # ============================================================================
 # Helpers
 # ============================================================================
 
-# Units are microns. Coordinates go to Magic rounded to the 5 nm grid, lower
-# left corner first.
-proc grid {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-               [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc stack {layers x1 y1 x2 y2} {
-    foreach layer $layers { rect $layer $x1 $y1 $x2 $y2 }
-}
-
-proc tie {x1 y1 x2 y2} {
-    rect ptap $x1 $y1 $x2 $y2
-    rect ptapc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    rect metal1 $x1 $y1 $x2 $y2
-}
-
-# Ring of ties, 1 um wide. The sides keep their diffusion 0.5 um apart at the
-# corners, because Magic cuts contacts badly where ptapc areas overlap.
-proc ring {x1 y1 x2 y2} {
-    tie $x1 $y1 $x2 [expr {$y1 + 1.0}]
-    tie $x1 [expr {$y2 - 1.0}] $x2 $y2
-    foreach x [list $x1 [expr {$x2 - 1.0}]] {
-        tie $x [expr {$y1 + 1.5}] [expr {$x + 1.0}] [expr {$y2 - 1.5}]
-        rect metal1 $x $y1 [expr {$x + 1.0}] $y2
-    }
-}
-
-proc place {cell name x y {orient 0}} {
-    set x [grid $x]
-    set y [grid $y]
-    box values $x $y $x $y
-    getcell $cell $orient child 0 0 parent $x $y
-    identify $name
-}
-
-# MOS from Magic's generator, lower left corner at (x, y)
 proc mos {name type x y args} {
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     magic::gencell sg13g2::$type $name {*}$args viagate 0 viasrc 0 viadrn 0 doports 0
-}
-
-proc label_at {name layer x y {port 0}} {
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    label $name c $layer
-    if {$port} { port make $port }
 }
 
 # ============================================================================
@@ -200,7 +155,7 @@ rect metal4 132.0 33.2 136.0 135.5
 # ============================================================================
 
 ring 6.3 26.32 130.35 118.13
-tie 6.3 0.0 259.6 4.0
+tie ptap 6.3 0.0 259.6 4.0
 rect metal1 6.3    0.0 7.3    26.32
 rect metal1 129.35 0.0 130.35 26.32
 
@@ -322,7 +277,7 @@ place cmim_csh Csh 93.8 125.0
 rect metal5 130.5 156.8 157.52 158.5
 
 # tie row, joined to the Q2 ring, and the shield
-tie 90.5 163.0 141.3 164.0
+tie ptap 90.5 163.0 141.3 164.0
 rect metal1 140.3 147.13 141.3 164.0
 rect metal5 90.5 124.4 92.0 164.0
 rect metal6 90.45 125.0 92.1 164.0
