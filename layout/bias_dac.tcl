@@ -23,17 +23,6 @@ proc topvia {x y} {
     rect via5   [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
 }
 
-# MOS from Magic's generator, its origin at (x, y)
-proc mos {name type w l nf x y args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$type $name w $w l $l nf $nf {*}$args \
-        viagate 0 viasrc 0 viadrn 0 doports 0
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    place $def $name $x $y
-}
-
 # ============================================================================
 # Outline and substrate ties
 # ============================================================================
@@ -105,11 +94,11 @@ proc column {nname pname l wn wp sn sp gn gp {ntype sg13_lv_nmos}} {
     set x [expr {$::cursor + $h}]
     set ::cursor [expr {$x + $h + $::gap}]
     if {$nname ne "-"} {
-        mos $nname $ntype $wn $l 1 $x [expr {$::yN - $wn / 2.0 - 0.095}] topc 0 botc 1
+        device $nname $ntype $wn $l 1 $x [expr {$::yN - $wn / 2.0 - 0.095}] topc 0 botc 1
         set yn [npad $x $wn]
     }
     if {$pname ne "-"} {
-        mos $pname sg13_lv_pmos $wp $l 1 $x [expr {$::yP + $wp / 2.0 + 0.095}] topc 1 botc 0
+        device $pname sg13_lv_pmos $wp $l 1 $x [expr {$::yP + $wp / 2.0 + 0.095}] topc 1 botc 0
         set yp [ppad $x $wp]
     }
     for {set k 0} {$k < 2} {incr k} {
@@ -239,7 +228,7 @@ tie ntap 1.9 $yNT 96.2 [expr {$yNT + 1.0}]
 
 set xk 49.0
 set lk 8
-mos MNk sg13_hv_nmos 2 $lk 11 $xk 3.095 topc 1 botc 0 conn_gates 1
+device MNk sg13_hv_nmos 2 $lk 11 $xk 3.095 topc 1 botc 0 conn_gates 1
 for {set k 0} {$k <= 11} {incr k} {
     set xl [strip $xk $lk 11 $k]
     if {$k % 2} {
@@ -286,7 +275,7 @@ for {set r 0} {$r < 3} {incr r} {
             F       { set name Mu$unit;     set net gl; incr unit }
             default { set name Mu$unit;     set net g$kind; incr unit }
         }
-        mos $name sg13_lv_pmos 6 3 1 $x [expr {$yA + 3.095}] topc 1 botc 0
+        device $name sg13_lv_pmos 6 3 1 $x [expr {$yA + 3.095}] topc 1 botc 0
         set xs [strip $x 3 1 0]
         set xd [strip $x 3 1 1]
         rect metal1 $xs [expr {$y0 + 0.5}] [expr {$xs + 0.26}] [expr {$yA + 0.17}]

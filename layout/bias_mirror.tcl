@@ -16,23 +16,6 @@ snap internal
 source layout/draw.tcl
 
 # ============================================================================
-# Helpers
-# ============================================================================
-# MOS from Magic's generator
-# NMOS take their gate contacts below the channel (botc) and PMOS above it
-# (topc), so the source and drain strips of both rows face the channel.
-proc mos {name type w l nf x y} {
-    box 0 0 0 0
-    if {$type eq "sg13_lv_nmos"} { set tb {topc 0 botc 1} } else { set tb {topc 1 botc 0} }
-    magic::gencell sg13g2::$type $name w $w l $l nf $nf {*}$tb \
-        viagate 0 viasrc 0 viadrn 0 doports 0
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    place $def $name $x $y
-}
-
-# ============================================================================
 # Outline, substrate ring and strips
 # ============================================================================
 # Units are microns
@@ -197,8 +180,10 @@ set cols {
 foreach {c mn mp nf l wn wp dx} $cols {
     set x [expr {$X0 + $dx}]
     set cx($c) $x; set cl($c) $l; set cnf($c) $nf; set cwn($c) $wn; set cwp($c) $wp
-    mos $mn sg13_lv_nmos $wn $l $nf $x [expr {$yN - $wn / 2.0 - 0.095}]
-    if {$mp ne "-"} { mos $mp sg13_lv_pmos $wp $l $nf $x [expr {$yP + $wp / 2.0 + 0.095}] }
+    # NMOS take their gate contacts below the channel and PMOS above it, so the
+    # source and drain strips of both rows face the channel.
+    device $mn sg13_lv_nmos $wn $l $nf $x [expr {$yN - $wn / 2.0 - 0.095}] topc 0 botc 1
+    if {$mp ne "-"} { device $mp sg13_lv_pmos $wp $l $nf $x [expr {$yP + $wp / 2.0 + 0.095}] topc 1 botc 0 }
 }
 
 # Metal1 line on strip k of column c, from the NMOS (n), the PMOS (p) or both

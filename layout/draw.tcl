@@ -67,6 +67,17 @@ proc label_at {name layer x y {port 0}} {
     if {$port} { port make $port }
 }
 
+# MOS from Magic's generator, its origin at (x, y)
+proc device {name type w l nf x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf {*}$args \
+        viagate 0 viasrc 0 viadrn 0 doports 0
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    place $def $name $x $y
+}
+
 # Geometry of an nf-finger device from Magic's generator
 # strip gives the left edge of source/drain strip k, gate the centre of gate k.
 proc half {l nf} { expr {($nf * $l + ($nf + 1) * 0.26 + 2 * $nf * 0.06 + 0.04) / 2.0} }
