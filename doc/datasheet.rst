@@ -29,10 +29,9 @@ same compression point (section 6). A SystemVerilog
 sequencer puts the bias to sleep and wakes it with a counted fast-charge of
 the filter before it asserts ready.
 
-The core (lna_core) and the mirror (bias_mirror) are drawn in Magic, pass
-DRC and LVS, and are simulated from their extraction. The DAC (bias_dac)
-stays a schematic, and the three coils are lumped models outside the drawn
-core.
+The core (lna_core), the mirror (bias_mirror) and the DAC (bias_dac) are
+drawn in Magic, pass DRC and LVS, and are simulated from their extraction.
+The three coils are lumped models outside the drawn cells.
 
 2. Block diagram
 ================
@@ -333,7 +332,9 @@ In every wake-up and at the code step, ready rose only after Ic and the
 gain had settled, and charge_all stayed low at the code step. The sleep
 bench runs the sequencer as the flow's gate netlist at transistor level on
 vddd, with the kit's cell netlists and the eight sg13g2_buf_1 output
-buffers. It enters sleep from the fast-charge, just after a rising clock
+buffers. The flow writes that netlist with OpenROAD's write_cdl from the
+routed database and the kit's cell CDL, and flow/bench_gates.py wraps it
+for the benches. It enters sleep from the fast-charge, just after a rising clock
 edge, and stops the clock high and then low. The worst of the two is given.
 At fast_hot the logic draws 0.753 uA of the 0.884 uA (0.683 uA in the
 gates and the rest in the output buffers), so it misses its own 0.7 uA
@@ -520,3 +521,36 @@ noise figure an estimate).
 Q2's peak Vce and Vcb against input level at codes 5 and 15, and the
 shunt switch's peak forward junction bias at codes 5 and 7 (swing bench,
 extracted).
+
+12. Views
+=========
+
+The views of the macro are built from the sources by the commands below.
+None of them is committed.
+
+==========================================================  ======================  =====================================================
+File                                                        Command                 Contents
+==========================================================  ======================  =====================================================
+build/layout/lna_core.gds, bias_mirror.gds, bias_dac.gds    ``make layout``         layouts of the three drawn cells (Magic)
+build/lef/lna_core.lef, bias_mirror.lef, bias_dac.lef       ``make lef``            LEF abstracts, the schematic's ports as pins (Magic)
+build/views/edelna_CORNER_codeNN.s2p                        ``make views``          S-parameters and noise parameters, 80 files
+build/model/edelna.osdi, model/edelna_card_tt.spice         ``make model``          Verilog-A model compiled by OpenVAF, and its tt card
+build/flow/results/ihp-sg13g2/edelna_seq/base/6_final.*     ``make flow``           routed sequencer: odb, gds, Verilog, CDL, SPEF, SDC
+build/netlist/edelna_seq_gates.spice                        ``make flow``           the CDL wrapped for the transistor-level benches
+==========================================================  ======================  =====================================================
+
+``make all`` builds all but the Touchstone files. Each LEF abstract is
+judged by signoff's lef check in its cell's configuration (signoff/CELL.toml),
+and a pin lies on its own net's metal with every other shape under an
+obstruction.
+
+``make views`` writes the Touchstone files from the netlist with the three
+drawn cells extracted, one for each corner and bias code. CORNER is tt,
+slow_cold, slow_hot, fast_cold or fast_hot, and NN runs from 00 to 15. Each
+file holds the two-port S-parameters from rf_in to rf_out in a 50 ohm
+reference, with 40 points a decade from 10 MHz to 10 GHz and 1 MHz steps
+from 902 to 928 MHz. Its noise block gives Fmin in dB, the magnitude and
+angle of Gamma_opt and Rn normalised to 50 ohm, from 0.5 to 1.5 GHz in
+50 MHz steps and at 902, 915 and 928 MHz. The noise parameters are fitted
+to noise runs at seven source impedances, with the source at 290 K. The 80
+files took about 8 minutes on two cores.

@@ -1648,3 +1648,32 @@ and 3.3% at code 15. With Q1 held at 30 instances by the RF path, no Qref
 split meets 1% at codes 0 and 5. Meeting it at code 0 would need about
 100 instances on each side, far more than the array holds. The budget stays
 unmet with the figures of entry 60.
+
+62. Bench times with the DAC drawn
+----------------------------------
+
+The CI run on db2cf43, the first with bias_dac drawn and every bench on the
+three extracted cells, took 35 min 30 s, where the run on bb77f06 took
+20 min 27 s. Its spec group took 1,985 s. The runs of the spec group took
+about 15,400 s of wall time together (times read from each run folder's
+files, the model bench counted whole), so the eight cores were busy to the
+end. The longest runs were the swing decks (326 to 372 s each), the model
+bench (915 to 1,243 s a corner) and top_code15 (up to 286 s).
+
+Two pairs of dev runs of the CI's own decks, two at a time on the same
+machine after CI, split the rise. The swing deck at tt and code 5 took
+427 s with bias_dac extracted and 359 s with it on its schematic, and
+top_code15 at tt took 301 s and 275 s. The drawn DAC adds 16 MOS devices
+(its six array dummies and MNk's eleven fingers extracted one by one) and
+274 wiring capacitors, which cost 10 to 19% in the transients. The rest of
+the rise is the machine, which ran the same decks slower alone after CI
+than in CI with every core busy, and ran top_code15 on the schematic DAC in
+275 s where entry 44 recorded 117 s.
+
+The time-outs were raised so that each stays at least three times the
+longest run seen: swing from 15 to 25 minutes, the four whole-circuit decks
+from 10 to 20 minutes, and the model bench from 50 to 75 minutes. The swing
+deck's single ngspice run, 5.5 to 7 minutes here, is over the 5 minute
+aim for one simulation. Its two top levels take most of it, and their
+figures feed the input rating's limit search across all six levels, so
+they were left in one run.

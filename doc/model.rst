@@ -49,7 +49,7 @@ parameter.
 The model bench (``model`` in bench/edelna_benches.toml, run by
 measure/model_bench.py at each corner) simulates netlist/edelna_amp.spice
 through bench/edelna_bench.spice with the cells that signoff gives it:
-lna_core and bias_mirror extracted, bias_dac on its schematic. It runs the
+lna_core, bias_mirror and bias_dac extracted. It runs the
 transistor decks below, fits the card and writes it to edelna_card.spice in
 its run folder.
 
