@@ -128,9 +128,9 @@ mixer input pair and both RF pins with 0.1 pF of pad, feed vdda through
 
 The table below gives each figure at code 5 unless stated, as the least,
 the tt and the greatest value over the five corners. The figures come from
-the CI run of ``bash .ci/run`` on a clean clone of commit 8e0c27f
-(2026-12-25). In that run lna_core and bias_mirror were simulated from
-their extraction (capacitance only), and bias_dac, the coils and the
+the CI run of ``bash .ci/run`` on a clean clone of commit db2cf43
+(2026-12-25). In that run lna_core, bias_mirror and bias_dac were simulated
+from their extraction (capacitance only), and the coils and the
 sequencer's output buffers from their netlists, which the Source column
 calls "extracted". Rows marked "model" come from the Verilog-A model fitted
 in the same run. Rows 8 to 11 take the worst of codes 0, 5 and 15 at each
@@ -144,28 +144,28 @@ pair's own products and is printed at tt only (design notes, entries 39 to
 ==  =====================================================  ========  ========  ========  ======  =========
 #   Parameter                                              Minimum   Typical   Maximum   Unit    Source
 ==  =====================================================  ========  ========  ========  ======  =========
-1   S21 at 915 MHz                                         14.70     15.56     15.56     dB      extracted
-2   S11, worst from 902 to 928 MHz                         -24.15    -24.15    -13.17    dB      extracted
+1   S21 at 915 MHz                                         14.69     15.55     15.55     dB      extracted
+2   S11, worst from 902 to 928 MHz                         -24.13    -24.13    -13.17    dB      extracted
 3   Noise figure, worst from 902 to 928 MHz                1.39      1.73      2.28      dB      extracted
 4   Noise figure at code 0, worst from 902 to 928 MHz      2.01      2.50      3.27      dB      extracted
-5   Least Rollett K, 10 MHz to 10 GHz, all 16 codes        18.13     19.89     21.43             extracted
-6   Tone gain after ready, whole circuit                   14.19     15.66     15.82     dB      extracted
+5   Least Rollett K, 10 MHz to 10 GHz, all 16 codes        16.64     18.40     19.96             extracted
+6   Tone gain after ready, whole circuit                   14.19     15.66     15.81     dB      extracted
 7   Supply power, awake                                    1.28      1.69      2.23      mW      extracted
 8   Wake-up, latest of ready, Ic and gain settling         0.969     0.969     0.969     us      extracted
 9   Ready time, en to the rise of ready                    0.969     0.969     0.969     us      extracted
-10  Ic settling, en to Ic within 2%                        0.437     0.463     0.739     us      extracted
-11  Gain settling, en to gain within 1 dB                  0.384     0.398     0.413     us      extracted
-12  Power-down supply current, clock stopped               0.009     0.036     0.884     uA      extracted
-13  Ic against the code law, codes 0, 5 and 15             -0.34     0.38      0.99      %       extracted
-14  Mirror error, codes 0, 5 and 15, both fc states        -0.31     0.37      0.98      %       extracted
-15  Phase margin of the DAC's base-current loop            80.7      81.5      82.4      deg     extracted
+10  Ic settling, en to Ic within 2%                        0.438     0.465     0.709     us      extracted
+11  Gain settling, en to gain within 1 dB                  0.384     0.399     0.416     us      extracted
+12  Power-down supply current, clock stopped               0.009     0.036     0.880     uA      extracted
+13  Ic against the code law, codes 0, 5 and 15             -0.33     0.39      1.00      %       extracted
+14  Mirror error, codes 0, 5 and 15, both fc states        -0.31     0.40      0.99      %       extracted
+15  Phase margin of the DAC's base-current loop            79.8      80.3      81.0      deg     extracted
 16  Q2 peak Vce at -25 dBm, codes 5 and 15                 1.07      1.22      1.26      V       extracted
-17  Model S21 against the transistors, all 16 codes        0.037     0.041     0.041     dB      model
-18  Input IP3                                              -12.22    -9.71     -8.82     dBm     model
-19  Input IP3, linear mixer load                           -12.20    -9.71     -8.75     dBm     extracted
-20  Input IP3 at code 15, linear mixer load                -9.50     -7.65     -5.92     dBm     extracted
+17  Model S21 against the transistors, all 16 codes        0.037     0.040     0.040     dB      model
+18  Input IP3                                              -12.25    -9.74     -8.82     dBm     model
+19  Input IP3, linear mixer load                           -12.23    -9.74     -8.75     dBm     extracted
+20  Input IP3 at code 15, linear mixer load                -9.53     -7.66     -5.92     dBm     extracted
 21  Input IP3, with the mixer pair                                   -17.34              dBm     extracted
-22  Model input IP3 at code 10 against the transistors               0.79                dB      model
+22  Model input IP3 at code 10 against the transistors               0.78                dB      model
 ==  =====================================================  ========  ========  ========  ======  =========
 
 The specification's limits on these figures are S21 at least 13 dB, S11 at
@@ -178,16 +178,25 @@ row 22 within 1 dB at tt. The IIP3 stretch limit is met at tt, slow_hot and
 fast_hot, and missed at slow_cold and fast_cold.
 
 Mismatch was simulated with 20 fixed-seed samples at tt. The spread of each
-figure is given below.
+figure is given below. The Ic rows are printed after sign-off by
+measure/mismatch_sigma.py from the bias bench's sample runs.
 
 =====================================================  ========  ========  ========  ======
 Parameter                                              Worst     Mean      Sigma     Unit
 =====================================================  ========  ========  ========  ======
-S21 at 915 MHz                                         15.24     15.51     0.16      dB
-S11, worst from 902 to 928 MHz                         -21.97    -23.50    0.89      dB
-Noise figure, worst from 902 to 928 MHz                1.78      1.74      0.022     dB
-Ic against the code law at code 5                      -5.87     -0.28     2.62      %
+S21 at 915 MHz                                         15.42     15.54     0.078     dB
+S11, worst from 902 to 928 MHz                         -21.81    -23.71    0.73      dB
+Noise figure, worst from 902 to 928 MHz                1.76      1.73      0.014     dB
+Ic against the code law at code 0                      -4.48     0.10      2.57      %
+Ic against the code law at code 5                      3.34      0.17      1.97      %
+Ic against the code law at code 15                     2.56      0.22      1.40      %
 =====================================================  ========  ========  ========  ======
+
+The mirror and DAC budget a sigma below 1% at each code, which is not met.
+Qref is drawn as ten npn13G2 Nx=3, the most that fit the centre row of the
+array, and the kit's npn13G2 card draws one area factor for each instance,
+so Q1's thirty instances and Qref's ten set the spread (design notes,
+entries 27 and 59 to 61). It stands in signoff/pending.
 
 6. Bias code
 ============
@@ -201,8 +210,9 @@ figure, the two-tone input IP3 (tones of -40 dBm at 914 and 916 MHz) of
 the transistors with the linear mixer load at codes 0, 5, 10 and 15 and of
 the model at every code, and the model's input 1 dB compression point. All
 were simulated at tt, the transistor figures in the model bench of the CI
-run on 8e0c27f and the model figures in ``make model-records`` with the tt
-card that ``make model-card`` fitted on the same circuit. The model's cubic
+run on db2cf43 and the model figures in ``make model-records`` with the tt
+card that ``make model-card`` fitted on 0ce0745, before bias_dac was drawn
+and Qref split. The model's cubic
 term follows a parabola through the transistors' intercepts at codes 0, 5
 and 15, and code 10 checks it.
 
@@ -211,22 +221,22 @@ Code  Ic        DAC       Shunt  S21          S21         NF        IIP3        
       (mA)      (uA)             extracted    model       model     extracted    model        model
                                  (dB)         (dB)        (dB)      (dBm)        (dBm)        (dBm)
 ====  ========  ========  =====  ===========  ==========  ========  ===========  ===========  ===========
-0     0.5       50        off    10.89        10.90       2.46      -14.1        -14.1        -23.0
-1     0.6       60        off    12.24        12.21       2.28                   -12.9        -21.8
-2     0.7       70        off    13.31        13.27       2.13                   -11.9        -20.9
-3     0.8       80        off    14.19        14.15       1.99                   -11.1        -20.0
-4     0.9       90        off    14.93        14.89       1.87                   -10.3        -19.3
-5     1.0       100       off    15.56        15.53       1.76      -9.7         -9.7         -18.8
-6     1.1       110       off    16.10        16.09       1.67                   -9.2         -18.3
-7     1.2       120       off    16.58        16.58       1.58                   -8.7         -18.1
+0     0.5       50        off    10.88        10.90       2.46      -14.1        -14.1        -23.0
+1     0.6       60        off    12.23        12.21       2.28                   -12.9        -21.8
+2     0.7       70        off    13.30        13.27       2.13                   -11.9        -20.9
+3     0.8       80        off    14.18        14.15       1.99                   -11.1        -20.0
+4     0.9       90        off    14.92        14.89       1.87                   -10.3        -19.3
+5     1.0       100       off    15.55        15.53       1.76      -9.7         -9.7         -18.8
+6     1.1       110       off    16.09        16.09       1.67                   -9.2         -18.3
+7     1.2       120       off    16.57        16.58       1.58                   -8.7         -18.1
 8     1.3       130       on     14.00        14.02       1.57                   -8.3         -17.4
 9     1.4       140       on     14.38        14.40       1.51                   -8.0         -17.1
-10    1.5       150       on     14.72        14.74       1.46      -8.6         -7.8         -17.0
+10    1.5       150       on     14.71        14.74       1.46      -8.6         -7.8         -17.0
 11    1.6       160       on     15.02        15.05       1.42                   -7.6         -16.9
-12    1.7       170       on     15.30        15.32       1.41                   -7.5         -17.0
+12    1.7       170       on     15.29        15.32       1.41                   -7.5         -17.0
 13    1.8       180       on     15.55        15.57       1.40                   -7.5         -17.0
 14    1.9       190       on     15.78        15.79       1.41                   -7.5         -17.2
-15    2.0       200       on     15.99        15.99       1.43      -7.6         -7.6         -17.3
+15    2.0       200       on     15.99        15.99       1.43      -7.7         -7.6         -17.3
 ====  ========  ========  =====  ===========  ==========  ========  ===========  ===========  ===========
 
 The model's compression point comes from one swing limit fitted for every
@@ -253,7 +263,7 @@ and a lower noise figure for twice the current, and no compression point
 The figure of merit G IIP3 f / ((F - 1) P), with G and F as ratios, IIP3 and
 P in mW and f in GHz, is given below at 915 MHz and tt, computed by
 figure_of_merit in measure/linearity.py. G, the IIP3 and F
-come from the model bench of the CI run on 8e0c27f (extracted transistors,
+come from the model bench of the CI run on db2cf43 (extracted transistors,
 linear mixer load for the IIP3, the noise figure at 915 MHz), and P from the
 top and top_code15 benches of the same run (whole macro with the
 sequencer).
@@ -262,8 +272,8 @@ sequencer).
 Code  G         IIP3        NF        P         FOM
       (dB)      (dBm)       (dB)      (mW)
 ====  ========  ==========  ========  ========  ======
-5     15.56     -9.71       1.71      1.69      4.29
-15    15.99     -7.65       1.42      3.36      4.80
+5     15.55     -9.74       1.71      1.69      4.26
+15    15.99     -7.66       1.42      3.36      4.79
 ====  ========  ==========  ========  ========  ======
 
 7. Wake-up and sleep
@@ -283,8 +293,8 @@ The counts were sized from wake-up runs of the extracted cells with the
 sequencer's timing as ideal sources (design notes, entry 42), in which Ic
 came within 2% of its final value at most 0.77 us after en over the five
 corners and codes 0, 5 and 15. In the whole-circuit benches of the CI run
-on 8e0c27f ready rose 0.969 us after en (31 periods) at every corner and
-code, and Ic settled at most 0.739 us after en (code 15, slow_hot). The
+on db2cf43 ready rose 0.969 us after en (31 periods) at every corner and
+code, and Ic settled at most 0.709 us after en (code 15, slow_hot). The
 clock may run from 16 to 34 MHz. At 34 MHz the 31 periods take 0.912 us,
 of which 19% is left after that settling; above about 37 MHz less than 10%
 would be left to spare, and below 16 MHz ready comes later than the 2 us
@@ -312,7 +322,7 @@ power-down at codes 5, 0 and 15, and top_change steps the code from 15 to
 time (within 2%) and the gain settling time (within 1 dB) after en, and the
 wake-up is the latest of the three. Their figures are listed below as the
 least, the tt and the greatest value over the five corners of the CI run
-of ``bash .ci/run`` on a clean clone of commit 8e0c27f (2026-12-25), each
+of ``bash .ci/run`` on a clean clone of commit db2cf43 (2026-12-25), each
 the worst of codes 0, 5 and 15 at its corner.
 
 ==================================================  ========  ========  ========  ======
@@ -320,12 +330,12 @@ Parameter                                           Minimum   Typical   Maximum 
 ==================================================  ========  ========  ========  ======
 Wake-up, latest of the three rows below             0.969     0.969     0.969     us
 Ready time, en to the rise of ready                 0.969     0.969     0.969     us
-Ic settling, en to Ic within 2%                     0.437     0.463     0.739     us
-Gain settling, en to gain within 1 dB               0.384     0.398     0.413     us
-Ic at the fall of fc, share of its final value      0.995     1.001     1.005
-Ic within 2% after the step from code 15 to 12      0.119     0.135     0.626     us
+Ic settling, en to Ic within 2%                     0.438     0.465     0.709     us
+Gain settling, en to gain within 1 dB               0.384     0.399     0.416     us
+Ic at the fall of fc, share of its final value      1.000     1.002     1.006
+Ic within 2% after the step from code 15 to 12      0.114     0.130     0.153     us
 ready again after the step from code 15 to 12       0.938     0.938     0.938     us
-Power-down supply current, clock stopped            0.009     0.036     0.884     uA
+Power-down supply current, clock stopped            0.009     0.036     0.880     uA
 ==================================================  ========  ========  ========  ======
 
 In every wake-up and at the code step, ready rose only after Ic and the
@@ -334,15 +344,14 @@ bench runs the sequencer as the flow's gate netlist at transistor level on
 vddd, with the kit's cell netlists and the eight sg13g2_buf_1 output
 buffers. The flow writes that netlist with OpenROAD's write_cdl from the
 routed database and the kit's cell CDL, and flow/bench_gates.py wraps it
-for the benches. It enters sleep from the fast-charge, just after a rising clock
-edge, and stops the clock high and then low. The worst of the two is given.
-At fast_hot the logic draws 0.753 uA of the 0.884 uA (0.683 uA in the
+for the benches. It enters sleep from the fast-charge, just after a rising
+clock edge, and stops the clock high and then low. The worst of the two is
+given. At fast_hot the logic draws 0.753 uA of the 0.880 uA (0.683 uA in the
 gates and the rest in the output buffers), so it misses its own 0.7 uA
 budget while the macro meets the 1 uA stretch limit. Ic at the fall of fc
-is within 0.5% of its final value at every corner and code (with the
+is within 0.7% of its final value at every corner and code (with the
 20 kohm R_iso of design notes, entry 42, it was 0.859 at code 0 and
-slow_cold). After the code step at slow_hot, Ic comes within 2% only
-0.626 us after the step, still ahead of ready.
+slow_cold).
 
 8. Input rating
 ===============
@@ -355,8 +364,8 @@ fast_cold). Above that level the cascode leaves its BVceo rating. The
 absolute maximum input is 0 dBm, the top of the swing bench's sweep. Up to
 that level Q2's peak Vcb stays under BVcbo (3.8 V, at most 2.84 V at
 fast_cold) and its mean base current stays positive at every corner. The
-figures come from the swing bench of the CI run on 8e0c27f, with lna_core
-extracted.
+figures come from the swing bench of the CI run on db2cf43, with the three
+drawn cells extracted.
 
 The tank shunt's switch is a thick-oxide NMOS on the substrate behind a
 2 pF DC block, with its gate held at vss at codes 0 to 7, so its drain
@@ -373,12 +382,12 @@ Corner       Forward bias at      Forward bias, worst      Channel current,
 ===========  ===================  =======================  ====================
 tt           -1.010               +0.030                   10
 slow_cold    -0.899               +0.048                   0.02
-slow_hot     -0.914               +0.054                   58
-fast_cold    -1.174               +0.015                   4.5
-fast_hot     -1.181               -0.030                   3440
+slow_hot     -0.914               +0.053                   58
+fast_cold    -1.174               +0.014                   4.5
+fast_hot     -1.182               -0.031                   3450
 ===========  ===================  =======================  ====================
 
-The worst forward bias, +0.054 V at 0 dBm, is far below a junction's turn-on,
+The worst forward bias, +0.053 V at 0 dBm, is far below a junction's turn-on,
 and the own row holds it at or below 0.3 V at -25 dBm. While the switch is
 off, its drain's top reaches about 2.6 V at -20 dBm and 3.6 V at -10 dBm
 (code 5, fast_cold; design notes, entry 47), so between -20 and
@@ -389,14 +398,18 @@ conducting path.
 9. Layout
 =========
 
-The two drawn cells have the areas and checks below, from the CI run on
-8e0c27f.
+The three drawn cells have the areas and checks below, from the CI run on
+db2cf43. Each passed the kit's DRC deck, LVS against its sheet and the lef
+check of its LEF abstract, and ended in SIGNOFF PASS in its own
+configuration (signoff/CELL.toml), with S21 of at least 14.69 dB over the
+corners with that cell alone extracted.
 
 ===========  ==========================  ======  =====  ==================  ==============  ==================
 Cell         Size                        DRC     LVS    Wiring capacitance  LU.b tie reach  Wide-line margin
 ===========  ==========================  ======  =====  ==================  ==============  ==================
-lna_core     259.1 x 178.4 um            0       match  765 fF              6.18 um         0.015 um
+lna_core     259.1 x 178.4 um            0       match  771 fF              6.18 um         0.015 um
 bias_mirror  157.1 x 126.1 um            0       match  170 fF              2.50 um         0.64 um
+bias_dac     98.1 x 63.1 um              0       match  330 fF              3.00 um         0.015 um
 ===========  ==========================  ======  =====  ==================  ==============  ==================
 
 In lna_core the npn13G2 array has 11 rows. Q1 fills ten rows of three Nx=10
@@ -419,6 +432,18 @@ replica row and the R_f row at the right, with a dummy at each end of both
 rows. The switches and their inverters are placed above them.
 
 .. image:: img/bias_mirror_layout.png
+   :width: 60%
+
+In bias_dac the reference and the twenty units form one array of three rows
+of seven 6 x 3 um PMOS, with a dummy at each end of every row and the
+reference at the centre. The units of each code bit are spread over the
+three rows about the centre. The transmission gates and inverters of each
+bit sit in a channel under the array, below the units they drive, with the
+power-down, pin and all-units devices further along. MNk runs along the
+bottom as one device of eleven fingers, Ckick lies to the right of the
+array on the gate line, and Qc with Cm at the far right.
+
+.. image:: img/bias_dac_layout.png
    :width: 60%
 
 10. Sequencer
@@ -447,7 +472,7 @@ sleep values with no clock edge.
 
 The sequencer was checked by a self-checking testbench in Icarus around a
 first-order model of the bias, and by a reset test. The cases and the flow's
-figures are listed below, from the CI run on 8e0c27f.
+figures are listed below, from the CI run on db2cf43.
 
 ==========================================  ==========================================
 Check                                       Result
@@ -477,10 +502,13 @@ no hold buffer was needed, because every cell leaks in sleep.
 ==========
 
 The curves below were drawn by doc/make_plots.py from the tt runs of
-the CI run of ``bash .ci/run`` on a clean clone of commit 8e0c27f
-(2026-12-25), with lna_core and bias_mirror extracted, and by
+the CI run of ``bash .ci/run`` on a clean clone of commit db2cf43
+(2026-12-25), with lna_core, bias_mirror and bias_dac extracted, and by
 measure/model_records.py from the model's tt card, which ``make model-card``
-fitted on 0ce0745 from the same circuit.
+fitted on 0ce0745 with bias_dac on its schematic and Qref in three
+instances. The CI run on db2cf43 gave S21 at tt within 0.01 dB and the
+intercepts at tt within 0.03 dB of the CI run on 8e0c27f, before those
+changes.
 
 .. image:: img/sparams_tt.png
    :width: 60%
@@ -554,3 +582,12 @@ angle of Gamma_opt and Rn normalised to 50 ohm, from 0.5 to 1.5 GHz in
 50 MHz steps and at 902, 915 and 928 MHz. The noise parameters are fitted
 to noise runs at seven source impedances, with the source at 290 K. The 80
 files took about 8 minutes on two cores.
+
+The views bench of CI runs the same decks at tt for codes 0, 5 and 15,
+writes their files, reads them back with scikit-rf and compares the noise
+figure that each file's noise parameters give at 50 ohm and 915 MHz with
+the noise bench's. The project's row views_nf holds the largest difference
+within 0.1 dB. In the CI run on db2cf43 it was 8e-9 dB, because a linear
+two-port's noise figure follows the four noise parameters exactly and the
+50 ohm source is one of the seven. The row checks the writer, the fit and
+the read-back, and not the noise model itself.

@@ -93,9 +93,12 @@ iip3_law).
 
 The table gives the tt figures of ``make model-card`` on commit 0ce0745
 (``signoff sim signoff/edelna.toml model --corner tt --samples 0 -j 1``),
-with lna_core and bias_mirror extracted. signoff marks them "on the
-schematic" because bias_dac is not drawn. The CI run on 8e0c27f gave the
-same figures at tt, and the datasheet gives its other corners.
+with lna_core and bias_mirror extracted and bias_dac on its schematic. The
+CI run on 8e0c27f gave the same figures at tt. The CI run on db2cf43, with
+bias_dac drawn and extracted and Qref split into ten instances, gave an S21
+error of 0.040 dB, a model IIP3 of -9.74 dBm, an amplifier IIP3 of
+-9.74 dBm and a code-10 error of 0.78 dB at tt, and the datasheet gives its
+other corners.
 
 ================================== ==============
 Figure                             tt

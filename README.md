@@ -8,7 +8,7 @@ capacitive tap. Q1 is sized by emitter area scaling so that the real part of
 its optimum source impedance is near 50 ohm at 1 mA, and Le and Lb then give
 the noise match and the power match at the same bias. A 1:10 npn13G2 mirror
 with replica resistors biases Q1 from a 4-bit PMOS current DAC fed by a PTAT
-reference. Qref sits on the centre row of the Q1 array, and a tank shunt
+reference. Qref's ten instances sit on the centre row of the Q1 array, and a tank shunt
 switched by the top code bit keeps the gain of the high codes near that of
 the nominal code, so the cascode stays within its breakdown rating. A
 capacitor across Q1's base and emitter lowers the input network's Q, and a
@@ -19,11 +19,11 @@ about 2 dB of intercept and a lower noise figure, but no compression point
 sleep and wakes it with a counted fast-charge.
 
 Table 1 gives the main results of `bash .ci/run` on a clean clone of commit
-8e0c27f (2026-12-25). Every figure comes from the netlist with lna_core and
-bias_mirror extracted from their layouts (capacitance only), and bias_dac,
-the coils and the sequencer's output buffers on their schematics, unless
-the Source column names the Verilog-A model or the sequencer's own runs.
-Minimum and maximum are taken over the five corners (tt, slow_cold,
+db2cf43 (2026-12-25). Every figure comes from the netlist with lna_core,
+bias_mirror and bias_dac extracted from their layouts (capacitance only),
+and the coils and the sequencer's output buffers on their schematics,
+unless the Source column names the Verilog-A model or the sequencer's own
+runs. Minimum and maximum are taken over the five corners (tt, slow_cold,
 slow_hot, fast_cold and fast_hot, at 1.35 to 1.65 V and -20 to 85 C), and
 typical is tt. Rows 6 to 9 take the worst of codes 0, 5 and 15 at each
 corner. The intercepts of rows 15 to 19 come from two tones of -40 dBm at
@@ -34,34 +34,36 @@ Table 1. Results at code 5 (1 mA) unless stated.
 
 | # | Parameter | Min | Typ | Max | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| 1 | S21 at 915 MHz | 14.70 | 15.56 | 15.56 | dB | >= 13 | extracted | met |
-| 2 | S11, worst from 902 to 928 MHz | -24.15 | -24.15 | -13.17 | dB | <= -10 | extracted | met |
+| 1 | S21 at 915 MHz | 14.69 | 15.55 | 15.55 | dB | >= 13 | extracted | met |
+| 2 | S11, worst from 902 to 928 MHz | -24.13 | -24.13 | -13.17 | dB | <= -10 | extracted | met |
 | 3 | Noise figure, worst from 902 to 928 MHz | 1.39 | 1.73 | 2.28 | dB | <= 3.5 | extracted | met |
 | 4 | Noise figure at code 0 (0.5 mA), tt | | 2.50 | | dB | <= 4.5 | extracted | met |
-| 5 | Least Rollett K, 10 MHz to 10 GHz, all 16 codes | 18.13 | 19.89 | 21.43 | | > 1 | extracted | met |
+| 5 | Least Rollett K, 10 MHz to 10 GHz, all 16 codes | 16.64 | 18.40 | 19.96 | | > 1 | extracted | met |
 | 6 | Wake-up, the latest of rows 7 to 9 | 0.969 | 0.969 | 0.969 | us | <= 2 | extracted, sequencer in d_cosim | met |
 | 7 | Ready time, en to the rise of ready | 0.969 | 0.969 | 0.969 | us | | extracted, sequencer in d_cosim | for information |
-| 8 | Ic settling, en to Ic within 2% | 0.437 | 0.463 | 0.739 | us | | extracted, sequencer in d_cosim | for information |
-| 9 | Gain settling, en to gain within 1 dB | 0.384 | 0.398 | 0.413 | us | | extracted, sequencer in d_cosim | for information |
+| 8 | Ic settling, en to Ic within 2% | 0.438 | 0.465 | 0.709 | us | | extracted, sequencer in d_cosim | for information |
+| 9 | Gain settling, en to gain within 1 dB | 0.384 | 0.399 | 0.416 | us | | extracted, sequencer in d_cosim | for information |
 | 10 | Supply power, awake, tt | | 1.69 | | mW | <= 3.3 | extracted | met |
-| 11 | Tone gain after ready, whole circuit | 14.19 | 15.66 | 15.82 | dB | >= 13 | extracted, sequencer in d_cosim | met |
-| 12 | Power-down supply current, clock stopped | 0.009 | 0.036 | 0.884 | uA | <= 1 at fast_hot (stretch) | extracted, sequencer as gates | met |
+| 11 | Tone gain after ready, whole circuit | 14.19 | 15.66 | 15.81 | dB | >= 13 | extracted, sequencer in d_cosim | met |
+| 12 | Power-down supply current, clock stopped | 0.009 | 0.036 | 0.880 | uA | <= 1 at fast_hot (stretch) | extracted, sequencer as gates | met |
 | 13 | Tank shunt switch, peak forward junction bias while off, -25 dBm, codes 5 and 7 | -1.229 | -1.010 | -0.899 | V | <= 0.3 | extracted | met |
-| 14 | Model S21 against the transistors, all 16 codes | 0.037 | 0.041 | 0.041 | dB | <= 0.5 | model | met |
-| 15 | Input IP3 | -12.22 | -9.71 | -8.82 | dBm | >= -10 (stretch) | model | met at tt, unmet at slow_cold and fast_cold, listed |
-| 16 | Input IP3, linear mixer load | -12.20 | -9.71 | -8.75 | dBm | | extracted | for information |
+| 14 | Model S21 against the transistors, all 16 codes | 0.037 | 0.040 | 0.040 | dB | <= 0.5 | model | met |
+| 15 | Input IP3 | -12.25 | -9.74 | -8.82 | dBm | >= -10 (stretch) | model | met at tt, unmet at slow_cold and fast_cold, listed |
+| 16 | Input IP3, linear mixer load | -12.23 | -9.74 | -8.75 | dBm | | extracted | for information |
 | 17 | Input IP3, with the mixer pair, tt | | -17.34 | | dBm | | extracted | for information |
-| 18 | Input IP3 at code 15, linear mixer load | -9.50 | -7.65 | -5.92 | dBm | | extracted | for information |
-| 19 | Model input IP3 at code 10, left out of the fit, against the transistors, tt | | 0.79 | | dB | <= 1 | model | met |
-| 20 | S21, S11 and NF over 20 mismatch samples, tt, worst | | | 15.24, -21.97, 1.78 | dB | as rows 1 to 3 | extracted | met |
+| 18 | Input IP3 at code 15, linear mixer load | -9.53 | -7.66 | -5.92 | dBm | | extracted | for information |
+| 19 | Model input IP3 at code 10, left out of the fit, against the transistors, tt | | 0.78 | | dB | <= 1 | model | met |
+| 20 | S21, S11 and NF over 20 mismatch samples, tt, worst | | | 15.42, -21.81, 1.76 | dB | as rows 1 to 3 | extracted | met |
 | 21 | Testbench failures, unknown outputs after reset | | 0, 0 | | | 0 | RTL in Icarus | met |
 | 22 | Setup and hold slack, slow and fast Liberty, 5% derate | | 24.08, 0.046 | | ns | >= 0 | routed sequencer | met |
 | 23 | Route violations | | 0 | | | 0 | routed sequencer | met |
+| 24 | Sigma of Ic against the code law at codes 0, 5 and 15, 20 mismatch samples, tt | | 2.57, 1.97, 1.40 | | % | < 1 (budget) | extracted | unmet, listed |
+| 25 | NF from the Touchstone view's noise parameters against the noise bench, codes 0, 5 and 15, tt | | 8e-9 | | dB | <= 0.1 | extracted | met |
 
 The datasheet (doc/datasheet.rst) gives the block diagram, the ports, the
 operating conditions, every electrical characteristic over the corners, the
-bias code table, the wake-up sequence, the input rating, the layouts and the
-main curves. doc/model.rst describes the Verilog-A model and its fit, and
+bias code table, the wake-up sequence, the input rating, the layouts, the
+main curves and the views (GDS, LEF, Touchstone and model files). doc/model.rst describes the Verilog-A model and its fit, and
 doc/model_records.rst holds the model's compression and blocker records.
 
 ## 1. Sign-off
@@ -75,23 +77,25 @@ machines and is not part of this repository. Only a last line of
 failed stands in `signoff/pending`, which also lists every item of the
 specification that is not met, with its reason.
 
-In the CI run of Table 1, which took 24 min 6 s on a machine with 8 cores
-(a single-threaded record run shared it for the first 10 minutes), all
-three configurations ended in `SIGNOFF PASS`, with every gating row met,
-356 tests passed and the four planted faults caught. `signoff/pending`
-holds four items that gate no row: the 1% mismatch budget of mirror and
-DAC (sigma 2.62% at code 5), the logic's 0.7 uA share of the sleep current
-(0.753 uA at fast_hot), the IIP3 stretch row (row 15, met at tt and missed
-at slow_cold and fast_cold, -12.22 dBm at worst against -10 dBm), and
-bias_dac, which is not drawn yet and is simulated on its schematic.
+In the CI run of Table 1, which took 35 min 30 s on a machine with 8 cores,
+all four configurations ended in `SIGNOFF PASS`, with every gating row
+met, 364 tests passed and the four planted faults caught. After sign-off,
+measure/mismatch_sigma.py prints the spread of Ic against the code law at
+codes 0, 5 and 15 over the bias bench's 20 samples (row 24).
+`signoff/pending` holds three items that gate no row: the 1% mismatch
+budget of mirror and DAC (row 24), the logic's 0.7 uA share of the sleep
+current (0.753 uA at fast_hot), and the IIP3 stretch row (row 15, met at
+tt and missed at slow_cold and fast_cold, -12.25 dBm at worst against
+-10 dBm).
 
 The configurations are listed below.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/edelna.toml | models | every locked row and the project's own rows, at five corners and 20 mismatch samples, and the four planted faults |
-| signoff/lna_core.toml | analog | DRC, LVS and extraction of lna_core, with one S21 row and the two layout rules |
-| signoff/bias_mirror.toml | analog | DRC, LVS and extraction of bias_mirror, with one S21 row and the two layout rules |
+| signoff/lna_core.toml | analog | DRC, LVS, extraction and the LEF abstract of lna_core, with one S21 row and the two layout rules |
+| signoff/bias_mirror.toml | analog | DRC, LVS, extraction and the LEF abstract of bias_mirror, with one S21 row and the two layout rules |
+| signoff/bias_dac.toml | analog | DRC, LVS, extraction and the LEF abstract of bias_dac, with one S21 row and the two layout rules |
 
 ## 2. Use
 
@@ -99,10 +103,11 @@ The make targets are listed below.
 
 | Command | What it does |
 |---|---|
-| `make all` | builds the netlists from the schematics, the layouts, the sequencer for d_cosim, the flow's gate netlist and the model |
+| `make all` | builds the netlists from the schematics, the layouts and their LEF abstracts, the sequencer for d_cosim, the flow with its CDL gate netlist, and the model |
 | `make sim` | runs the whole circuit at tt and prints its figures |
 | `make check` | runs the tests and `signoff run` on every configuration |
-| `make layout-png` | draws the two layouts into doc/img |
+| `make layout-png` | draws the three layouts into doc/img |
+| `make views` | writes Touchstone files with noise parameters for every code and corner into build/views (outside CI) |
 | `make logic` | runs the sequencer's testbench and reset test in Icarus |
 | `make flow` | runs the sequencer through the stock OpenROAD flow |
 | `make crossings` | runs each block's shortest bench at the supply, temperature and process crossings (outside CI) |
@@ -126,14 +131,14 @@ The files are laid out as follows.
 | design/bias_mirror.sch | replica resistors, R_f C_f, fc and pd switches (xschem, drawn by hand) |
 | design/bias_dac.sch | PTAT PMOS DAC with fast-charge and power-down (xschem, drawn by hand) |
 | netlist/inductor.spice, netlist/edelna_amp.spice | lumped coils and the analog top |
-| layout/ | Magic scripts of lna_core and bias_mirror, the kit PCells they read, and the PNG writer |
+| layout/ | Magic scripts of lna_core, bias_mirror and bias_dac, their shared drawing helpers, the kit PCells they read, the LEF writer and the PNG writer |
 | rtl/edelna_seq.sv | sequencer |
-| flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
+| flow/ | the sequencer's OpenROAD flow script, configuration and constraints, the write_cdl step and the CDL wrapper for the benches |
 | model/edelna.va, model/edelna_card_tt.spice | Verilog-A model and its tt card (written by `make model-card`) |
 | bench/ | ngspice benches, the mixer pair load, the d_cosim and gate-level wrappers, and the sequencer's testbenches |
 | bench/edelna_benches.toml | cells and benches shared by signoff/edelna.toml and bench/records.toml |
 | bench/records.toml | crossing corners and the linearity bench, run outside CI |
-| measure/ | K, noise parameters, settling, tones, loop gain, layout rules, the model fit, the logic and flow benches, and the post scripts |
+| measure/ | K, noise parameters, settling, tones, loop gain, layout rules, the model fit, the Touchstone writer and views bench, the mismatch spread, the logic and flow benches, and the post scripts |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | tests of the measurement code, test inputs in tests/cases and planted faults in tests/faults |
 | doc/ | datasheet, model description and records, design review table, design notes, the plot script and its PNGs |
