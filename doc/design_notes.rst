@@ -1677,3 +1677,9 @@ deck's single ngspice run, 5.5 to 7 minutes here, is over the 5 minute
 aim for one simulation. Its two top levels take most of it, and their
 figures feed the input rating's limit search across all six levels, so
 they were left in one run.
+
+A second CI run, on a0de077 (time-outs, documents and the layout scripts'
+shared helpers changed, the GDS files unchanged), printed the same figures
+in every bench log and took 41 min 9 s, its spec group 2,311 s, on the same
+machine later in the day. The whole CI stays over its 30 minute aim, and
+the item is listed in signoff/pending.

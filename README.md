@@ -79,7 +79,11 @@ specification that is not met, with its reason.
 
 In the CI run of Table 1, which took 35 min 30 s on a machine with 8 cores,
 all four configurations ended in `SIGNOFF PASS`, with every gating row
-met, 364 tests passed and the four planted faults caught. After sign-off,
+met, 364 tests passed and the four planted faults caught. A run on a0de077,
+which after db2cf43 changes the documents, the pending list, three
+time-outs and the layout scripts' shared helpers (the GDS files are
+unchanged), gave the same verdicts and figures in 41 min 9 s. Both runs
+are over the 30 minute aim for the whole CI (design notes, entry 62). After sign-off,
 measure/mismatch_sigma.py prints the spread of Ic against the code law at
 codes 0, 5 and 15 over the bias bench's 20 samples (row 24).
 `signoff/pending` holds three items that gate no row: the 1% mismatch
