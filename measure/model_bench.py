@@ -57,14 +57,20 @@ MODEL_DECKS  = ("model_card_sp", "model_card_noise", "model_card_tones")
 # Decks and runs
 # ============================================================================
 
-def write_deck(folder, name, lines, code=None):
-    """Copy bench/NAME.spice into folder with lines after its title. With a
-    code, the deck's "foreach index" line runs that code alone, in NAME_codeN.sp."""
+def read_template(name):
+    """Path, title line and the rest of bench/NAME.spice."""
     template = ROOT / "bench" / f"{name}.spice"
     try:
         title, _, rest = template.read_text().partition("\n")
     except OSError as error:
         raise MeasureError(f"{template}: cannot read ({error.strerror})") from None
+    return template, title, rest
+
+
+def write_deck(folder, name, lines, code=None):
+    """Copy bench/NAME.spice into folder with lines after its title. With a
+    code, the deck's "foreach index" line runs that code alone, in NAME_codeN.sp."""
+    template, title, rest = read_template(name)
     deck = folder / f"{name}.sp"
     if code is not None:
         loops = [line for line in rest.splitlines() if line.split()[:2] == ["foreach", "index"]]

@@ -8,10 +8,10 @@ import sys
 import numpy as np
 
 from .errors import MeasureError
-from .model_bench import corner_environment
+from .model_bench import corner_environment, read_template
 from .post import parser, run
 from .stability import read_two_port
-from .tools import ROOT, simulate
+from .tools import simulate
 from .touchstone import Z0_OHM, write_touchstone
 from .views import noise_table, read_source_pull, view_figures
 from .wrdata import read_wrdata
@@ -40,11 +40,7 @@ def view_name(corner, code):
 def write_deck(folder, name, lines, code):
     """Copy bench/NAME.spice into folder at one code, with lines after its
     title."""
-    template = ROOT / "bench" / f"{name}.spice"
-    try:
-        title, _, rest = template.read_text().partition("\n")
-    except OSError as error:
-        raise MeasureError(f"{template}: cannot read ({error.strerror})") from None
+    template, title, rest = read_template(name)
     rest, count = CODE_LINE.subn(f".param code = {code}", rest)
     if count != 1:
         raise MeasureError(f"{template}: {count} '.param code' lines, "
