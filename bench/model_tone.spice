@@ -32,10 +32,11 @@ foreach index 5 15
     reset
 
     * The top levels overdrive the mixer pair's input, whose time step then
-    * collapses at the default tolerance, so they run with tighter steps.
+    * collapses at the default tolerance, so they run with a tighter one
+    * (design notes, entries 37 and 63).
     if $dbm > -20
-      option reltol=1e-4
-      tran 5p 100n 0 5p
+      option reltol=3e-4
+      tran 20p 100n 0 20p
     else
       option reltol=1e-3
       tran 20p 100n 0 20p

@@ -44,10 +44,11 @@ foreach dbm -40 -30 -25 -20 -10 0
   reset
 
   * The top levels overdrive the mixer pair's input, whose time step then
-  * collapses at the default tolerance, so they run with tighter steps.
+  * collapses at the default tolerance and 20 ps steps, so they run with
+  * tighter ones (design notes, entries 21 and 63).
   if $dbm > -15
     option reltol=1e-4
-    tran 5p 100n 0 5p
+    tran 10p 100n 0 10p
   else
     tran 20p 100n 0 20p
   end

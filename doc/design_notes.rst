@@ -1683,3 +1683,57 @@ shared helpers changed, the GDS files unchanged), printed the same figures
 in every bench log and took 41 min 9 s, its spec group 2,311 s, on the same
 machine later in the day. The whole CI stays over its 30 minute aim, and
 the item is listed in signoff/pending.
+
+63. Shorted dummies in the extracted core
+-----------------------------------------
+
+The extracted netlist that every bench simulates held 249 npn13G2 instances,
+206 of them Nx=1 with collector, base, emitter and substrate on vss. Magic
+splits each of the twenty shorted Nx=10 dummies at the ends of the Q1 rows
+into ten one-emitter devices (and each Nx=3 dummy of the Qref row into
+three). They carry no current, but each is a VBIC instance with its own
+internal and thermal nodes at every time step. A copy of the swing deck's
+run at tt, code 15 and -25 dBm ran in 23.7 s, and in 14.4 s with those 206
+lines deleted from its netlist, with the same six figures to the last
+printed digit.
+
+The Q1 rows now end in an Nx=1 dummy placed on the emitter of the old
+dummy next to the row, so that the outer devices see the same neighbour
+at the same spacing, and the rest of each old dummy's place is left
+open inside the tie ring. The dummies' straps to the ring are longer on
+Metal1. The extracted core then has 26 shorted instances, and signoff
+run signoff/lna_core.toml passed its DRC, LVS and rows, with S21 at
+14.695 dB at slow_hot and 15.55 dB at tt as before. The swing deck at tt
+and code 15 took 210 s in place of 312 s, with its figures within 0.05%.
+
+The two top levels of the swing deck (-10 and 0 dBm) and of the model's
+one-tone deck (-18 and -14 dBm) ran with reltol 1e-4 and 5 ps steps,
+after the mixer pair's time step had collapsed at 20 ps (entries 21 and
+37); at tt they took about 70 s each of the swing run's 210 s. Tries of
+one level at tt, code 15 and -10 dBm: reltol 1e-4 with 20 ps steps 46 s,
+with 10 ps steps 47 s, gear at reltol 1e-4 and 20 ps 61 s, gear at reltol
+1e-3 stopped at 0.9 ns. At 0 dBm, reltol 3e-4 with 20 ps steps took 41 s
+against 78 s, with the peak Vce 0.8% lower and the mean base current
+0.5% lower.
+
+- Attempt 1, reltol 3e-4 and 20 ps steps in both decks: the swing deck at
+  all five corners and codes 5, 7 and 15 stopped with a time step too
+  small in the mixer pair's xqp at -10 or 0 dBm at fast_hot (all three
+  codes) and slow_hot (code 5). The model bench finished at all five
+  corners with the same setting, with the S21 error 0.037 to 0.040 dB,
+  the model's IIP3 within 0.01 dB of the earlier runs and the compression
+  fit residual within 0.01 dB (1.11 dB at slow_cold, 2.78 dB at fast_cold).
+- Attempt 2, reltol 1e-3 with 5 ps steps in the swing deck, at the four
+  stopped conditions: fast_hot code 15 stopped at 0 dBm, and the other
+  three took longer than with reltol 1e-4 and 10 ps steps.
+- Attempt 3, reltol 1e-4 with 10 ps steps in the swing deck: the two top
+  levels finished at all five corners and the three codes. At tt, code 15
+  and -10 dBm the peak Vce was within 0.1% and the mean base current within
+  0.4% of the 5 ps run.
+
+The swing deck's two top levels now run with reltol 1e-4 and 10 ps steps,
+and the model's one-tone deck with reltol 3e-4 and 20 ps steps. The model
+bench at the five corners took 544 to 734 s a corner, three at a time
+beside other runs, where its run at tt had taken 1,350 s alone. The
+figures that the rows read from the swing deck are those at -25 dBm, which
+still runs at 20 ps and reltol 1e-3.

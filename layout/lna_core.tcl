@@ -6,7 +6,7 @@ set out build/layout/lna_core.gds
 
 # Kit PCells
 gds readonly true
-foreach pcell {npn10 npn3 rppd_rcb rppd_riso rppd_re rppd_rsh rhigh_rb
+foreach pcell {npn10 npn3 npn1 rppd_rcb rppd_riso rppd_re rppd_rsh rhigh_rb
                cmim_ccb cmim_cs cmim_c1 cmim_c2 cmim_ctrim cmim_csh cmim_cbe} {
     gds read build/layout/pcells/$pcell.gds
 }
@@ -27,7 +27,9 @@ proc mos {name type x y args} {
 # Transistor array
 # ============================================================================
 # Eleven rows of npn13G2 with a dummy at each end. Row 5 holds Qref as ten
-# Nx=3 devices and the others Q1 as three Nx=10 devices. Metal3 carries the
+# Nx=3 devices and the others Q1 as three Nx=10 devices. A Q1 row's dummies
+# are Nx=1, in the place of the neighbouring emitter of a full Nx=10 dummy,
+# since extraction splits a shorted Nx=10 dummy into ten devices. Metal3 carries the
 # emitter and base stripes, Metal4 the collector strap of each row, Metal5
 # and TopMetal1 the capacitor plates.
 
@@ -47,7 +49,9 @@ for {set i 0} {$i < 11} {incr i} {
     if {$i == $qref_row} {
         for {set k 0} {$k < 12} {incr k} { place npn3 N${i}_$k [qx $k] [oy $i] }
     } else {
-        for {set j 0} {$j < 5} {incr j} { place npn10 N${i}_$j [ox $j] [oy $i] }
+        for {set j 1} {$j < 4} {incr j} { place npn10 N${i}_$j [ox $j] [oy $i] }
+        place npn1 N${i}_0 [expr {[ox 0] + 16.65}] [oy $i]
+        place npn1 N${i}_4 [ox 4] [oy $i]
     }
 }
 
@@ -84,7 +88,7 @@ for {set i 0} {$i < 11} {incr i} {
     if {$i == $qref_row} {
         set ends [list [qx 0] -1 6.3 [expr {[qx 11] + 3.7}] 1 130.35]
     } else {
-        set ends [list [ox 0] -1 6.3 [expr {[ox 4] + 16.65}] 1 130.35]
+        set ends [list [expr {[ox 0] + 16.65}] -1 6.3 [ox 4] 1 130.35]
     }
     foreach {x d xring} $ends {
         set xa [expr {$x + $d * 1.6}]
