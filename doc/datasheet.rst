@@ -414,7 +414,8 @@ bias_dac     98.1 x 63.1 um              0       match  330 fF              3.00
 
 In lna_core the npn13G2 array has 11 rows. Q1 fills ten rows of three Nx=10
 devices, Qref's ten Nx=3 instances share their substrate rings on the
-centre row, and every row ends in a dummy at each side. The emitter stripes
+centre row, and every row ends in a dummy at each side (Nx=1 on the Q1
+rows, on the place of a full dummy's inner emitter). The emitter stripes
 run down to the emit port with RE below, tied at the vss pad beside Le's
 return. The four Ccb plates are at the bottom right, and Q2 and the tank
 and tap capacitors at the top right. Cbe lies under the emitter bus below
