@@ -16,14 +16,18 @@ xrbp    vbm    inp    vss rppd w=0.5u l=19.2u
 xrbn    vbm    inn    vss rppd w=0.5u l=19.2u
 
 * Pair and collector loads
-xqp     colp   inp    tail vss npn13G2 Nx=4
-xqn     coln   inn    tail vss npn13G2 Nx=4
+* The bench's transistors run without self-heating (selft=0). At 1.65 V
+* each dissipates about 0.1 mW or less, under 0.3 K with the card's
+* thermal resistance, and with self-heating on the time step collapsed in
+* xqp where a large input overdrives the pair (design notes, entry 63).
+xqp     colp   inp    tail vss npn13G2 Nx=4 selft=0
+xqn     coln   inn    tail vss npn13G2 Nx=4 selft=0
 xrcp    vdda   colp   vss rppd w=0.5u l=3.7u
 xrcn    vdda   coln   vss rppd w=0.5u l=3.7u
 
 * Tail, 130 uA from a 1:2 npn mirror
 xrdiode vdda   vdio   vss rppd w=0.5u l=19.2u
-xqdio   vdio   vdio   vss  vss npn13G2 Nx=4
-xqtail  tail   vdio   vss  vss npn13G2 Nx=8
+xqdio   vdio   vdio   vss  vss npn13G2 Nx=4 selft=0
+xqtail  tail   vdio   vss  vss npn13G2 Nx=8 selft=0
 
 .ends mixer_pair

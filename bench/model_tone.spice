@@ -30,17 +30,7 @@ foreach index 5 15
     let emf = sqrt(8*50*1e-3*10^($dbm/10))
     alterparam amplitude = $&emf
     reset
-
-    * The top levels overdrive the mixer pair's input, whose time step then
-    * collapses at the default tolerance, so they run with a tighter one
-    * (design notes, entries 37 and 63).
-    if $dbm > -20
-      option reltol=3e-4
-      tran 20p 100n 0 20p
-    else
-      option reltol=1e-3
-      tran 20p 100n 0 20p
-    end
+    tran 20p 100n 0 20p
     let vout = v(rf_out)
     wrdata amp_tone_code{$index}_{$dbm}.txt vout
     destroy all

@@ -43,15 +43,7 @@ foreach dbm -40 -30 -25 -20 -10 0
   alterparam vs = $&vs_now
   reset
 
-  * The top levels overdrive the mixer pair's input, whose time step then
-  * collapses at the default tolerance and 20 ps steps, so they run with
-  * tighter ones (design notes, entries 21 and 63).
-  if $dbm > -15
-    option reltol=1e-4
-    tran 10p 100n 0 10p
-  else
-    tran 20p 100n 0 20p
-  end
+  tran 20p 100n 0 20p
   let reached = time[length(time) - 1]
   if reached < 99.9n
     echo "swing: run at code $code and $dbm dBm stopped at $&reached s"

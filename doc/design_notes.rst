@@ -1729,11 +1729,35 @@ against 78 s, with the peak Vce 0.8% lower and the mean base current
 - Attempt 3, reltol 1e-4 with 10 ps steps in the swing deck: the two top
   levels finished at all five corners and the three codes. At tt, code 15
   and -10 dBm the peak Vce was within 0.1% and the mean base current within
-  0.4% of the 5 ps run.
+  0.4% of the 5 ps run. With it and the model's one-tone deck at reltol
+  3e-4 and 20 ps, the CI run on b16550c took 26 min 32 s (spec group
+  1,453 s), with about 11,400 s of runs in the spec group: swing 3,373 s
+  (15 runs), model 2,767 s, the four whole-circuit decks 3,726 s and sleep
+  1,158 s.
+- Attempt 4, at the device that stopped: every stop named the VBIC
+  instance of the mixer pair's xqp. With the bench's four mixer
+  transistors at selft=0 (no self-heating, so no thermal node), the top
+  levels ran at the deck's default reltol 1e-3 and 20 ps at the conditions
+  that had stopped with those settings (fast_hot codes 5 and 15, where
+  they stopped within 13 ns with self-heating on, and slow_hot code 5), in
+  40 to 47 s for both levels. An operating point at 1.65 V gave 81 uW in
+  each device of the pair and 102 uW in the tail, under 0.3 K with the
+  card's thermal resistance (3.3 kK/W at Nx=4, 1.8 kK/W at Nx=8), so the
+  load is the same with or without it.
 
-The swing deck's two top levels now run with reltol 1e-4 and 10 ps steps,
-and the model's one-tone deck with reltol 3e-4 and 20 ps steps. The model
-bench at the five corners took 544 to 734 s a corner, three at a time
-beside other runs, where its run at tt had taken 1,350 s alone. The
-figures that the rows read from the swing deck are those at -25 dBm, which
-still runs at 20 ps and reltol 1e-3.
+The mixer pair of the benches now runs without self-heating, and the swing
+and one-tone decks run every level at reltol 1e-3 and 20 ps steps, as their
+lower levels did. ``signoff sim signoff/edelna.toml swing --at
+code=5,7,15`` finished at all five corners, five runs at a time, in 352 s
+(about 100 to 120 s a run). At -40 to -20 dBm the peak voltages are within
+0.01% of the CI run on b16550c and the mean base currents within 0.2%, and
+q2_rating is at worst 1.303 V (fast_cold, code 7) as before. At -10 and
+0 dBm Q2's peak voltages moved by up to 2%, its mean base currents by up
+to 3% and the shunt's forward bias by up to 15 mV, and Q2's peak Vcb
+stayed at or below 2.85 V against BVcbo. The model bench finished
+at all five corners in 343 to 550 s a corner, three at a time beside the
+swing runs, with the S21 error at most 0.040 dB, the IIP3 at fast_cold
+-12.25 dBm and the compression fit residual within 0.01 dB of attempt 1.
+sp, noise, stab and top at tt gave S21 15.55 dB, NF 1.73 dB, S11
+-24.12 dB, K 18.40, wake-up 0.969 us, power 1.69 mW and tone gain
+15.66 dB, as in the CI run on b16550c.
