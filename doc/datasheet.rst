@@ -128,7 +128,7 @@ mixer input pair and both RF pins with 0.1 pF of pad, feed vdda through
 
 The table below gives each figure at code 5 unless stated, as the least,
 the tt and the greatest value over the five corners. The figures come from
-the CI run of ``bash .ci/run`` on a clean clone of commit db2cf43
+the CI run of ``bash .ci/run`` on a clean clone of commit e4db5cf
 (2026-12-25). In that run lna_core, bias_mirror and bias_dac were simulated
 from their extraction (capacitance only), and the coils and the
 sequencer's output buffers from their netlists, which the Source column
@@ -145,11 +145,11 @@ pair's own products and is printed at tt only (design notes, entries 39 to
 #   Parameter                                              Minimum   Typical   Maximum   Unit    Source
 ==  =====================================================  ========  ========  ========  ======  =========
 1   S21 at 915 MHz                                         14.69     15.55     15.55     dB      extracted
-2   S11, worst from 902 to 928 MHz                         -24.13    -24.13    -13.17    dB      extracted
+2   S11, worst from 902 to 928 MHz                         -24.12    -24.12    -13.17    dB      extracted
 3   Noise figure, worst from 902 to 928 MHz                1.39      1.73      2.28      dB      extracted
-4   Noise figure at code 0, worst from 902 to 928 MHz      2.01      2.50      3.27      dB      extracted
-5   Least Rollett K, 10 MHz to 10 GHz, all 16 codes        16.64     18.40     19.96             extracted
-6   Tone gain after ready, whole circuit                   14.19     15.66     15.81     dB      extracted
+4   Noise figure at code 0, worst from 902 to 928 MHz      2.00      2.49      3.27      dB      extracted
+5   Least Rollett K, 10 MHz to 10 GHz, all 16 codes        16.63     18.40     19.97             extracted
+6   Tone gain after ready, whole circuit                   14.19     15.66     15.82     dB      extracted
 7   Supply power, awake                                    1.28      1.69      2.23      mW      extracted
 8   Wake-up, latest of ready, Ic and gain settling         0.969     0.969     0.969     us      extracted
 9   Ready time, en to the rise of ready                    0.969     0.969     0.969     us      extracted
@@ -163,9 +163,9 @@ pair's own products and is printed at tt only (design notes, entries 39 to
 17  Model S21 against the transistors, all 16 codes        0.037     0.040     0.040     dB      model
 18  Input IP3                                              -12.25    -9.74     -8.82     dBm     model
 19  Input IP3, linear mixer load                           -12.23    -9.74     -8.75     dBm     extracted
-20  Input IP3 at code 15, linear mixer load                -9.53     -7.66     -5.92     dBm     extracted
+20  Input IP3 at code 15, linear mixer load                -9.53     -7.67     -5.92     dBm     extracted
 21  Input IP3, with the mixer pair                                   -17.34              dBm     extracted
-22  Model input IP3 at code 10 against the transistors               0.78                dB      model
+22  Model input IP3 at code 10 against the transistors               0.77                dB      model
 ==  =====================================================  ========  ========  ========  ======  =========
 
 The specification's limits on these figures are S21 at least 13 dB, S11 at
@@ -184,12 +184,12 @@ measure/mismatch_sigma.py from the bias bench's sample runs.
 =====================================================  ========  ========  ========  ======
 Parameter                                              Worst     Mean      Sigma     Unit
 =====================================================  ========  ========  ========  ======
-S21 at 915 MHz                                         15.42     15.54     0.078     dB
-S11, worst from 902 to 928 MHz                         -21.81    -23.71    0.73      dB
-Noise figure, worst from 902 to 928 MHz                1.76      1.73      0.014     dB
-Ic against the code law at code 0                      -4.48     0.10      2.57      %
-Ic against the code law at code 5                      3.34      0.17      1.97      %
-Ic against the code law at code 15                     2.56      0.22      1.40      %
+S21 at 915 MHz                                         15.37     15.57     0.112     dB
+S11, worst from 902 to 928 MHz                         -22.56    -23.77    0.71      dB
+Noise figure, worst from 902 to 928 MHz                1.76      1.73      0.017     dB
+Ic against the code law at code 0                      7.57      1.23      3.02      %
+Ic against the code law at code 5                      6.02      1.01      2.32      %
+Ic against the code law at code 15                     4.40      0.73      1.60      %
 =====================================================  ========  ========  ========  ======
 
 The mirror and DAC budget a sigma below 1% at each code, which is not met.
@@ -210,7 +210,7 @@ figure, the two-tone input IP3 (tones of -40 dBm at 914 and 916 MHz) of
 the transistors with the linear mixer load at codes 0, 5, 10 and 15 and of
 the model at every code, and the model's input 1 dB compression point. All
 were simulated at tt, the transistor figures in the model bench of the CI
-run on db2cf43 and the model figures in ``make model-records`` with the tt
+run on e4db5cf and the model figures in ``make model-records`` with the tt
 card that ``make model-card`` fitted on 0ce0745, before bias_dac was drawn
 and Qref split. The model's cubic
 term follows a parabola through the transistors' intercepts at codes 0, 5
@@ -263,7 +263,7 @@ and a lower noise figure for twice the current, and no compression point
 The figure of merit G IIP3 f / ((F - 1) P), with G and F as ratios, IIP3 and
 P in mW and f in GHz, is given below at 915 MHz and tt, computed by
 figure_of_merit in measure/linearity.py. G, the IIP3 and F
-come from the model bench of the CI run on db2cf43 (extracted transistors,
+come from the model bench of the CI run on e4db5cf (extracted transistors,
 linear mixer load for the IIP3, the noise figure at 915 MHz), and P from the
 top and top_code15 benches of the same run (whole macro with the
 sequencer).
@@ -273,7 +273,7 @@ Code  G         IIP3        NF        P         FOM
       (dB)      (dBm)       (dB)      (mW)
 ====  ========  ==========  ========  ========  ======
 5     15.55     -9.74       1.71      1.69      4.26
-15    15.99     -7.66       1.42      3.36      4.79
+15    15.99     -7.67       1.42      3.36      4.78
 ====  ========  ==========  ========  ========  ======
 
 7. Wake-up and sleep
@@ -293,7 +293,7 @@ The counts were sized from wake-up runs of the extracted cells with the
 sequencer's timing as ideal sources (design notes, entry 42), in which Ic
 came within 2% of its final value at most 0.77 us after en over the five
 corners and codes 0, 5 and 15. In the whole-circuit benches of the CI run
-on db2cf43 ready rose 0.969 us after en (31 periods) at every corner and
+on e4db5cf ready rose 0.969 us after en (31 periods) at every corner and
 code, and Ic settled at most 0.709 us after en (code 15, slow_hot). The
 clock may run from 16 to 34 MHz. At 34 MHz the 31 periods take 0.912 us,
 of which 19% is left after that settling; above about 37 MHz less than 10%
@@ -322,7 +322,7 @@ power-down at codes 5, 0 and 15, and top_change steps the code from 15 to
 time (within 2%) and the gain settling time (within 1 dB) after en, and the
 wake-up is the latest of the three. Their figures are listed below as the
 least, the tt and the greatest value over the five corners of the CI run
-of ``bash .ci/run`` on a clean clone of commit db2cf43 (2026-12-25), each
+of ``bash .ci/run`` on a clean clone of commit e4db5cf (2026-12-25), each
 the worst of codes 0, 5 and 15 at its corner.
 
 ==================================================  ========  ========  ========  ======
@@ -332,7 +332,7 @@ Wake-up, latest of the three rows below             0.969     0.969     0.969   
 Ready time, en to the rise of ready                 0.969     0.969     0.969     us
 Ic settling, en to Ic within 2%                     0.438     0.465     0.709     us
 Gain settling, en to gain within 1 dB               0.384     0.399     0.416     us
-Ic at the fall of fc, share of its final value      1.000     1.002     1.006
+Ic at the fall of fc, share of its final value      1.000     1.003     1.006
 Ic within 2% after the step from code 15 to 12      0.114     0.130     0.153     us
 ready again after the step from code 15 to 12       0.938     0.938     0.938     us
 Power-down supply current, clock stopped            0.009     0.036     0.880     uA
@@ -349,7 +349,7 @@ clock edge, and stops the clock high and then low. The worst of the two is
 given. At fast_hot the logic draws 0.753 uA of the 0.880 uA (0.683 uA in the
 gates and the rest in the output buffers), so it misses its own 0.7 uA
 budget while the macro meets the 1 uA stretch limit. Ic at the fall of fc
-is within 0.7% of its final value at every corner and code (with the
+is within 0.6% of its final value at every corner and code (with the
 20 kohm R_iso of design notes, entry 42, it was 0.859 at code 0 and
 slow_cold).
 
@@ -362,9 +362,9 @@ BVceo of the kit's process specification, up to -25 dBm at codes 5, 7 and
 15 at every corner (1.26 V at codes 5 and 15 and 1.30 V at code 7, both at
 fast_cold). Above that level the cascode leaves its BVceo rating. The
 absolute maximum input is 0 dBm, the top of the swing bench's sweep. Up to
-that level Q2's peak Vcb stays under BVcbo (3.8 V, at most 2.84 V at
+that level Q2's peak Vcb stays under BVcbo (3.8 V, at most 2.85 V at
 fast_cold) and its mean base current stays positive at every corner. The
-figures come from the swing bench of the CI run on db2cf43, with the three
+figures come from the swing bench of the CI run on e4db5cf, with the three
 drawn cells extracted.
 
 The tank shunt's switch is a thick-oxide NMOS on the substrate behind a
@@ -380,11 +380,11 @@ that follows the switch's drain and gate, at codes 5 and 7 from -40 to
 Corner       Forward bias at      Forward bias, worst      Channel current,
              -25 dBm (V)          from -40 to 0 dBm (V)    worst, off (pA)
 ===========  ===================  =======================  ====================
-tt           -1.010               +0.030                   10
-slow_cold    -0.899               +0.048                   0.02
+tt           -1.010               +0.029                   10
+slow_cold    -0.899               +0.040                   0.02
 slow_hot     -0.914               +0.053                   58
-fast_cold    -1.174               +0.014                   4.5
-fast_hot     -1.182               -0.031                   3450
+fast_cold    -1.174               +0.007                   4.8
+fast_hot     -1.182               -0.027                   3450
 ===========  ===================  =======================  ====================
 
 The worst forward bias, +0.053 V at 0 dBm, is far below a junction's turn-on,
@@ -399,7 +399,7 @@ conducting path.
 =========
 
 The three drawn cells have the areas and checks below, from the CI run on
-db2cf43. Each passed the kit's DRC deck, LVS against its sheet and the lef
+e4db5cf. Each passed the kit's DRC deck, LVS against its sheet and the lef
 check of its LEF abstract, and ended in SIGNOFF PASS in its own
 configuration (signoff/CELL.toml), with S21 of at least 14.69 dB over the
 corners with that cell alone extracted.
@@ -407,7 +407,7 @@ corners with that cell alone extracted.
 ===========  ==========================  ======  =====  ==================  ==============  ==================
 Cell         Size                        DRC     LVS    Wiring capacitance  LU.b tie reach  Wide-line margin
 ===========  ==========================  ======  =====  ==================  ==============  ==================
-lna_core     259.1 x 178.4 um            0       match  771 fF              6.18 um         0.015 um
+lna_core     259.1 x 178.4 um            0       match  769 fF              6.18 um         0.015 um
 bias_mirror  157.1 x 126.1 um            0       match  170 fF              2.50 um         0.64 um
 bias_dac     98.1 x 63.1 um              0       match  330 fF              3.00 um         0.015 um
 ===========  ==========================  ======  =====  ==================  ==============  ==================
@@ -473,7 +473,7 @@ sleep values with no clock edge.
 
 The sequencer was checked by a self-checking testbench in Icarus around a
 first-order model of the bias, and by a reset test. The cases and the flow's
-figures are listed below, from the CI run on db2cf43.
+figures are listed below, from the CI run on e4db5cf.
 
 ==========================================  ==========================================
 Check                                       Result
@@ -503,11 +503,11 @@ no hold buffer was needed, because every cell leaks in sleep.
 ==========
 
 The curves below were drawn by doc/make_plots.py from the tt runs of
-the CI run of ``bash .ci/run`` on a clean clone of commit db2cf43
+the CI run of ``bash .ci/run`` on a clean clone of commit e4db5cf
 (2026-12-25), with lna_core, bias_mirror and bias_dac extracted, and by
 measure/model_records.py from the model's tt card, which ``make model-card``
 fitted on 0ce0745 with bias_dac on its schematic and Qref in three
-instances. The CI run on db2cf43 gave S21 at tt within 0.01 dB and the
+instances. The CI run on e4db5cf gave S21 at tt within 0.01 dB and the
 intercepts at tt within 0.03 dB of the CI run on 8e0c27f, before those
 changes.
 
@@ -588,7 +588,7 @@ The views bench of CI runs the same decks at tt for codes 0, 5 and 15,
 writes their files, reads them back with scikit-rf and compares the noise
 figure that each file's noise parameters give at 50 ohm and 915 MHz with
 the noise bench's. The project's row views_nf holds the largest difference
-within 0.1 dB. In the CI run on db2cf43 it was 8e-9 dB, because a linear
+within 0.1 dB. In the CI run on e4db5cf it was 2e-8 dB, because a linear
 two-port's noise figure follows the four noise parameters exactly and the
 50 ohm source is one of the seven. The row checks the writer, the fit and
 the read-back, and not the noise model itself.

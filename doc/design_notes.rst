@@ -1761,3 +1761,16 @@ swing runs, with the S21 error at most 0.040 dB, the IIP3 at fast_cold
 sp, noise, stab and top at tt gave S21 15.55 dB, NF 1.73 dB, S11
 -24.12 dB, K 18.40, wake-up 0.969 us, power 1.69 mW and tone gain
 15.66 dB, as in the CI run on b16550c.
+
+The CI run on e4db5cf, with both changes, took 18 min 50 s on a clean
+clone (spec group 1,005 s), and its spec runs about 7,800 s together:
+model 2,321 s (at most 613 s a corner), swing 1,823 s (at most 139 s a
+run), sleep 849 s and the four whole-circuit decks 2,549 s. Every row held
+at every corner. The spread of Ic against the code law over the bias
+bench's 20 samples moved from 2.57, 1.97 and 1.40% at codes 0, 5 and 15
+(CI run on db2cf43) to 3.02, 2.32 and 1.60%, with the same seeds and the
+same devices in the current path. The removed dummy instances had each
+drawn their own mismatch numbers, so the draws of the instances after them
+changed; twenty samples fix a sigma to about 16% of itself. The worst
+S21 over the samples moved from 15.42 to 15.37 dB and the worst S11 from
+-21.81 to -22.56 dB.

@@ -97,8 +97,11 @@ with lna_core and bias_mirror extracted and bias_dac on its schematic. The
 CI run on 8e0c27f gave the same figures at tt. The CI run on db2cf43, with
 bias_dac drawn and extracted and Qref split into ten instances, gave an S21
 error of 0.040 dB, a model IIP3 of -9.74 dBm, an amplifier IIP3 of
--9.74 dBm and a code-10 error of 0.78 dB at tt, and the datasheet gives its
-other corners.
+-9.74 dBm and a code-10 error of 0.78 dB at tt. The CI run on e4db5cf,
+with the Q1 rows' dummies at Nx=1, the benches' mixer pair without
+self-heating and the one-tone deck at one step setting for every level
+(design notes, entry 63), gave 0.040 dB, -9.74 dBm, -9.74 dBm and 0.77 dB,
+and the datasheet gives its other corners.
 
 ================================== ==============
 Figure                             tt
@@ -116,11 +119,12 @@ Run time, one core                 12 min 40 s
 
 The run time was taken while ``make linearity`` ran on another core. The
 compression fit residual was 1.10 dB at slow_cold and 2.79 dB at fast_cold
-in the CI run, against 0.40 to 0.63 dB at the other corners, so the
-model's compression at the cold corners is a rough figure. The stretch row
-on IIP3 judges the model's figure at every corner. It is met at tt,
-slow_hot and fast_hot and missed at slow_cold (-10.78 dBm) and fast_cold
-(-12.22 dBm).
+in the CI run on 8e0c27f (1.11 and 2.78 dB on e4db5cf), against 0.40 to
+0.63 dB at the other corners, so the model's compression at the cold
+corners is a rough figure. The stretch row on IIP3 judges the model's
+figure at every corner. It is met at tt, slow_hot and fast_hot and missed
+at slow_cold (-10.78 dBm) and fast_cold (-12.22 dBm) on 8e0c27f, and
+-10.82 and -12.25 dBm on e4db5cf.
 
 4. Records
 ----------

@@ -19,7 +19,7 @@ about 2 dB of intercept and a lower noise figure, but no compression point
 sleep and wakes it with a counted fast-charge.
 
 Table 1 gives the main results of `bash .ci/run` on a clean clone of commit
-db2cf43 (2026-12-25). Every figure comes from the netlist with lna_core,
+e4db5cf (2026-12-25). Every figure comes from the netlist with lna_core,
 bias_mirror and bias_dac extracted from their layouts (capacitance only),
 and the coils and the sequencer's output buffers on their schematics,
 unless the Source column names the Verilog-A model or the sequencer's own
@@ -35,30 +35,30 @@ Table 1. Results at code 5 (1 mA) unless stated.
 | # | Parameter | Min | Typ | Max | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | 1 | S21 at 915 MHz | 14.69 | 15.55 | 15.55 | dB | >= 13 | extracted | met |
-| 2 | S11, worst from 902 to 928 MHz | -24.13 | -24.13 | -13.17 | dB | <= -10 | extracted | met |
+| 2 | S11, worst from 902 to 928 MHz | -24.12 | -24.12 | -13.17 | dB | <= -10 | extracted | met |
 | 3 | Noise figure, worst from 902 to 928 MHz | 1.39 | 1.73 | 2.28 | dB | <= 3.5 | extracted | met |
-| 4 | Noise figure at code 0 (0.5 mA), tt | | 2.50 | | dB | <= 4.5 | extracted | met |
-| 5 | Least Rollett K, 10 MHz to 10 GHz, all 16 codes | 16.64 | 18.40 | 19.96 | | > 1 | extracted | met |
+| 4 | Noise figure at code 0 (0.5 mA), tt | | 2.49 | | dB | <= 4.5 | extracted | met |
+| 5 | Least Rollett K, 10 MHz to 10 GHz, all 16 codes | 16.63 | 18.40 | 19.97 | | > 1 | extracted | met |
 | 6 | Wake-up, the latest of rows 7 to 9 | 0.969 | 0.969 | 0.969 | us | <= 2 | extracted, sequencer in d_cosim | met |
 | 7 | Ready time, en to the rise of ready | 0.969 | 0.969 | 0.969 | us | | extracted, sequencer in d_cosim | for information |
 | 8 | Ic settling, en to Ic within 2% | 0.438 | 0.465 | 0.709 | us | | extracted, sequencer in d_cosim | for information |
 | 9 | Gain settling, en to gain within 1 dB | 0.384 | 0.399 | 0.416 | us | | extracted, sequencer in d_cosim | for information |
 | 10 | Supply power, awake, tt | | 1.69 | | mW | <= 3.3 | extracted | met |
-| 11 | Tone gain after ready, whole circuit | 14.19 | 15.66 | 15.81 | dB | >= 13 | extracted, sequencer in d_cosim | met |
+| 11 | Tone gain after ready, whole circuit | 14.19 | 15.66 | 15.82 | dB | >= 13 | extracted, sequencer in d_cosim | met |
 | 12 | Power-down supply current, clock stopped | 0.009 | 0.036 | 0.880 | uA | <= 1 at fast_hot (stretch) | extracted, sequencer as gates | met |
 | 13 | Tank shunt switch, peak forward junction bias while off, -25 dBm, codes 5 and 7 | -1.229 | -1.010 | -0.899 | V | <= 0.3 | extracted | met |
 | 14 | Model S21 against the transistors, all 16 codes | 0.037 | 0.040 | 0.040 | dB | <= 0.5 | model | met |
 | 15 | Input IP3 | -12.25 | -9.74 | -8.82 | dBm | >= -10 (stretch) | model | met at tt, unmet at slow_cold and fast_cold, listed |
 | 16 | Input IP3, linear mixer load | -12.23 | -9.74 | -8.75 | dBm | | extracted | for information |
 | 17 | Input IP3, with the mixer pair, tt | | -17.34 | | dBm | | extracted | for information |
-| 18 | Input IP3 at code 15, linear mixer load | -9.53 | -7.66 | -5.92 | dBm | | extracted | for information |
-| 19 | Model input IP3 at code 10, left out of the fit, against the transistors, tt | | 0.78 | | dB | <= 1 | model | met |
-| 20 | S21, S11 and NF over 20 mismatch samples, tt, worst | | | 15.42, -21.81, 1.76 | dB | as rows 1 to 3 | extracted | met |
+| 18 | Input IP3 at code 15, linear mixer load | -9.53 | -7.67 | -5.92 | dBm | | extracted | for information |
+| 19 | Model input IP3 at code 10, left out of the fit, against the transistors, tt | | 0.77 | | dB | <= 1 | model | met |
+| 20 | S21, S11 and NF over 20 mismatch samples, tt, worst | | | 15.37, -22.56, 1.76 | dB | as rows 1 to 3 | extracted | met |
 | 21 | Testbench failures, unknown outputs after reset | | 0, 0 | | | 0 | RTL in Icarus | met |
 | 22 | Setup and hold slack, slow and fast Liberty, 5% derate | | 24.08, 0.046 | | ns | >= 0 | routed sequencer | met |
 | 23 | Route violations | | 0 | | | 0 | routed sequencer | met |
-| 24 | Sigma of Ic against the code law at codes 0, 5 and 15, 20 mismatch samples, tt | | 2.57, 1.97, 1.40 | | % | < 1 (budget) | extracted | unmet, listed |
-| 25 | NF from the Touchstone view's noise parameters against the noise bench, codes 0, 5 and 15, tt | | 8e-9 | | dB | <= 0.1 | extracted | met |
+| 24 | Sigma of Ic against the code law at codes 0, 5 and 15, 20 mismatch samples, tt | | 3.02, 2.32, 1.60 | | % | < 1 (budget) | extracted | unmet, listed |
+| 25 | NF from the Touchstone view's noise parameters against the noise bench, codes 0, 5 and 15, tt | | 2e-8 | | dB | <= 0.1 | extracted | met |
 
 The datasheet (doc/datasheet.rst) gives the block diagram, the ports, the
 operating conditions, every electrical characteristic over the corners, the
@@ -77,13 +77,12 @@ machines and is not part of this repository. Only a last line of
 failed stands in `signoff/pending`, which also lists every item of the
 specification that is not met, with its reason.
 
-In the CI run of Table 1, which took 35 min 30 s on a machine with 8 cores,
-all four configurations ended in `SIGNOFF PASS`, with every gating row
-met, 364 tests passed and the four planted faults caught. A run on a0de077,
-which after db2cf43 changes the documents, the pending list, three
-time-outs and the layout scripts' shared helpers (the GDS files are
-unchanged), gave the same verdicts and figures in 41 min 9 s. Both runs
-are over the 30 minute aim for the whole CI (design notes, entry 62). After sign-off,
+In the CI run of Table 1, which took 18 min 50 s on a machine with 8 cores
+(the spec group of signoff/edelna.toml 1,005 s), all four configurations
+ended in `SIGNOFF PASS`, with every gating row met, 364 tests passed and
+the four planted faults caught. It stays under the 30 minute aim for the
+whole CI, which the runs with the drawn DAC had missed (design notes,
+entries 62 and 63). After sign-off,
 measure/mismatch_sigma.py prints the spread of Ic against the code law at
 codes 0, 5 and 15 over the bias bench's 20 samples (row 24).
 `signoff/pending` holds three items that gate no row: the 1% mismatch
