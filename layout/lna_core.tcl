@@ -27,11 +27,11 @@ proc mos {name type x y args} {
 # Transistor array
 # ============================================================================
 # Eleven rows of npn13G2 with a dummy at each end. Row 5 holds Qref as ten
-# Nx=3 devices and the others Q1 as three Nx=10 devices. A Q1 row's dummies
-# are Nx=1, in the place of the neighbouring emitter of a full Nx=10 dummy,
-# since extraction splits a shorted Nx=10 dummy into ten devices. Metal3 carries the
-# emitter and base stripes, Metal4 the collector strap of each row, Metal5
-# and TopMetal1 the capacitor plates.
+# Nx=3 devices and the others Q1 as three Nx=10 devices, with Nx=1 dummies on
+# the inner emitter of a full dummy's place (extraction splits a shorted
+# Nx=10 into ten devices). Metal3 carries the emitter and base stripes,
+# Metal4 the collector strap of each row, Metal5 and TopMetal1 the capacitor
+# plates.
 
 set pitch_x 24.0
 set pitch_y 8.0
