@@ -40,6 +40,10 @@ proc oy {i} { expr {32.0 + $::pitch_y * $i} }
 set centre [expr {[ox 2] + 8.325}]
 set qref_row 5
 
+# Q1 rows' Nx=1 dummies, on the inner emitters of full dummies at j = 0 and 4
+set dummy_left  [expr {[ox 0] + 16.65}]
+set dummy_right [ox 4]
+
 # Qref row at a 9.5 um pitch, so that neighbours share their substrate ring
 # and twelve devices fit inside the tie ring. qx gives the first emitter.
 set qref_pitch 9.5
@@ -50,8 +54,8 @@ for {set i 0} {$i < 11} {incr i} {
         for {set k 0} {$k < 12} {incr k} { place npn3 N${i}_$k [qx $k] [oy $i] }
     } else {
         for {set j 1} {$j < 4} {incr j} { place npn10 N${i}_$j [ox $j] [oy $i] }
-        place npn1 N${i}_0 [expr {[ox 0] + 16.65}] [oy $i]
-        place npn1 N${i}_4 [ox 4] [oy $i]
+        place npn1 N${i}_0 $dummy_left [oy $i]
+        place npn1 N${i}_4 $dummy_right [oy $i]
     }
 }
 
@@ -88,7 +92,7 @@ for {set i 0} {$i < 11} {incr i} {
     if {$i == $qref_row} {
         set ends [list [qx 0] -1 6.3 [expr {[qx 11] + 3.7}] 1 130.35]
     } else {
-        set ends [list [expr {[ox 0] + 16.65}] -1 6.3 [ox 4] 1 130.35]
+        set ends [list $dummy_left -1 6.3 $dummy_right 1 130.35]
     }
     foreach {x d xring} $ends {
         set xa [expr {$x + $d * 1.6}]
