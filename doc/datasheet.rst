@@ -90,6 +90,9 @@ and pulls it to vdda, so a sink left on pulls the pin towards vss and draws
 no supply current. The code pins are sampled on the rising clock edge and
 must meet the sequencer's setup and hold times.
 
+Hold rst_n or en low until vddd has settled, because the sequencer's
+registers are cleared only while one of them is low.
+
 4. Operating conditions
 =======================
 
@@ -121,7 +124,9 @@ fast_hot   ff       1.65 V      85 C         bcs
 
 The benches drive 50 ohm ports with the source at 290 K, load rf_mix with a
 mixer input pair and both RF pins with 0.1 pF of pad, feed vdda through
-1 nH and 0.2 ohm, and sink iref through a transistor mirror.
+1 nH and 0.2 ohm, and sink iref through a transistor mirror. vss is tied to
+the ground with no series impedance. Inductance in the ground return adds
+to Le and moves the input match.
 
 5. Electrical characteristics
 =============================
@@ -475,24 +480,23 @@ The sequencer was checked by a self-checking testbench in Icarus around a
 first-order model of the bias, and by a reset test. The cases and the flow's
 figures are listed below, from the CI run on e4db5cf.
 
-==========================================  ==========================================
-Check                                       Result
-==========================================  ==========================================
-Wake-up at codes 0, 5 and 15                ready only with the modelled Ic within 2%
-en falling during fast-charge               asleep with no clock edge
-Clock stopped 0 or 1 edges after en falls,  asleep, in either clock phase
-high or low
-Power-up with no reset and no clock         asleep
-rst_n low while awake                       asleep with no clock edge
-Code change while ready                     ready falls, fc re-runs, charge_all low
-Code bits on two successive edges           the sequence restarts with the whole code
-Failures of the testbench                   0
-Unknown outputs after reset                 0
-Flip-flops, cells after the flow            13, 65
-Setup slack, slow and fast with 5% derate   24.08 ns
-Hold slack, slow and fast with 5% derate    0.046 ns
-Route violations                            0
-==========================================  ==========================================
+======================================================  =========================================
+Check                                                   Result
+======================================================  =========================================
+Wake-up at codes 0, 5 and 15                            ready only with the modelled Ic within 2%
+en falling during fast-charge                           asleep with no clock edge
+Clock stopped 0 or 1 edges after en falls, high or low  asleep, in either clock phase
+Power-up with en low, no reset and no clock             asleep
+rst_n low while awake                                   asleep with no clock edge
+Code change while ready                                 ready falls, fc re-runs, charge_all low
+Code bits on two successive edges                       the sequence restarts with the whole code
+Failures of the testbench                               0
+Unknown outputs after reset                             0
+Flip-flops, cells after the flow                        13, 65
+Setup slack, slow and fast with 5% derate               24.08 ns
+Hold slack, slow and fast with 5% derate                0.046 ns
+Route violations                                        0
+======================================================  =========================================
 
 The flow (flow/run.sh) runs the stock OpenROAD flow scripts at 32 MHz with
 the kit's slow_1p35V_125C and fast_1p65V_m40C Liberty and a 5% derate. The

@@ -12,9 +12,10 @@ The findings below come from working concrete cases through the plan against
 the specification and the locked limits (DR-1 to DR-7), from a second
 reading of the plan (SR-1 to SR-3), from a review of the first cut on
 transistors (RV-1 to RV-9), from a reading of the plan as changed after
-it (CR-1 to CR-4) and from a review of the drawn core (RV-10 to RV-14). The table lists each finding that held,
-its failing case, its severity, the fix and the test or run that covers it. A
-cover marked pending is listed in ``signoff/pending``.
+it (CR-1 to CR-4), from a review of the drawn core (RV-10 to RV-14) and
+from a reading of the datasheet (RV-15). The table lists each finding that
+held, its failing case, its severity, the fix and the test or run that
+covers it. A cover marked pending is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -261,3 +262,9 @@ cover marked pending is listed in ``signoff/pending``.
        one-tone and two-tone decks run once for each code, under a 50
        minute time-out (entries 49 and 51).
      - top, top_code0, top_code15, top_change and model benches in CI
+   * - RV-15
+     - Powered up with en and rst_n high, ready can rise with Ic unsettled;
+       0.5 nH in vss takes S11 to -9.1 dB at fast_cold.
+     - moderate
+     - Datasheet sections 3 and 4 state both conditions.
+     - none (documents only)
