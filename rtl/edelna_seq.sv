@@ -54,10 +54,10 @@ module edelna_seq #(
     // ========================================================================
 
     // awake clears every register and gates pd, fc, charge_all and ready
-    // directly, so sleep holds at power-up and with the clock stopped. Its
-    // rise is released without regard to clk. That is safe because every
-    // register other than wake_sync[0] reloads its clear value until
-    // wake_sync[1] rises.
+    // directly, so sleep holds with the clock stopped, and at power-up while
+    // en or rst_n is low. Its rise is released without regard to clk. That
+    // is safe because every register other than wake_sync[0] reloads its
+    // clear value until wake_sync[1] rises.
     logic awake;
 
     assign awake = en & rst_n;
