@@ -1774,3 +1774,39 @@ drawn their own mismatch numbers, so the draws of the instances after them
 changed; twenty samples fix a sigma to about 16% of itself. The worst
 S21 over the samples moved from 15.42 to 15.37 dB and the worst S11 from
 -21.81 to -22.56 dB.
+
+64. Whole CI over 30 minutes on a slower machine
+------------------------------------------------
+
+``.ci/run`` on a clean clone of ffb087c, which after 0f93757 changes only
+documents and one comment, ended in SIGNOFF PASS on every configuration,
+with 364 tests passed and the four faults caught. It took 43 min 3 s
+(spec group 2,331 s) on an 8-core machine (Intel Xeon at 2.0 GHz),
+against 19 min 3 s (spec group 1,010 s) for 0f93757 on the machine of the
+earlier runs. Each bench took
+1.7 to 2.5 times as long, read from the run folders' files: swing 4,440 s
+against 1,823 s (at most 325 s a run against 139 s), sleep 1,474 s against
+849 s, the four whole-circuit decks 5,907 s against 2,549 s (at most 389 s,
+top_code15 at slow_cold) and the model 5,681 s against 2,321 s (tt
+1,524 s).
+
+The same commands on the 2.0 GHz machine, idle but for the run:
+
+- ``signoff sim signoff/edelna.toml swing --at code=5,7,15 -j 5`` took
+  756 s against the 352 s of entry 63, with q2_rating at worst 1.303 V
+  (fast_cold, code 7) as there.
+- ``signoff sim signoff/edelna.toml top_code15 --corner fast_cold
+  --samples 0 -j 1`` took 5 min 41 s: within the top bench's 8 minute
+  aim, 3.5 times inside its 20 minute time-out, and just over the 5 minute
+  aim for one simulation.
+- ``signoff sim signoff/edelna.toml model --corner tt --samples 0 -j 1``
+  took 20 min 38 s against its 75 minute time-out (3.6 times), with its
+  longest ngspice call (two tones with the mixer pair) 234 s against the
+  900 s limit of measure/tools.py, and the same model_s21, iip3 and
+  iip3_law figures as the CI run.
+
+Cause: the machine. No deck, netlist, layout or model changed. Fix: none
+yet. Every time-out stays at least three times its idle run there, and
+the CI time item is back in ``signoff/pending``. Holding 30 minutes on a
+machine as slow needs about half the simulated work in the swing, model
+and whole-circuit benches.

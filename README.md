@@ -80,16 +80,17 @@ specification that is not met, with its reason.
 In the CI run of Table 1, which took 18 min 50 s on a machine with 8 cores
 (the spec group of signoff/edelna.toml 1,005 s), all four configurations
 ended in `SIGNOFF PASS`, with every gating row met, 364 tests passed and
-the four planted faults caught. It stays under the 30 minute aim for the
-whole CI, which the runs with the drawn DAC had missed (design notes,
-entries 62 and 63). After sign-off,
+the four planted faults caught. That run stayed under the 30 minute aim
+for the whole CI, which the runs with the drawn DAC had missed (design
+notes, entries 62 and 63). On an 8-core Intel Xeon at 2.0 GHz the same
+benches took 43 min 3 s (ffb087c, entry 64). After sign-off,
 measure/mismatch_sigma.py prints the spread of Ic against the code law at
 codes 0, 5 and 15 over the bias bench's 20 samples (row 24).
-`signoff/pending` holds three items that gate no row: the 1% mismatch
+`signoff/pending` holds four items that gate no row: the 1% mismatch
 budget of mirror and DAC (row 24), the logic's 0.7 uA share of the sleep
-current (0.753 uA at fast_hot), and the IIP3 stretch row (row 15, met at
+current (0.753 uA at fast_hot), the IIP3 stretch row (row 15, met at
 tt and missed at slow_cold and fast_cold, -12.25 dBm at worst against
--10 dBm).
+-10 dBm), and the CI time on the slower machine.
 
 The configurations are listed below.
 
