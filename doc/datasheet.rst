@@ -133,8 +133,8 @@ to Le and moves the input match.
 
 The table below gives each figure at code 5 unless stated, as the least,
 the tt and the greatest value over the five corners. The figures come from
-the CI run of ``bash .ci/run`` on a clean clone of commit e4db5cf
-(2026-12-25). In that run lna_core, bias_mirror and bias_dac were simulated
+the CI run of ``bash .ci/run`` on a clean clone of commit 8daf2ff
+(2026-12-26). In that run lna_core, bias_mirror and bias_dac were simulated
 from their extraction (capacitance only), and the coils and the
 sequencer's output buffers from their netlists, which the Source column
 calls "extracted". Rows marked "model" come from the Verilog-A model fitted
@@ -166,7 +166,7 @@ pair's own products and is printed at tt only (design notes, entries 39 to
 15  Phase margin of the DAC's base-current loop            79.8      80.3      81.0      deg     extracted
 16  Q2 peak Vce at -25 dBm, codes 5 and 15                 1.07      1.22      1.26      V       extracted
 17  Model S21 against the transistors, all 16 codes        0.037     0.040     0.040     dB      model
-18  Input IP3                                              -12.25    -9.74     -8.82     dBm     model
+18  Input IP3                                              -12.26    -9.74     -8.82     dBm     model
 19  Input IP3, linear mixer load                           -12.23    -9.74     -8.75     dBm     extracted
 20  Input IP3 at code 15, linear mixer load                -9.53     -7.67     -5.92     dBm     extracted
 21  Input IP3, with the mixer pair                                   -17.34              dBm     extracted
@@ -189,7 +189,7 @@ measure/mismatch_sigma.py from the bias bench's sample runs.
 =====================================================  ========  ========  ========  ======
 Parameter                                              Worst     Mean      Sigma     Unit
 =====================================================  ========  ========  ========  ======
-S21 at 915 MHz                                         15.37     15.57     0.112     dB
+S21 at 915 MHz                                         15.36     15.57     0.112     dB
 S11, worst from 902 to 928 MHz                         -22.56    -23.77    0.71      dB
 Noise figure, worst from 902 to 928 MHz                1.76      1.73      0.017     dB
 Ic against the code law at code 0                      7.57      1.23      3.02      %

@@ -124,7 +124,7 @@ in the CI run on 8e0c27f (1.11 and 2.78 dB on e4db5cf), against 0.40 to
 corners is a rough figure. The stretch row on IIP3 judges the model's
 figure at every corner. It is met at tt, slow_hot and fast_hot and missed
 at slow_cold (-10.78 dBm) and fast_cold (-12.22 dBm) on 8e0c27f, and
--10.82 and -12.25 dBm on e4db5cf.
+-10.83 and -12.26 dBm on 8daf2ff.
 
 4. Records
 ----------

@@ -19,7 +19,7 @@ about 2 dB of intercept and a lower noise figure, but no compression point
 sleep and wakes it with a counted fast-charge.
 
 Table 1 gives the main results of `bash .ci/run` on a clean clone of commit
-e4db5cf (2026-12-25). Every figure comes from the netlist with lna_core,
+8daf2ff (2026-12-26). Every figure comes from the netlist with lna_core,
 bias_mirror and bias_dac extracted from their layouts (capacitance only),
 and the coils and the sequencer's output buffers on their schematics,
 unless the Source column names the Verilog-A model or the sequencer's own
@@ -48,12 +48,12 @@ Table 1. Results at code 5 (1 mA) unless stated.
 | 12 | Power-down supply current, clock stopped | 0.009 | 0.036 | 0.880 | uA | <= 1 at fast_hot (stretch) | extracted, sequencer as gates | met |
 | 13 | Tank shunt switch, peak forward junction bias while off, -25 dBm, codes 5 and 7 | -1.229 | -1.010 | -0.899 | V | <= 0.3 | extracted | met |
 | 14 | Model S21 against the transistors, all 16 codes | 0.037 | 0.040 | 0.040 | dB | <= 0.5 | model | met |
-| 15 | Input IP3 | -12.25 | -9.74 | -8.82 | dBm | >= -10 (stretch) | model | met at tt, unmet at slow_cold and fast_cold, listed |
+| 15 | Input IP3 | -12.26 | -9.74 | -8.82 | dBm | >= -10 (stretch) | model | met at tt, unmet at slow_cold and fast_cold, listed |
 | 16 | Input IP3, linear mixer load | -12.23 | -9.74 | -8.75 | dBm | | extracted | for information |
 | 17 | Input IP3, with the mixer pair, tt | | -17.34 | | dBm | | extracted | for information |
 | 18 | Input IP3 at code 15, linear mixer load | -9.53 | -7.67 | -5.92 | dBm | | extracted | for information |
 | 19 | Model input IP3 at code 10, left out of the fit, against the transistors, tt | | 0.77 | | dB | <= 1 | model | met |
-| 20 | S21, S11 and NF over 20 mismatch samples, tt, worst | | | 15.37, -22.56, 1.76 | dB | as rows 1 to 3 | extracted | met |
+| 20 | S21, S11 and NF over 20 mismatch samples, tt, worst | | | 15.36, -22.56, 1.76 | dB | as rows 1 to 3 | extracted | met |
 | 21 | Testbench failures, unknown outputs after reset | | 0, 0 | | | 0 | RTL in Icarus | met |
 | 22 | Setup and hold slack, slow and fast Liberty, 5% derate | | 24.08, 0.046 | | ns | >= 0 | routed sequencer | met |
 | 23 | Route violations | | 0 | | | 0 | routed sequencer | met |
@@ -77,19 +77,19 @@ machines and is not part of this repository. Only a last line of
 failed stands in `signoff/pending`, which also lists every item of the
 specification that is not met, with its reason.
 
-In the CI run of Table 1, which took 18 min 50 s on a machine with 8 cores
-(the spec group of signoff/edelna.toml 1,005 s), all four configurations
-ended in `SIGNOFF PASS`, with every gating row met, 364 tests passed and
-the four planted faults caught. That run stayed under the 30 minute aim
-for the whole CI, which the runs with the drawn DAC had missed (design
-notes, entries 62 and 63). On an 8-core Intel Xeon at 2.0 GHz the same
-benches took 43 min 3 s (ffb087c, entry 64). After sign-off,
+In the CI run of Table 1, which took 44 min 37 s on an 8-core Intel Xeon
+at 2.0 GHz (the spec group of signoff/edelna.toml 2,365 s), all four
+configurations ended in `SIGNOFF PASS`, with every gating row met, 364
+tests passed and the four planted faults caught. That is over the 30
+minute aim for the whole CI, which the same benches met on the machine of
+the earlier runs (18 min 50 s on e4db5cf), and it stands in
+`signoff/pending` (design notes, entries 62 to 64). After sign-off,
 measure/mismatch_sigma.py prints the spread of Ic against the code law at
 codes 0, 5 and 15 over the bias bench's 20 samples (row 24).
 `signoff/pending` holds four items that gate no row: the 1% mismatch
 budget of mirror and DAC (row 24), the logic's 0.7 uA share of the sleep
 current (0.753 uA at fast_hot), the IIP3 stretch row (row 15, met at
-tt and missed at slow_cold and fast_cold, -12.25 dBm at worst against
+tt and missed at slow_cold and fast_cold, -12.26 dBm at worst against
 -10 dBm), and the CI time on the slower machine.
 
 The configurations are listed below.
