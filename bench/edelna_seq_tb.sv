@@ -250,14 +250,14 @@ module edelna_seq_tb;
         if (dut.FAST_CHARGE != FAST_CHARGE || dut.CHARGE_TAIL != CHARGE_TAIL || dut.SETTLE != SETTLE)
             fail("the sequencer's parameters differ from the bench's");
 
-        // power-up without reset or clock
+        // power-up with en low, without reset or clock
         #1;
         rst_n    = 1'b1;
         en       = 1'b0;
         code     = 4'd5;
         checking = 1'b1;
         #500;
-        check(outputs() == 4'b1000 && code_q == 4'd0, "not asleep at power-up without reset or clock");
+        check(outputs() == 4'b1000 && code_q == 4'd0, "not asleep at power-up with en low, without reset or clock");
         check(edges == 0, "the clock ran during power-up");
 
         // wake-ups

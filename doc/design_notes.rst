@@ -1784,8 +1784,8 @@ with 364 tests passed and the four faults caught. It took 43 min 3 s
 (spec group 2,331 s) on an 8-core machine (Intel Xeon at 2.0 GHz),
 against 19 min 3 s (spec group 1,010 s) for 0f93757 on the machine of the
 earlier runs. The run on 8daf2ff, which adds this note, took 44 min 37 s
-(spec group 2,365 s) on the same machine. Each bench took
-1.7 to 2.5 times as long, read from the run folders' files: swing 4,440 s
+(spec group 2,365 s) on the same machine. In the run on ffb087c each bench
+took 1.7 to 2.5 times as long, read from the run folders' files: swing 4,440 s
 against 1,823 s (at most 325 s a run against 139 s), sleep 1,474 s against
 849 s, the four whole-circuit decks 5,907 s against 2,549 s (at most 389 s,
 top_code15 at slow_cold) and the model 5,681 s against 2,321 s (tt

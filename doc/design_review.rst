@@ -53,8 +53,8 @@ covers it. A cover marked pending is listed in ``signoff/pending``.
        edge. Only the rise of en is synchronized.
      - sleep bench (clock stopped right after en falls), logic bench (clock
        stopped high or low with no edge and one edge after en falls,
-       power-up without reset or clock, en falling in fast-charge, rst_n low
-       while awake) and the logic_bench and logic_reset rows
+       power-up with en low and without reset or clock, en falling in
+       fast-charge, rst_n low while awake) and the logic_bench and logic_reset rows
    * - DR-4
      - At code 0 and slow_cold, 16 fast-charge cycles at 50 uA end 54 mV
        short because Cs was left out of the charge budget, and ready rises
